@@ -24,13 +24,15 @@ xm2 od cascode source_cascode vss sg13_lv_nmos w=158.6u l=0.13u ng=65
 * gm/ID 10 at L 0.13 u, ID/W 20.5 uA/um, kept narrow because od sets the bandwidth
 xrload vdd od vss rppd w=2u l=6.8u
 * 910 ohm, carries 0.55 mA
-xmbleed od bleed vdd vdd sg13_lv_pmos w=104.31u l=0.2u ng=61
-* gm/ID 5 at L 0.2 u, ID/W 29.2 uA/um, 2.65 mA, few fingers to keep od light
+xmbleed od bleed vdd vdd sg13_lv_pmos w=155.8u l=0.2u ng=91
+* gm/ID 5 at L 0.2 u, ID/W 29.2 uA/um, about 3 mA, few fingers to keep od light
 
 * bleed bias
-xmpref bleed ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
-xmpdiode bleed bleed vdd vdd sg13_lv_pmos w=1.71u l=0.2u ng=1
-* gm/ID 5 at L 0.2 u, ID/W 29.2 uA/um, 50 uA
+* The bleed's gate sits at 3/4 of od through rhigh and is held at RF by xcbleed.
+* The bleed then takes what xm1 draws beyond the load's share, and od settles
+* near (vdd - VSG)/0.75 rather than at the difference of two mirrored currents.
+xrbleed_top od bleed vss rhigh w=1u l=10u
+xrbleed_bot bleed vss vss rhigh w=1u l=15u
 xcbleed bleed vdd cap_cmim w=36.5u l=36.5u
 
 * cascode bias
@@ -43,7 +45,7 @@ xmcdiode pcascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 xcpcascode pcascode vdd cap_cmim w=36.5u l=36.5u
 xmcref cascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 xmcreplica cascode cascode replica vss sg13_lv_nmos w=2.44u l=0.13u ng=1
-xrreplica replica vss vss rppd w=1u l=22u
+xrreplica replica vss vss rhigh w=1u l=4.5u
 xccascode cascode vss cap_cmim w=36.5u l=36.5u
 
 * output follower

@@ -12,7 +12,7 @@ xcin in gate cap_cmim w=100u l=100u
 xrgate ib gate vss rhigh w=1u l=14u
 
 * feedback path
-xrf fb feedback vss rppd w=2u l=4.0u
+xrf fb feedback vss rppd w=2u l=3.2u
 * 550 ohm
 xcf feedback gate cap_cmim w=51.6u l=51.6u
 

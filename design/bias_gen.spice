@@ -23,6 +23,7 @@ xmsi vbp sense start vss sg13_lv_nmos w=1u l=0.5u
 xrsi start vss vss rppd w=0.5u l=19u
 
 * outputs
+* 62.5 uA to the LNA, which needs the extra gm at ss_cold for its input match
 xmpo1 ib_lna vbp vdd vdd sg13_lv_pmos w=65u l=1u ng=10
 xmpo2 ib_bal vbp vdd vdd sg13_lv_pmos w=52u l=1u ng=8
 xmno1 ib_tia_i vbn vss vss sg13_lv_nmos w=16u l=1u ng=4

@@ -4,7 +4,7 @@
 
 * bias mirror
 xmbias ib ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
-* gm/ID 12 at L 0.13 u, ID/W 11.4 uA/um, 50 uA unit finger
+* 62.5 uA from the bias generator, gm/ID 12 at L 0.13 u
 xcbias ib vss cap_cmim w=36.5u l=36.5u
 
 * input coupling and gate bias
@@ -13,35 +13,37 @@ xrgate ib gate vss rhigh w=1u l=14u
 
 * feedback path
 xrf fb feedback vss rppd w=2u l=3.2u
-* 550 ohm
+* 450 ohm, low enough that the input stays near 50 ohm at 1.7 GHz when the
+* gain at od has rolled off at ss_cold
 xcf feedback gate cap_cmim w=51.6u l=51.6u
 
 * amplifier
 xm1 source_cascode gate vss vss sg13_lv_nmos w=365.2u l=0.13u ng=83
-* gm/ID 12 at L 0.13 u, ID/W 11.4 uA/um, 83 fingers give 3.2 mA because
-* VDS is only 0.26 V against 0.53 V on the bias finger
+* 4.5 mA at VDS 0.32 V, gm/ID 12 at L 0.13 u (tt)
 xm2 od cascode source_cascode vss sg13_lv_nmos w=158.6u l=0.13u ng=65
 * gm/ID 10 at L 0.13 u, ID/W 20.5 uA/um, kept narrow because od sets the bandwidth
 xrload vdd od vss rppd w=2u l=6.8u
-* 910 ohm, carries 0.55 mA
+* 910 ohm, carries 0.52 mA
 xmbleed od bleed vdd vdd sg13_lv_pmos w=155.8u l=0.2u ng=91
-* gm/ID 5 at L 0.2 u, ID/W 29.2 uA/um, about 3 mA, few fingers to keep od light
+* gm/ID 5 at L 0.2 u, 4.0 mA, few fingers to keep od light
 
 * bleed bias
-* The bleed's gate sits at 3/4 of od through rhigh and is held at RF by xcbleed.
-* The bleed then takes what xm1 draws beyond the load's share, and od settles
-* near (vdd - VSG)/0.75 rather than at the difference of two mirrored currents.
+* The bleed's gate sits at 0.6 od through the rhigh divider and is held at RF
+* by xcbleed. The bleed then takes whatever xm1 draws beyond the load's share,
+* and od settles near (vdd - VSG)/0.6 (0.47 V at ss_hot, 0.96 V at ff_cold)
+* instead of at the difference of two mirrored currents times the load, which
+* left the cascode in triode at ss_hot.
 xrbleed_top od bleed vss rhigh w=1u l=10u
 xrbleed_bot bleed vss vss rhigh w=1u l=15u
 xcbleed bleed vdd cap_cmim w=36.5u l=36.5u
 
 * cascode bias
-* A separate low-VSG mirror feeds the replica, because the bleed mirror
-* would leave xmcref in triode at 1.08 V. The replica sits on 5.7 kohm so that
-* xm1 keeps about 0.26 V of VDS.
+* The replica sits on rhigh, whose falling resistance with temperature offsets
+* the rising reference current. xm1 keeps 0.23 to 0.36 V of VDS over the
+* corners, where rppd gave 0.15 V at ss_cold.
 xmcsink pcascode ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 xmcdiode pcascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
-* gm/ID 10 at L 0.2 u, ID/W 6.33 uA/um, 50 uA
+* gm/ID 10 at L 0.2 u, 62.5 uA
 xcpcascode pcascode vdd cap_cmim w=36.5u l=36.5u
 xmcref cascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 xmcreplica cascode cascode replica vss sg13_lv_nmos w=2.44u l=0.13u ng=1
@@ -54,8 +56,8 @@ xccascode cascode vss cap_cmim w=36.5u l=36.5u
 xcfollow od follow cap_cmim w=36.5u l=36.5u
 xrfollow vdd follow vss rhigh w=1u l=14u
 xmfollow vdd follow out vss sg13_lv_nmos w=206.8u l=0.13u ng=47
-* gm/ID 12 at L 0.13 u, ID/W 11.4 uA/um, 2.5 mA
+* 3.1 mA at tt
 xmsink out ib vss vss sg13_lv_nmos w=206.8u l=0.13u ng=47
-* 47:1 to the bias finger, 2.5 mA
+* 47:1 to the bias finger
 
 .ends lna

@@ -13,8 +13,11 @@ xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=3.42u l=0.2u ng=1
 * gm/ID 7 at L 0.2 u, ID/W 14.6 uA/um, 50 uA
 xmpcopy gate_cg pbias vdd vdd sg13_lv_pmos w=3.42u l=0.2u ng=1
 xmreplica gate_cg gate_cg replica vss sg13_lv_nmos w=7.42u l=0.13u ng=1
-xrreplica replica vss vss rppd w=1u l=19u
-* 5 kohm puts the common-gate source 0.25 V above vss
+xrreplica replica vss vss rhigh w=1u l=3.3u
+* 5 kohm puts the common-gate source 0.25 V above vss. rhigh rather than rppd,
+* because its falling resistance with temperature holds xmsink's VDS at
+* ss_cold, where the rppd replica let it fall to 0.14 V and the CG side lost
+* 1.1 dB against the CS side.
 xcgate gate_cg vss cap_cmim w=36.5u l=36.5u
 
 * common-gate side

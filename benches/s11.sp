@@ -1,7 +1,6 @@
 * felhr s11: input match from 0.8 to 1.7 GHz with the LO frozen in state 0
-* Also printed: the balun's balance with the mixer as its load, the side against
-* centre branch skew of the I mixer at 0.804 and 2.404 GHz, and the LNA's smallest
-* drain-source margin.
+* Also printed: the balun's balance with the mixer as its load and the LNA's
+* smallest drain-source margin.
 .include ../design/felhr.spice
 .include include/supplies.spice
 .include include/rf_source.spice
@@ -34,10 +33,5 @@ let rf_p = v(xdut.xcore.rf_p)
 let rf_n = v(xdut.xcore.rf_n)
 wrdata s11.dat v(rf_in) rf_p rf_n
 
-* branch voltage at the switch end of the 315 (side) and 000 (centre) strings
-ac lin 3 0.804e9 2.404e9
-let side = v(xdut.xcore.xbb.xmix.xi315.a)
-let centre = v(xdut.xcore.xbb.xmix.xi000.a)
-wrdata branch.dat side centre
 .endc
 .end

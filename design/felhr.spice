@@ -28,6 +28,8 @@ xtia_i ii_p ii_n i_p i_n fbi_p fbi_n vdd vss ib_tia_i tia
 xtia_q iq_p iq_n q_p q_n fbq_p fbq_n vdd vss ib_tia_q tia
 
 * wire loads, estimated
+* These are the routes between blocks. The mixer core's own LO buses and string
+* wiring are drawn, and signoff simulates them from its extraction.
 * LO nets: 120 um of Metal2 from the buffer row to the switch array
 xwg000 g000 vss cparasitic c=15f
 xwg045 g045 vss cparasitic c=15f

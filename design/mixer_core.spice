@@ -58,7 +58,8 @@ xd11 n11 n11 vss rsil w=1u l=7.3u
 xs_p rf_p a vss mixer_string_side
 xs_n rf_n b vss mixer_string_side
 
-* 12 fingers of 3u, Ron 34 ohm at VGS 0.9 V and vth 0.46 V (tt table), 3.4 % of R1
+* 12 fingers of 3u. Ron from an .op with the gate at vddlo and the channel at
+* 0.29 V: 33 ohm at tt (3.3 % of R1), 69 ohm at ss_cold, 22 ohm at ff_cold
 xm1 a lo out_p vss sg13_lv_nmos w=36u l=0.13u ng=12
 xm2 b lo out_n vss sg13_lv_nmos w=36u l=0.13u ng=12
 xm3 a lo_bar out_n vss sg13_lv_nmos w=36u l=0.13u ng=12

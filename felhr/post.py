@@ -106,10 +106,6 @@ def s11(folder):
     figures = [("s11_db", max(20 * np.log10(np.abs(reflection))))]
     amplitude, phase = balance(data["rf_p"][band], data["rf_n"][band])
     figures += [("balun_amplitude_imbalance_db", amplitude), ("balun_phase_imbalance_deg", phase)]
-    branch = dft.read_wrdata(folder / "branch.dat", ["frequency", "side", "centre"])
-    for frequency, side, centre in zip(branch["frequency"].real, branch["side"], branch["centre"]):
-        skew = branch_skew_ps(side, centre, frequency)
-        figures.append((f"branch_skew_{frequency / 1e6:.0f}mhz_ps", skew))
     return figures
 
 
@@ -119,11 +115,6 @@ def balance(positive, negative):
     phase = np.degrees(np.angle(positive / negative))
     error = np.abs(np.abs(phase) - 180)
     return float(amplitude.max()), float(error.max())
-
-
-def branch_skew_ps(side, centre, frequency):
-    """How much later the side branch's signal arrives than the centre branch's, ps."""
-    return -math.radians(wrap_deg(phase_deg(side) - phase_deg(centre))) / (2 * math.pi * frequency) * 1e12
 
 
 # bw

@@ -85,15 +85,10 @@ def test_s11_worst_point_and_balance(tmp_path):
     positive = np.full(10, 1.0 + 0j)
     negative = -np.full(10, 10 ** (-0.3 / 20)) * np.exp(1j * math.radians(4))
     write_wrdata(tmp_path / "s11.dat", {"frequency": frequency, "v(rf_in)": rf_in + 0j, "rf_p": positive, "rf_n": negative})
-    side = np.exp(-1j * 2 * math.pi * np.array([804e6, 2404e6]) * 1e-12)
-    write_wrdata(tmp_path / "branch.dat", {"frequency": np.array([804e6, 2404e6]), "side": side, "centre": np.ones(2) + 0j})
     found = figures(post.s11(tmp_path))
     assert found["s11_db"] == pytest.approx([20 * math.log10(0.4)], abs=1e-6)
     assert found["balun_amplitude_imbalance_db"] == pytest.approx([0.3], abs=1e-6)
     assert found["balun_phase_imbalance_deg"] == pytest.approx([4.0], abs=1e-6)
-    # side branch 1 ps late
-    assert found["branch_skew_804mhz_ps"] == pytest.approx([1.0], abs=1e-6)
-    assert found["branch_skew_2404mhz_ps"] == pytest.approx([1.0], abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.6), (0.6, 0.2)])

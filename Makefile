@@ -6,14 +6,19 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid chain test pytest signoff clean
+.PHONY: all gmid gds chain test pytest signoff mismatch crossings clean
 
-all: gmid chain
+all: gmid gds chain
 
 gmid: build/gmid/summary.txt
 
 build/gmid/summary.txt: felhr/gmid.py signoff/felhr.limits.toml
 	$(PYTHON) -m felhr.gmid --out build/gmid
+
+gds: build/gds/mixer_core.gds
+
+build/gds/mixer_core.gds: layout/mixer_core.py
+	$(PYTHON) layout/mixer_core.py --out $@
 
 # every bench once at one corner, as while designing
 chain:
@@ -23,10 +28,34 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; its last line is the verdict
-signoff: gmid
+signoff: gmid gds
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 test: pytest signoff
+
+# hr3 with the seeds of row hr3_mismatch at every corner, about two hours on 8 cores
+MISMATCH_CORNERS ?= tt ss_cold ss_hot ff_cold
+SAMPLES ?= 10
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+mismatch: gds
+	@status=0; \
+	$(SIGNOFF) sim signoff/felhr.toml hr3 --corner $(subst $(space),$(comma),$(strip $(MISMATCH_CORNERS))) \
+	  --samples $(SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
+	for corner in $(MISMATCH_CORNERS); do \
+	  for seed in $$(seq $(SAMPLES)); do \
+	    set -- $$(sed -n 's/^hr3_db = //p' build/mismatch/spec/hr3/$${corner}_sample_$$seed/post.log 2>/dev/null); \
+	    if [ $$# -eq 2 ]; then echo "$$corner sample $$seed: hr3_db I $$1 Q $$2"; \
+	    else echo "$$corner sample $$seed: no value"; status=1; fi; \
+	  done; \
+	done; \
+	exit $$status
+
+# crossing corners, once before the corners count as closed
+crossings: gds
+	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build

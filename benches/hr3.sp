@@ -10,6 +10,11 @@
 * one 4 MHz IF cycle, 250 ns, after 60 ns of settling
 .param f_if=4e6 t_settle=60n t_window=250n
 
+* KLU takes its order from the matrix structure. Sparse pivots by value, and in
+* mismatch sample 9 at ss_cold its order filled the matrix in eightfold, so a
+* transient took nearly four times as long for the same steps.
+.options klu
+
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 + i_p i_n q_p q_n vdd vddlo 0 felhr
 

@@ -121,6 +121,58 @@ TIA margins with and without the load
   (CI run at commit 40a83cb). Every other corner has its lowest margin with
   the load.
 
+Cost of hr3 at ss_cold
+  The review of the first landing (Design review) timed hr3 at about 10 CPU
+  minutes at tt and 20 to 36 at ss_cold, and the 804 MHz transient of
+  mismatch seed 9 at ss_cold alone at 33 minutes. The time step is not the
+  cause. At commit 310f9a5 the nominal ss_cold run takes fewer steps than
+  tt, and at both corners the step is cut only at the LO edges (the first
+  30 % of each 156 ps eighth of the LO period) and otherwise sits at the
+  5 ps ceiling, as 9 412 of the 14 981 steps in the first 60 ns at ss_cold do.
+
+  The cost is in the matrix factorization. We cut the deck that ``signoff sim
+  signoff/felhr.toml hr3 --corner ss_cold`` writes to ``tran 5p 60n 0 5p`` and
+  ran it with ngspice alone, nominal and as seed 9 (the mismatch model
+  sections and ``.option seed=9``, as signoff writes them for a sample):
+
+  ==================  ======  ==========  =======  ========  =====
+  Run, first 60 ns    Steps   Iterations  Fill-in  Factor s  CPU s
+  ==================  ======  ==========  =======  ========  =====
+  nominal, Sparse     15 364  53 520      3 395    7.3       92
+  seed 9, Sparse      15 364  53 227      26 474   246       353
+  seed 9, KLU         15 364  53 227      4 963    7.7       95
+  ==================  ======  ==========  =======  ========  =====
+
+  Sparse, ngspice's default solver, picks its pivots by value, and in this
+  sample its order fills the matrix in eightfold. KLU takes its order from
+  the matrix structure. With KLU the seed 9 run has the same steps, and its
+  node voltages agree with Sparse's to 0.1 nV.
+
+  We tried two changes on the whole deck. A 10 ps ceiling (``tran 10p 311n
+  0 10p``) took more steps, not fewer, 101 609 at tt and 98 514 at ss_cold in
+  the 804 MHz transient, so that run was stopped there. ``.options klu``
+  leaves steps and HR3 exactly where they were and is now in the deck. The
+  before rows come from ``signoff sim signoff/felhr.toml hr3 --corner C
+  --samples 0 -j 1`` at commit 310f9a5, and the KLU rows from ngspice on the
+  same decks with the hr3 deck changed as described. Other simulations
+  shared the machine, so CPU times vary by about 10 %.
+
+  ==============  ======  ===============  =============  ===============
+  Corner          Solver  Steps, 804/2404  CPU s          HR3 I/Q, dB
+  ==============  ======  ===============  =============  ===============
+  tt              Sparse  90 483/90 454    525/477        56.692/56.692
+  tt              KLU     90 483/90 454    481/496        56.692/56.692
+  ss_cold         Sparse  79 625/79 625    471/420        51.953/51.953
+  ss_cold         KLU     79 625/79 625    415/433        51.953/51.953
+  ss_cold seed 9  KLU     79 625/79 625    400/427        45.876/46.467
+  ==============  ======  ===============  =============  ===============
+
+  Through signoff with the KLU deck (``make mismatch MISMATCH_CORNERS=ss_cold
+  SAMPLES=2 JOBS=3``) the nominal ss_cold run gave the same 51.953 dB, and
+  seeds 1 and 2 took 79 625 steps in each transient and 426/586 and 417/622
+  CPU seconds on a busier machine. The 60 ns of settling stays, because the
+  post-processing reads the window from there.
+
 Left open at the corners
 ------------------------
 

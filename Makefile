@@ -6,9 +6,9 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds chain test pytest signoff mismatch crossings clean
+.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings clean
 
-all: gmid gds chain
+all: gmid extracted chain
 
 gmid: build/gmid/summary.txt
 
@@ -20,6 +20,13 @@ gds: build/gds/mixer_core.gds
 build/gds/mixer_core.gds: layout/mixer_core.py
 	$(PYTHON) layout/mixer_core.py --out $@
 
+# Magic's extraction of the drawn core, with parallel fingers merged for the chain
+extracted: build/extracted/mixer_core_merged.spice
+
+build/extracted/mixer_core_merged.spice: build/gds/mixer_core.gds design/mixer_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/mixer_core.toml -D merged= --out build/signoff/mixer_core.extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice $@
+
 # every bench once at one corner, as while designing
 chain:
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim signoff/felhr.toml $$bench --corner $(CORNER); done
@@ -28,7 +35,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; its last line is the verdict
-signoff: gmid gds
+signoff: gmid extracted
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 test: pytest signoff
@@ -40,7 +47,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-mismatch: gds
+mismatch: extracted
 	@status=0; \
 	$(SIGNOFF) sim signoff/felhr.toml hr3 --corner $(subst $(space),$(comma),$(strip $(MISMATCH_CORNERS))) \
 	  --samples $(SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
@@ -54,7 +61,7 @@ mismatch: gds
 	exit $$status
 
 # crossing corners, once before the corners count as closed
-crossings: gds
+crossings: extracted
 	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
 
 clean:

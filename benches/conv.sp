@@ -11,7 +11,8 @@
 .param f_if=3e6 t_settle=60n
 * reltol 1e-3 and a 20 ps step ceiling, against the project's 1e-4 and 5 ps, about halve
 * the steps and move the gain by under 0.02 dB (design notes, Benches)
-.options reltol=1e-3
+* KLU, because Sparse's pivot order can fill the matrix in (design notes, Benches)
+.options reltol=1e-3 klu
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 + i_p i_n q_p q_n vdd vddlo 0 felhr

@@ -3,37 +3,41 @@
 .subckt tia in_p in_n out_p out_n fb_p fb_n vdd vss ib
 
 * bias mirror
-* 12.5 uA a finger of 4.375 um: gm/ID 10 at L 0.5 u, ID/W 2.86 uA/um
+* 14.6 uA a finger of 4.375 um at tt: gm/ID 9 at L 0.5 u, ID/W 3.34 uA/um
 xmpb ib ib vdd vdd sg13_lv_pmos w=17.5u l=0.5u ng=4
-* 600 uA input tail
-xmtail tail ib vdd vdd sg13_lv_pmos w=210u l=0.5u ng=48
-* 900 uA each, of which 340 uA runs down Rf and R_sh
+* 854 uA input tail
+* 59 fingers, not 60, because the tail sits at a larger VDS than the CMFB tail.
+* Its current is then 3.75 times the CMFB tail's, the loads' 15:4 ratio to xmcd.
+xmtail tail ib vdd vdd sg13_lv_pmos w=258.125u l=0.5u ng=59
+* 1057 uA each, of which 351 uA runs down Rf and R_sh
 xmp2p out_p ib vdd vdd sg13_lv_pmos w=315u l=0.5u ng=72
 xmp2n out_n ib vdd vdd sg13_lv_pmos w=315u l=0.5u ng=72
-* 200 uA CMFB tail
+* 228 uA CMFB tail
 xmctail ctail ib vdd vdd sg13_lv_pmos w=70u l=0.5u ng=16
 
 * input pair
-* gm/ID 18 at L 0.5 u, ID/W 0.59 uA/um, 300 uA each, long for low flicker noise at 3 MHz
-xm1p d1p in_p tail tail sg13_lv_pmos w=510u l=0.5u ng=102
-xm1n d1n in_n tail tail sg13_lv_pmos w=510u l=0.5u ng=102
+* gm/ID 19.8 at L 0.4 u, ID/W 0.42 uA/um, 427 uA each (gm/ID 27.8 at ss_cold)
+* Wide for thermal and flicker noise at 3 MHz. At 1530 um and L 0.5 u the pair fell into
+* triode at ss_hot and the TIA margin at tt dropped by 20 degrees.
+xm1p d1p in_p tail tail sg13_lv_pmos w=1020u l=0.4u ng=204
+xm1n d1n in_n tail tail sg13_lv_pmos w=1020u l=0.4u ng=204
 
 * first-stage loads
-* gm/ID 8 at L 1 u, ID/W 8.9 uA/um, 300 uA, so VGS sits near that of xm2p and the CMFB mirror ratio holds
-xml2p d1p cmc vss vss sg13_lv_nmos w=33.6u l=1u ng=6
-xml2n d1n cmc vss vss sg13_lv_nmos w=33.6u l=1u ng=6
+* gm/ID 7.6 at L 1 u, ID/W 10.2 uA/um, 427 uA, so VGS sits near that of xm2p and the CMFB mirror ratio holds
+xml2p d1p cmc vss vss sg13_lv_nmos w=42u l=1u ng=15
+xml2n d1n cmc vss vss sg13_lv_nmos w=42u l=1u ng=15
 
 * second stage
-* gm/ID 16 at L 0.13 u, ID/W 4.25 uA/um, 540 uA
-xm2p out_p d1p vss vss sg13_lv_nmos w=128u l=0.13u ng=32
-xm2n out_n d1n vss vss sg13_lv_nmos w=128u l=0.13u ng=32
+* gm/ID 16.4 at L 0.13 u, ID/W 4.4 uA/um, 706 uA
+xm2p out_p d1p vss vss sg13_lv_nmos w=160u l=0.13u ng=40
+xm2n out_n d1n vss vss sg13_lv_nmos w=160u l=0.13u ng=40
 
 * Miller compensation
-* 0.87 pF for a GBW near 550 MHz, 870 ohm for a left-half-plane zero near 240 MHz
-xrzp d1p zp vss rsil w=2u l=250u
-xccp zp out_p cap_cmim w=24u l=24u
-xrzn d1n zn vss rsil w=2u l=250u
-xccn zn out_n cap_cmim w=24u l=24u
+* 1.18 pF and 595 ohm, loop crossover 213 MHz loaded and 329 MHz unloaded at tt
+xrzp d1p zp vss rsil w=2u l=170u
+xccp zp out_p cap_cmim w=28u l=28u
+xrzn d1n zn vss rsil w=2u l=170u
+xccn zn out_n cap_cmim w=28u l=28u
 
 * output common-mode sense
 * 20 kohm rppd units divide the output common mode by two, with matched caps across them
@@ -53,15 +57,15 @@ xrr4 ref vss vss rppd w=1u l=77.5u
 xcref ref vss cap_cmim w=25u l=25u
 
 * CMFB error amplifier
-* gm/ID 14 at L 0.3 u, ID/W 1.87 uA/um, 100 uA a side
+* gm/ID 12.7 at L 0.3 u, ID/W 2.1 uA/um, 114 uA a side
 * Half of the sense side is gated by ref, which halves the CM loop gain without
 * moving any bias point. The dummy diode gives xmc2 the same VDS as xmc1.
 xmc1 cmc sense ctail ctail sg13_lv_pmos w=27u l=0.3u ng=6
 xmc1ref cmc ref ctail ctail sg13_lv_pmos w=27u l=0.3u ng=6
 xmc2 dummy ref ctail ctail sg13_lv_pmos w=54u l=0.3u ng=12
-* one third of a load, gm/ID 8 at L 1 u
-xmcd cmc cmc vss vss sg13_lv_nmos w=11.2u l=1u ng=2
-xmcdummy dummy dummy vss vss sg13_lv_nmos w=11.2u l=1u ng=2
+* 4 of a load's 15 fingers, 115 uA, gm/ID 7.6 at L 1 u
+xmcd cmc cmc vss vss sg13_lv_nmos w=11.2u l=1u ng=4
+xmcdummy dummy dummy vss vss sg13_lv_nmos w=11.2u l=1u ng=4
 
 * feedback network
 * Rf 880 ohm, Cf 6.9 pF, pole 26 MHz at tt

@@ -33,10 +33,10 @@ its item stands in ``signoff/pending``.
      - blocking
      - R1 near 1 kohm, and one shorted dummy unit on each inner node of the
        centre string to match the side string's R.C.
-     - ``s11`` prints ``branch_skew_*_ps`` from the frozen-switch .ac at 0.804
-       and 2.404 GHz; ``hr3`` at every corner. The extracted core is not drawn
-       yet.
-     - schematic only
+     - The core bench in ``signoff/mixer_core.toml`` (``core_skew_i``,
+       ``core_skew_q`` and the weight rows) on the extracted core at every
+       corner; ``hr3`` at every corner on the chain with the extracted core.
+     - yes
    * - 3
      - Driving the bw bench through the RF coupling capacitors puts the 1 MHz
        reference 25 dB down.
@@ -56,8 +56,9 @@ its item stands in ``signoff/pending``.
        half its design value or the start-up branch carries over 1 % of the
        reference, and holds the LO static in state 0.
      - ``startup``, and ``tests/test_post.py`` for the dead reference and the
-       branch left on. The planted fault and the 10 ns and 100 us ramps are
-       not written yet.
+       branch left on. The 10 ns and 100 us ramps ran once (design notes).
+       The planted fault that opens the start-up branch is not caught and is
+       a listed miss (design notes, The start-up fault is not caught).
      - partly
    * - 5
      - The bandwidth budget used the Rf Cf pole alone, which falls to 14 MHz
@@ -81,10 +82,9 @@ its item stands in ``signoff/pending``.
      - major
      - A PMOS bleed carries 2.65 of the 3.2 mA beside the load.
      - ``s11`` prints ``lna_margin_v``, the smallest VDS - VDSAT of the LNA's
-       signal devices. It reads -0.054 V at ss_hot, which stays open in
-       ``signoff/pending`` for the corner tuning. Compression at ss_hot is not
-       run yet.
-     - partly
+       signal devices, +0.008 V or more at the locked corners after the bias
+       change. Compression at ss_hot is finding 16.
+     - yes
    * - 8
      - A worst taken across paths picks the path that leaks least, and power
        written as the mean of two supplies is halved.
@@ -129,3 +129,123 @@ Second review
        for I and Q, and the rows judge the worse. The unloaded case is the
        worse at ss_hot (51.7 against 61.7 degrees).
      - yes
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 10
+     - Gain fell 5.3 dB from tt to ss_cold, taking S11 to -6.33 dB and NF to
+       9.16 dB there. The reference current falls from 52 to 32 uA at
+       ss_cold, and replica voltages made as that current times an rppd took
+       the LNA's input device to 0.15 V of VDS and halved the balun's CG
+       current. The plan's 1.2 dB spread did not count the falling current.
+     - blocking
+     - LNA reference at 62.5 uA, bleed biased from od through a divider,
+       cascode and balun replicas on rhigh, LNA Rf 450 ohm, TIA input pair
+       doubled (design notes, Corners).
+     - ``s11``, ``nf`` and ``conv`` at every corner in CI.
+     - yes
+   * - 11
+     - The LNA's cascode was 54 mV inside triode at ss_hot.
+     - major
+     - As 10. od now sits near (vdd - VSG)/0.6.
+     - ``s11`` prints ``lna_margin_v`` at every corner. Compression at ss_hot
+       is in the review of the LNA change below.
+     - yes
+   * - 12
+     - The ten mismatch seeds of hr3 ran at tt only.
+     - major
+     - ``make mismatch`` runs them at ss_cold, ss_hot and ff_cold.
+     - ``make mismatch``, figures in the design notes.
+     - see notes
+   * - 13
+     - The balun's amplitude imbalance was 1.09 dB at ss_cold.
+     - minor
+     - Balun replica on rhigh: 0.81 dB at ss_cold. Still above 0.5 dB, and
+       listed in ``signoff/pending``.
+     - ``s11`` prints the imbalance at every corner.
+     - yes
+   * - 14
+     - The switch Ron in the mixer's comment was scaled, not simulated.
+     - minor
+     - One .op: 33 ohm at tt, 69 ohm at ss_cold; comment corrected.
+     - Design notes, Switch on-resistance.
+     - yes
+   * - 15
+     - hr3 at ss_cold took up to 33 minutes for one transient of one seed.
+     - major
+     - The cause is Sparse's pivot order, which filled the matrix in eightfold
+       in that sample. hr3 and conv run on KLU, with the same steps and HR3.
+     - Design notes, Cost of hr3 at ss_cold.
+     - yes
+
+Review of the LNA and balun bias change
+---------------------------------------
+
+The change to the LNA's bias (bleed from a divider of od, rhigh replicas) was
+read against the specification by a reviewer who had no part in it, with
+operating points, .ac, .noise and two-tone transients at the locked corners and
+at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 16
+     - Two tones at 1.00 and 1.01 GHz with the LO frozen give an IIP3 at od of
+       -6.4 dBm at tt and -9.3 dBm at ss_hot against the LNA's -5 dBm budget,
+       and -12.0 dBm at the balun output at ss_hot against -10.5 dBm. P1dB at
+       ss_hot is near -19 dBm, where xm2 and then xm1 enter triode.
+     - major
+     - None yet. The binding -15 dBm row is the model's, which is not built;
+       the chain comes to about -12.5 dBm by the budget.
+     - The model bench and ``make twotone``, not built yet (``model`` in
+       ``signoff/pending``).
+     - no
+   * - 17
+     - At ss, 1.08 V, 105 C with bcs passives, at ff 1.08 V 105 C and at tt
+       1.08 V 105 C, xm1 or xm2 end 11 to 17 mV inside triode, because
+       xmcref, which feeds the cascode replica, is in triode. Gain at od is
+       1.8 dB lower there than at ss_hot.
+     - minor
+     - None. A wider xmcref did not help, because the cascode gate wants to
+       sit above vdd minus any device's VDSAT there. Listed as
+       ``lna_headroom_crossings``.
+     - ``make crossings`` with ``lna_margin_v``.
+     - see notes
+   * - 18
+     - At ff, 1.08 V, 105 C with bcs passives the balun's amplitude imbalance
+       is 1.02 dB (0.36 dB with the old rppd replica).
+     - minor
+     - None. Listed as ``balun_balance``.
+     - ``make crossings`` prints the imbalance.
+     - see notes
+   * - 19
+     - With the extracted core the s11 deck probed ``xmix.xi315.a``, which
+       the flat extracted netlist does not have, so s11 gave no value.
+     - blocking
+     - The branch skew moved from s11 to the core bench in mixer_core.toml,
+       which judges it on the extracted core at every corner.
+     - ``core_skew_i`` and ``core_skew_q`` in ``signoff/mixer_core.toml``.
+     - yes
+
+Found workable in the same review: the bleed's DC loop (152 to 157 degrees of
+margin at a 0.3 to 1.3 MHz crossover, a single operating point), start-up from
+the 1 us ramp, the rhigh resistors' noise (under 0.02 dB), and S11 of -10.3 dB
+or better over 17 corners and crossings.

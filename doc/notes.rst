@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Short notes on what failed on the way to the first-cut chain, each with its
-cause and the fix that went in. Figures are at tt unless a corner is named.
+Short notes on what failed on the way, each with its cause and the fix that
+went in. Figures are at tt unless a corner is named.
 
 LNA
 ---
@@ -173,29 +173,122 @@ Cost of hr3 at ss_cold
   CPU seconds on a busier machine. The 60 ns of settling stays, because the
   post-processing reads the window from there.
 
-Left open at the corners
-------------------------
+Corners
+-------
 
-The first cut was sized at tt. The CI run at commit 40a83cb met every row
-there, and left these at the other corners, each listed in ``signoff/pending``
-for the corner tuning that comes next.
+Where the gain went at ss_cold
+  At commit 310f9a5 the gain from rf_in to the balun's differential output
+  (mean over 0.8 to 1.7 GHz, .ac with the LO frozen) was 22.1 dB at tt and
+  16.8 dB at ss_cold, and the chain's conversion gain fell from 26.0 to
+  20.7 dB. An .op of the chain at both corners put the cause in the bias. The
+  constant-gm reference holds the gm of its own L = 1 um device (0.63 mS at
+  tt, 0.56 mS at ss_cold with an rppd 9 % higher), but its current falls from
+  52 to 32 uA, and every copy follows. The LNA lost 2.8 dB of it. Its input
+  device fell from 3.34 to 1.64 mA, partly because the cascode replica set
+  xm1's VDS as the reference current times an rppd, which put it at 0.15 V
+  instead of 0.26 V. The balun lost 2.9 dB on its CG side, where the sink's VDS
+  is made the same way and fell to 0.14 V, halving the CG current. The LNA's od
+  level was the difference of two mirrored currents times the load, 0.64 V at
+  tt, 0.77 V at ss_cold and 0.37 V at ss_hot, which is why the cascode left
+  saturation at ss_hot.
 
-S11 at ss_cold
-  -6.33 dB against at most -8 (-11.40 at tt). The LNA's input match comes from
-  the gm of its input device, which falls at ss, 1.08 V and -40 C.
+Attempts on the bias
+  Each was run with ``signoff sim`` on s11, nf or an .ac of the chain at the
+  four corners, on the schematic mixer.
 
-Noise figure at ss_cold
-  9.16 dB on I against at most 9 (6.30 at tt). The TIA's share of the noise
-  factor rises from 0.37 to 0.53 as the gain ahead of it falls by 5 dB.
+  1. The reference resistor, the LNA load and the balun loads all in rsil, so
+     that gm and load share one temperature coefficient and the current stays
+     near constant over temperature. The current at ss_cold rose to 41 uA, but
+     fell to 41 uA at ss_hot too, and S11 at 1.7 GHz went to -7.9 dB at
+     ss_cold and -6.8 dB at ss_hot. Dropped.
+  2. The reference core at L = 0.13 um, a unit of the LNA's input device. The
+     current at ss_cold stayed at 31 uA. Dropped.
+  3. The LNA without its cascode, the bleed a diode at DC through rhigh. S11
+     was met everywhere (-8.87 dB worst), but without the cascode the gain at
+     od fell by 3.7 dB, the balun output was 15.0 dB down from rf_in at
+     ss_cold, and NF rose to 10.6 dB there. Dropped.
+  4. A resistor in place of the balun's CG sink. It tracks the replica at any
+     VDS, but it loaded the follower and the gain at ss_cold did not move.
+     Dropped.
+  5. Kept: the LNA's reference current up from 50 to 62.5 uA, the bleed's gate
+     biased at 0.6 od through an rhigh divider so that od sits near
+     (vdd - VSG)/0.6 whatever the two mirrors do, the cascode replica on
+     rhigh, whose falling resistance with temperature offsets the rising
+     current, and the LNA's Rf down from 550 to 450 ohm, because the input
+     resistance rose to 109 ohm at 1.7 GHz and ss_cold as the gain at od
+     rolled off. The balun's replica moved to rhigh as well.
 
-LNA headroom at ss_hot
-  The smallest VDS - VDSAT of the LNA's signal devices is -0.054 V at ss_hot
-  (0.098 V at tt), so one device leaves saturation there. No row reads it yet,
-  but headroom is budgeted at ss_hot.
+  With these (``signoff sim signoff/felhr.toml s11 nf --corner
+  tt,ss_cold,ss_hot,ff_cold`` at commit d4ccb0c, schematic mixer) S11 is
+  -17.2, -10.3, -12.6 and -14.3 dB and NF 6.06 to 8.49 dB, worst at ss_cold,
+  where the TIA is still half the noise factor. conv at tt and ss_cold (commit
+  e7bc1f4) gave 26.7 and 23.5 dB of gain and 29.3 mW at tt. The balun's worst
+  amplitude imbalance went from 1.09 to 0.81 dB, still above the plan's 0.5 dB,
+  because the CG sink's VDS still moves with the reference current.
 
-Power at ff_cold
-  At ff_cold, with both supplies at 1.32 V, the receiver draws 32.8 mW. The
-  power row is judged at tt alone (27.3 mW), so this is noted and not listed.
+The start-up fault is not caught
+  The planted fault opens the start-up branch of bias_gen (the start-up
+  device's drain on a misspelled net). The startup row still reads 3.23 us at
+  tt and 6.47 us at ss_cold under it, against 2.95 and 5.04 us without it
+  (``signoff sim ... startup`` on a patched copy of commit e7bc1f4). The
+  reference leaves its zero state by itself. An .op with a .nodeset at zero
+  current converges to the live point with and without the branch, and a run
+  from the zero state with the supplies already up starts as well, because the
+  subthreshold currents of the K = 4 core give a loop gain above one at zero
+  current. We found no bench that fails without the branch and keeps the
+  design as it is, so the fault stays listed as a miss in signoff/pending.
+
+Supply ramps of 10 ns and 100 us
+  The startup deck with its ramps changed to 10 ns and 100 us (copies of the
+  deck on commit 0fefee5, ``signoff sim`` at ss_cold and ff_cold) settled at
+  4.45 and 1.90 us from the start of the 10 ns ramp, and at 98.2 and 98.0 us
+  from the start of the 100 us ramp, that is before the supply itself is
+  within 2 % of its end value. The start-up branch ends at 9e-7 % and
+  7e-5 % of the reference.
+
+Switch on-resistance
+  An .op of one side switch (12 fingers of 3 um, gate at vddlo, channel at
+  0.29 V) gives 33 ohm at tt, 69 ohm at ss_cold, 63 ohm at ss_hot and 22 ohm at
+  ff_cold. The earlier comment said 34 ohm, scaled from another width.
+
+TIA noise
+  After the bias changes NF was 8.49 dB at ss_cold, with the TIA half of the
+  noise factor, and of the TIA's own noise the input pair was 45 %, the
+  first-stage loads 28 %, Rf 12 % and R_sh 12 %. The pair went to 1020/0.4 um
+  at 427 uA a side (gm/ID 19.8 at tt), the tail to 59 fingers so that its
+  ratio to the CMFB tail matches the loads' 15:4 to the CMFB diode, the second
+  stage a quarter wider for the pair's VDS at ss_hot, and the Miller network
+  to 1.18 pF and 595 ohm. NF at ss_cold is 7.65 dB, the TIA's differential
+  margin 50.4 degrees at ff_cold, and power at tt 29.65 mW (``signoff sim
+  signoff/felhr.toml nf bw loops`` at four corners and ``conv`` at tt, on
+  commit 3e551bb of the same tree, schematic mixer). A 1530/0.5 um pair reached
+  7.47 dB but put the pair in triode at ss_hot and the margin at 48 degrees at
+  ff_cold. Replacing R_sh with a current sink is the remaining lever and was
+  not taken.
+
+Layout
+------
+
+Coupling between sections
+  The first extraction of the drawn core gave a weight error of 0.64 % on I and
+  1.70 % on Q against the 0.2 % budget. Removing classes of extracted
+  capacitors traced it to 0.1 to 3.4 fF between the string ends of different
+  sections, where an idle section's end follows the RF voltage and couples into
+  the conducting one. Grounded Metal3 between the string-end tracks, a track
+  order in which no riser crosses another net's track, all strings ending on
+  one side, grounded Metal2 fins between switches and Metal1 shields between
+  columns brought it to 0.165 to 0.175 %, of which 0.174 % is the 12:17 unit
+  count itself.
+
+Cost of the extracted core in the chain
+  Magic writes each of the core's 384 switch fingers as its own device. With
+  that netlist a conv transient at tt had not finished its first 394 ns after
+  36 CPU minutes, and a 10 ns run of the same deck took 58 s on KLU and over
+  six minutes on Sparse. Fingers on the same gate, bulk and diffusion nets are
+  now merged back into one multi-finger device (``layout/merge_fingers.py``,
+  which keeps every capacitor and sums widths, areas and perimeters), which
+  mixer_core.toml checks by LVS against the schematic. The same 10 ns run then
+  takes 24.7 s, against 21.8 s for the schematic chain. conv runs on KLU too.
 
 CI run time
 -----------

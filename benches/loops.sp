@@ -9,6 +9,10 @@
 .include include/lo_frozen.spice
 .include include/baseband_load.spice
 
+* 1e12 ohm on every node for the operating point with the extracted core, as in
+* the nf deck (design notes, nf with the extracted core)
+.options rshunt=1e12
+
 .param vdd=1.2 vddlo=1.2 state=0
 .param a_rf=0 ac_rf=0 f_rf=1e9
 

@@ -10,6 +10,12 @@
 .include include/lo_frozen.spice
 .include include/baseband_load.spice
 
+* Magic ties floating pieces of the core's metal to ground through 1e15 ohm, and
+* with two copies of the chain the operating point then crawls through gmin
+* stepping for over ten minutes. A 1e12 ohm shunt on every node settles it in
+* seconds, and its noise current is 4kT/1e12.
+.options rshunt=1e12
+
 .param vdd=1.2 vddlo=1.2 state=0
 .param a_rf=0 ac_rf=1 f_rf=1e9
 * balun output resistance at 1 GHz, mixer removed

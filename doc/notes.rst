@@ -290,8 +290,47 @@ Cost of the extracted core in the chain
   mixer_core.toml checks by LVS against the schematic. The same 10 ns run then
   takes 24.7 s, against 21.8 s for the schematic chain. conv runs on KLU too.
 
+Runs outside CI
+---------------
+
+Mismatch at ss_cold
+  ``make mismatch MISMATCH_CORNERS=ss_cold JOBS=5`` on a copy of commit
+  e6de240 (extracted core) was stopped after its first batch, because the
+  machine was shared with a CI run and the session's time ran out. Nominal
+  ss_cold gave 52.32 and 51.26 dB (I and Q), and samples 1 to 4 gave 50.11 and
+  53.15, 54.98 and 49.72, 54.64 and 56.95, and 46.20 and 49.62 dB. The worst,
+  46.20 dB, clears the 34 dB row, and one of four samples is near the 45 dB
+  stretch row. Samples 5 to 10 at ss_cold and every sample at ss_hot and
+  ff_cold have not run, which ``signoff/pending`` lists.
+
+Crossings
+  ``make crossings`` on a copy of commit e6de240 was stopped inside its conv
+  runs, before any figure was printed, for the same reason. It has not run and
+  stays listed. The review of the LNA bias change ran operating points, .ac and
+  S11 at the crossings with its own decks (design review, LNA and balun bias
+  change), which found S11 of -10.3 dB or better and gain at the balun output
+  of at least 18.7 dB there.
+
+nf with the extracted core
+  The nf deck holds two copies of the chain. With the extracted core its
+  operating point crawled through gmin stepping for over 11 CPU minutes at
+  each corner, because Magic ties floating metal to ground through 1e15 ohm.
+  ``.options rshunt=1e12`` in the nf deck brings it under a minute, and NF at
+  tt reads 6.02 dB against 5.99 dB on the schematic core.
+
 CI run time
 -----------
+
+The ``.ci/run`` of this session, on a clean clone of commit e6de240 with an
+empty HOME, was stopped after 94 minutes inside the hr3 mismatch samples. It
+shared the eight cores with ``make mismatch`` (five jobs) and ``make
+crossings`` (three jobs), so the load stood near 16 to 19, and the hr3 run at
+ff_cold ran past its 60-minute limit. Its wall time says nothing about an
+unshared run. conv and hr3 now allow 90 minutes each. With the finger merge a
+chain transient costs about 1.1 times the schematic's (Layout, Cost of the
+extracted core in the chain), so an unshared run is expected near the 1662 s
+of the last landing plus the extra hr3 and conv time, but that was not
+measured here.
 
 The CI run at commit 40a83cb (``.ci/run`` on a clean clone with an empty HOME,
 eight cores, ``signoff run -j 8``) took 1594 s of wall time, 1572 s of it in

@@ -15,37 +15,27 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run`, which calls `signoff run signoff/felhr.toml`) at commit 40a83cb, on the schematic netlist with estimated wire loads; nothing is drawn or extracted yet. Where a figure is printed for I and Q, the worse of the two is given. The worst case is taken over tt, ss_cold, ss_hot and ff_cold, and for HR3 also over ten fixed-seed mismatch samples at tt.
+The figures below come from three runs of this session on commit e6de240 and its successors, which changed no circuit. conv and hr3 come from a `.ci/run` on a clean clone of e6de240, which simulates the extracted mixer core inside the otherwise schematic chain. That run was stopped after 94 minutes, before its other benches, its faults and mixer_core.toml had run, because mismatch and crossing runs shared the machine with it (design notes, CI run time). s11, bw, nf, loops and startup come from `signoff sim signoff/felhr.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the same design with the extracted core, nf and loops after their decks gained a 1e12 ohm shunt for the operating point (design notes, nf with the extracted core); loops ran at tt and ss_hot only, and its ff_cold figures come from the TIA sizing runs on the schematic core (design notes, TIA noise). The core's own rows come from `signoff run signoff/mixer_core.toml` on commit dea889c, whose layout and schematic are unchanged since. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 also over the ten mismatch samples at tt that finished.
 
-| Figure | Limit | tt | Worst | Bench |
+| Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
-| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.42 dB | 18.85 dB, ss_cold | conv |
-| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 26.02 dB | 20.72 dB, ss_cold | conv |
-| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 27.28 mW | (tt only) | conv |
-| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -11.40 dB | -6.33 dB, ss_cold (missed) | s11 |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 56.69 dB | 51.95 dB, ss_cold | hr3 |
-| HR3 over mismatch (hr3_db) | at least 34 dB | | 46.12 dB, tt sample 8 | hr3 |
-| Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.03 MHz | 15.97 MHz, ss_hot | bw |
-| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.30 dB | 9.16 dB, ss_cold (missed) | nf |
-| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 138.0 deg | 133.7 deg, ss_cold | loops |
-| TIA differential phase margin, loaded and unloaded (tia_pm_deg) | at least 45 deg | 59.4 deg | 51.7 deg, ss_hot unloaded | loops |
-| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 67.4 deg | 61.1 deg, ff_cold | loops |
-| Start-up time (ready_us) | at most 10 us | 3.55 us | 5.23 us, ss_cold | startup |
+| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.79 dB | 20.91 dB, ss_cold | conv, extracted core |
+| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 26.02 dB | 22.84 dB, ss_cold | conv, extracted core |
+| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.06 mW | (tt only) | conv, extracted core |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 56.89 dB | 51.26 dB, ss_cold (ff_cold timed out in the loaded run) | hr3, extracted core |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 50.71 dB, sample 1 (samples 2 to 10 were stopped) | hr3, extracted core |
+| HR3 over mismatch at ss_cold, outside CI | at least 34 dB | | 46.20 dB, sample 4 of samples 1 to 4 | make mismatch, extracted core |
+| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -17.23 dB | -10.30 dB, ss_cold | s11, extracted core |
+| Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.31 MHz | 16.08 MHz, ss_hot | bw, extracted core |
+| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.02 dB | 7.65 dB, ss_cold | nf, extracted core |
+| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 147.0 deg | 145.7 deg, ss_hot (tt and ss_hot only) | loops, extracted core |
+| TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.4 deg, ff_cold, schematic core | loops |
+| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.3 deg | 60.1 deg, ff_cold, schematic core | loops |
+| Start-up time (ready_us) | at most 10 us | 2.93 us | 5.01 us, ss_cold | startup, extracted core |
+| Core weight error against sqrt 2 | at most 0.2 % | | 0.173 %, ss_cold | core, extracted core alone |
+| Core side against centre skew at 2.404 GHz | at most 2 ps | | 0.66 ps, ss_hot | core, extracted core alone |
 
-The same run also printed these figures, which no row judges:
-
-| Figure | tt | Worst | Bench |
-|---|---|---|---|
-| I/Q phase at 1 GHz (gain_iq_phase_deg) | 90.00 deg | 89.99 deg, ss_hot | conv |
-| Balun amplitude imbalance with the mixer load | 0.19 dB | 1.09 dB, ss_cold | s11 |
-| Balun phase imbalance with the mixer load | 3.87 deg | 4.56 deg, ss_hot | s11 |
-| Side against centre branch skew at 2.404 GHz | 0.026 ps | 0.034 ps, ss_hot | s11 |
-| Smallest LNA VDS - VDSAT (lna_margin_v) | 0.098 V | -0.054 V, ss_hot | s11 |
-| Rf Cf pole (rfcf_pole_mhz) | 26.0 MHz | 16.7 MHz, ss_hot | bw |
-| TIA share of the noise factor, I (nf_i_share_tia) | 0.37 | 0.53, ss_cold | nf |
-| Start-up branch current, share of the reference | 0.0004 % | 0.002 %, ss_hot | startup |
-
-The two missed rows and the LNA headroom at ss_hot are listed in signoff/pending, with the model, the mixer core's layout and the planted faults, which are not built yet. The verdict of that run is SIGNOFF OPEN.
+Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW. The power row is judged at tt alone. The verdict that CI gives is SIGNOFF OPEN while the model, its rows and its fault, the uncaught start-up fault and the items of signoff/pending stand.
 
 ## Ports
 
@@ -60,24 +50,34 @@ The two missed rows and the LNA headroom at ss_hot are listed in signoff/pending
 
 Each baseband output may be loaded with at most 5 pF to vss, and each pair with no less than 10 kohm between its two outputs. Every bench places this load, and the TIA's loop margins are taken with it and again without its capacitance.
 
+## Mixer core layout
+
+The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, I and Q columns alternate so that each path's side and centre strings share a centroid, the switches sit in one row under their sections, and the eight LO phases run on equal-length buses with a grounded bus on each side. signoff/mixer_core.toml checks it with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device, so layout/merge_fingers.py merges the fingers of each switch back into one device, which LVS checks against the schematic, and every chain bench in signoff/felhr.toml simulates that extracted core. The rest of the chain is schematic with estimated wire loads.
+
+![Mixer core layout](doc/mixer_core_layout.png)
+
+felhr has no enable, register or calibration, so there is no logic, no OpenROAD flow and no logic fault.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | One hand-written SPICE subcircuit a block, and felhr.spice, the top level with its estimated wire loads |
+| layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
 | felhr/ | Python: gm/ID tables, coherent DFT and the post-processing of every bench |
-| signoff/ | felhr.toml, the copied limits and the pending list |
-| tests/ | pytest tests of the DFT and post-processing, with their inputs in tests/cases/ |
-| doc/ | Design review and design notes |
+| signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
+| sweeps/ | crossings.toml, the crossing corners, run by `make crossings` and never by CI |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | Design review, design notes and the layout plot |
 
 ## Set-up and checks
 
-The project needs the `signoff` command, which judges the benches at every corner of the limits file. Only SIGNOFF PASS on the last line of its output is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, which judges the benches at every corner of the limits file. Only SIGNOFF PASS on the last line of its output is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ```
-python3 -m pip install numpy pytest
+python3 -m pip install numpy pytest gdstk
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner.
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. Two longer runs stay outside CI: `make mismatch` runs the ten hr3 mismatch seeds at every corner (about an hour on 8 cores), and `make crossings` runs the shortest benches at the crossing corners.

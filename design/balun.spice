@@ -14,10 +14,10 @@ xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=3.42u l=0.2u ng=1
 xmpcopy gate_cg pbias vdd vdd sg13_lv_pmos w=3.42u l=0.2u ng=1
 xmreplica gate_cg gate_cg replica vss sg13_lv_nmos w=7.42u l=0.13u ng=1
 xrreplica replica vss vss rhigh w=1u l=3.3u
-* 5 kohm puts the common-gate source 0.25 V above vss. rhigh rather than rppd,
-* because its falling resistance with temperature holds xmsink's VDS at
-* ss_cold, where the rppd replica let it fall to 0.14 V and the CG side lost
-* 1.1 dB against the CS side.
+* 5 kohm puts the common-gate source 0.25 V above vss at tt. rhigh rather
+* than rppd, because its resistance rises at cold and lifts xmsink's VDS at
+* ss_cold to 0.18 V, where the rppd replica let it fall to 0.14 V and the CG
+* side lost 1.1 dB against the CS side.
 xcgate gate_cg vss cap_cmim w=36.5u l=36.5u
 
 * common-gate side

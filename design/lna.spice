@@ -39,8 +39,10 @@ xcbleed bleed vdd cap_cmim w=36.5u l=36.5u
 
 * cascode bias
 * The replica sits on rhigh, whose falling resistance with temperature offsets
-* the rising reference current. xm1 keeps 0.23 to 0.36 V of VDS over the
-* corners, where rppd gave 0.15 V at ss_cold.
+* the rising reference current. xm1 keeps 0.23 to 0.36 V of VDS at the four
+* signoff corners, where rppd gave 0.15 V at ss_cold. Note that xmcref itself
+* is in triode at tt and ss_hot, so there the cascode gate follows vdd rather
+* than the replica, and at ss with bcs passives and 105 C xm1 gets only 0.18 V.
 xmcsink pcascode ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 xmcdiode pcascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 * gm/ID 10 at L 0.2 u, 62.5 uA

@@ -226,17 +226,29 @@ Attempts on the bias
   amplitude imbalance went from 1.09 to 0.81 dB, still above the plan's 0.5 dB,
   because the CG sink's VDS still moves with the reference current.
 
-The start-up fault is not caught
+The supply ramp started the reference
   The planted fault opens the start-up branch of bias_gen (the start-up
-  device's drain on a misspelled net). The startup row still reads 3.23 us at
-  tt and 6.47 us at ss_cold under it, against 2.95 and 5.04 us without it
-  (``signoff sim ... startup`` on a patched copy of commit e7bc1f4). The
-  reference leaves its zero state by itself. An .op with a .nodeset at zero
-  current converges to the live point with and without the branch, and a run
-  from the zero state with the supplies already up starts as well, because the
-  subthreshold currents of the K = 4 core give a loop gain above one at zero
-  current. We found no bench that fails without the branch and keeps the
-  design as it is, so the fault stays listed as a miss in signoff/pending.
+  device's drain on a misspelled net). At first the startup row still read
+  3.23 us at tt and 6.47 us at ss_cold under it, against 2.95 and 5.04 us
+  without it (``signoff sim ... startup`` on a patched copy of commit
+  e7bc1f4), so the fault was not caught. The same patched run at tt on
+  commit ffc21aa, with the bias nodes written out, shows why. During the 1 us ramp vbp fell
+  behind vdd (19 mV at 0.1 us, 0.16 V at 0.5 us) while vbn rose, because the
+  gate line of the PMOS mirror has capacitance to the NMOS drains as well as
+  to vdd. The core was therefore never in its zero state, and it reached its
+  full current at 0.9 us, before the ramp ended. The start-up branch was
+  hardly needed, and a slower or noisier supply edge would not give the same
+  help.
+
+  Each bias line now has a 1.9 pF MIM capacitor to its own rail (vbp to vdd,
+  vbn to vss), which also low-passes the mirrors' gate lines.
+  The ramp no longer moves the gate lines, and the start-up branch does the
+  work. At commit 15dedfa (``signoff sim signoff/felhr.toml startup --corner
+  tt,ss_cold,ss_hot,ff_cold --samples 0``) the design settles in 3.05, 5.12,
+  3.60 and 2.19 us, against 2.93 and 5.01 us at tt and ss_cold before. With the
+  branch open the reference reaches its current only at 11.45 us at tt and
+  5.58 us at ss_hot, and at ss_cold and ff_cold it is still dead at 12 us
+  (0.23 nA and 13 nA), so the startup row fails and the fault is caught.
 
 Supply ramps of 10 ns and 100 us
   The startup deck with its ramps changed to 10 ns and 100 us (copies of the
@@ -244,7 +256,9 @@ Supply ramps of 10 ns and 100 us
   4.45 and 1.90 us from the start of the 10 ns ramp, and at 98.2 and 98.0 us
   from the start of the 100 us ramp, that is before the supply itself is
   within 2 % of its end value. The start-up branch ends at 9e-7 % and
-  7e-5 % of the reference.
+  7e-5 % of the reference. With the bias line capacitors the review of that
+  change ran the same ramps again and got 4.47, 1.91, 98.19 and 98.01 us
+  (Design review, Review of the bias line capacitors).
 
 Switch on-resistance
   An .op of one side switch (12 fingers of 3 um, gate at vddlo, channel at

@@ -173,6 +173,38 @@ Cost of hr3 at ss_cold
   CPU seconds on a busier machine. The 60 ns of settling stays, because the
   post-processing reads the window from there.
 
+Cost of hr3 with the extracted core
+  With the extracted core the CI run on record for commit ffc21aa took
+  5 253 s, most of it in hr3, whose 804 MHz and 2.404 GHz transients each took
+  80 000 to 90 000 steps at 13 to 17 ms a step on a full machine. Cut to its
+  first 20 ns, the deck costs 17.4 ms a step with the extracted core and
+  13.5 ms with the schematic one, for about the same steps (2 571 and 2 678)
+  and Newton iterations, so the extraction adds about 30 % and the step count
+  is the lever. We ran three variants of the deck
+  (``signoff sim`` with ``--samples 0`` on a copy of commit ffc21aa, both
+  transients changed alike):
+
+  ==========================  ========================  =================
+  Variant                     Steps, 804 MHz, ss_cold   HR3 I/Q, dB
+  ==========================  ========================  =================
+  5 ps ceiling, reltol 1e-4   79 625                    52.32/51.26
+  10 ps ceiling               90 620                    stopped
+  5 ps ceiling, reltol 1e-3   73 653                    stopped
+  20 ps ceiling, reltol 1e-3  37 835                    55.73/54.40
+  ==========================  ========================  =================
+
+  The last halves the steps but moves HR3 by 3 dB at ss_cold, and at tt it
+  gave 55.07/54.74 dB against 57.80/56.89 dB, so the third-harmonic response
+  is no longer resolved. Only the 804 MHz run, a large IF like conv's, now runs
+  at reltol 1e-3 with a 20 ps ceiling. In the CI run at commit 6b765e5 it took
+  37 835 steps at ss_cold, and HR3 there read 52.31/51.25 dB, 0.01 dB from
+  the full-accuracy run. The 2.404 GHz run keeps its settings.
+
+  ``.options rshunt=1e12``, which the nf and loops decks need, left the steps
+  and iterations of a switching chain exactly as they were (9 758 iterations in
+  20 ns either way). With the LO held still, as in the model bench's block
+  decks, it made each step twenty times cheaper.
+
 Corners
 -------
 

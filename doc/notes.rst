@@ -367,16 +367,19 @@ nf with the extracted core
 CI run time
 -----------
 
-The ``.ci/run`` of this session, on a clean clone of commit e6de240 with an
-empty HOME, was stopped after 94 minutes inside the hr3 mismatch samples. It
-shared the eight cores with ``make mismatch`` (five jobs) and ``make
-crossings`` (three jobs), so the load stood near 16 to 19, and the hr3 run at
-ff_cold ran past its 60-minute limit. Its wall time says nothing about an
-unshared run. conv and hr3 now allow 90 minutes each. With the finger merge a
-chain transient costs about 1.1 times the schematic's (Layout, Cost of the
-extracted core in the chain), so an unshared run is expected near the 1662 s
-of the last landing plus the extra hr3 and conv time, but that was not
-measured here.
+The ``.ci/run`` on a clean clone of commit 6b765e5 with an empty HOME took
+5 755 s of wall time on eight cores and exited 0, with SIGNOFF OPEN for
+felhr.toml (spec 5 406 s, faults 259 s) and SIGNOFF PASS for mixer_core.toml.
+That is over the 45 minutes the project aims at. For most of the run one or
+two model bench runs and a review's start-up runs shared the machine, and for
+its last 40 minutes ``make crossings`` (three jobs) and ``make mismatch`` (six
+jobs) did too, so an unshared run would be somewhat shorter, but it was not
+measured. The cost is in hr3: fourteen runs (four corners and ten seeds at
+tt), whose 2.404 GHz transient took 80 000 to 90 000 steps and 1 200 to
+1 600 CPU seconds each in that run. What was tried to cut it is in Benches,
+Cost of hr3 with the extracted core. The run of commit ffc21aa, 5 253 s, had
+failed only on the mixer_core fault, whose build step refused the patched
+layout before LVS could see it. The fault now rebuilds the GDS alone.
 
 The CI run at commit 40a83cb (``.ci/run`` on a clean clone with an empty HOME,
 eight cores, ``signoff run -j 8``) took 1594 s of wall time, 1572 s of it in

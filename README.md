@@ -15,27 +15,28 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from three runs of this session on commit e6de240 and its successors, which changed no circuit. conv and hr3 come from a `.ci/run` on a clean clone of e6de240, which simulates the extracted mixer core inside the otherwise schematic chain. That run was stopped after 94 minutes, before its other benches, its faults and mixer_core.toml had run, because mismatch and crossing runs shared the machine with it (design notes, CI run time). s11, bw, nf, loops and startup come from `signoff sim signoff/felhr.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the same design with the extracted core, nf and loops after their decks gained a 1e12 ohm shunt for the operating point (design notes, nf with the extracted core); loops ran at tt and ss_hot only, and its ff_cold figures come from the TIA sizing runs on the schematic core (design notes, TIA noise). The core's own rows come from `signoff run signoff/mixer_core.toml` on commit dea889c, whose layout and schematic are unchanged since. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 also over the ten mismatch samples at tt that finished.
+The figures below come from one `.ci/run` on a clean clone of commit 6b765e5 with an empty HOME, which ended SIGNOFF OPEN for felhr.toml (only the two model rows open, both on signoff/pending) and SIGNOFF PASS for mixer_core.toml. Later commits change documents only. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, and the core's own rows come from its extraction alone. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
 | Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.79 dB | 20.91 dB, ss_cold | conv, extracted core |
 | Conversion gain at 1 GHz (gain_db) | at least 18 dB | 26.02 dB | 22.84 dB, ss_cold | conv, extracted core |
 | Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.06 mW | (tt only) | conv, extracted core |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 56.89 dB | 51.26 dB, ss_cold (ff_cold timed out in the loaded run) | hr3, extracted core |
-| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 50.71 dB, sample 1 (samples 2 to 10 were stopped) | hr3, extracted core |
-| HR3 over mismatch at ss_cold, outside CI | at least 34 dB | | 46.20 dB, sample 4 of samples 1 to 4 | make mismatch, extracted core |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 56.89 dB | 51.25 dB, ss_cold | hr3, extracted core |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 42.26 dB, seed 5 | hr3, extracted core |
 | S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -17.23 dB | -10.30 dB, ss_cold | s11, extracted core |
 | Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.31 MHz | 16.08 MHz, ss_hot | bw, extracted core |
 | Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.02 dB | 7.65 dB, ss_cold | nf, extracted core |
-| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 147.0 deg | 145.7 deg, ss_hot (tt and ss_hot only) | loops, extracted core |
-| TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.4 deg, ff_cold, schematic core | loops |
-| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.3 deg | 60.1 deg, ff_cold, schematic core | loops |
-| Start-up time (ready_us) | at most 10 us | 2.93 us | 5.01 us, ss_cold | startup, extracted core |
+| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 147.0 deg | 142.4 deg, ss_cold | loops, extracted core |
+| TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.4 deg, ff_cold | loops, extracted core |
+| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.3 deg | 60.1 deg, ff_cold | loops, extracted core |
+| Start-up time (ready_us) | at most 10 us | 3.05 us | 5.12 us, ss_cold | startup, extracted core |
 | Core weight error against sqrt 2 | at most 0.2 % | | 0.173 %, ss_cold | core, extracted core alone |
 | Core side against centre skew at 2.404 GHz | at most 2 ps | | 0.66 ps, ss_hot | core, extracted core alone |
+| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 51.25 dB, met | hr3, extracted core |
+| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 42.26 dB, seed 5, missed | hr3, extracted core |
 
-Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW. The power row is judged at tt alone. The verdict that CI gives is SIGNOFF OPEN while the model, its rows and its fault, the uncaught start-up fault and the items of signoff/pending stand.
+Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW. The power row is judged at tt alone. Both planted circuit faults are caught in that run: the open start-up branch fails the startup row, and the shorted string unit of the layout fails LVS. The IIP3 and model agreement rows wait for the real-number model, which this commit does not contain yet, so CI gives SIGNOFF OPEN. That run took 5 755 s of wall time on 8 cores, and for its last half hour it shared the machine with model, crossing and mismatch runs (design notes, CI run time).
 
 ## Ports
 
@@ -80,4 +81,4 @@ python3 -m pip install numpy pytest gdstk
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. Two longer runs stay outside CI: `make mismatch` runs the ten hr3 mismatch seeds at every corner (about an hour on 8 cores), and `make crossings` runs the shortest benches at the crossing corners.
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. Two longer runs stay outside CI: `make mismatch` runs the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold (about three and a half hours on 8 cores), and `make crossings` runs the shortest benches at the crossing corners.

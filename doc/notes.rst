@@ -377,8 +377,8 @@ jobs) did too, so an unshared run would be somewhat shorter, but it was not
 measured. The cost is in hr3: fourteen runs (four corners and ten seeds at
 tt), whose 2.404 GHz transient took 80 000 to 90 000 steps and 1 200 to
 1 600 CPU seconds each in that run. What was tried to cut it is in Benches,
-Cost of hr3 with the extracted core. The run of commit ffc21aa, 5 253 s, had
-failed only on the mixer_core fault, whose build step refused the patched
+Cost of hr3 with the extracted core. The CI run on record for commit ffc21aa, 5 253 s,
+failed on the mixer_core fault, whose build step refused the patched
 layout before LVS could see it. The fault now rebuilds the GDS alone.
 
 The CI run at commit 40a83cb (``.ci/run`` on a clean clone with an empty HOME,

@@ -350,12 +350,32 @@ Mismatch at ss_cold
   ff_cold have not run, which ``signoff/pending`` lists.
 
 Crossings
-  ``make crossings`` on a copy of commit e6de240 was stopped inside its conv
-  runs, before any figure was printed, for the same reason. It has not run and
-  stays listed. The review of the LNA bias change ran operating points, .ac and
-  S11 at the crossings with its own decks (design review, LNA and balun bias
-  change), which found S11 of -10.3 dB or better and gain at the balun output
-  of at least 18.7 dB there.
+  ``make crossings`` ran on a clean clone of commit 1a67ea4 (the circuits of
+  the CI run at 6b765e5), three jobs, 60 minutes of wall time, and ended
+  SIGNOFF PASS. Every row holds at all four crossing corners. The worst of I
+  and Q at each:
+
+  ==============================  ==========  ===========  ==========  ===========
+  Figure                          ff_hot_low  ss_cold_bcs  ss_hot_bcs  ff_cold_wcs
+  ==============================  ==========  ===========  ==========  ===========
+  gain at 1 GHz, dB               25.91       21.00        23.42       24.28
+  gain at 1.7 GHz, dB             24.72       19.75        22.29       23.25
+  S11, dB                         -15.38      -14.78       -14.48      -11.97
+  bandwidth, MHz                  20.25       45.07        26.18       25.66
+  LNA margin, deg                 149.0       144.9        150.0       147.7
+  TIA margin, deg                 53.5        49.8         60.9        55.3
+  CMFB margin, deg                72.4        59.0         66.1        66.1
+  start-up, us                    2.48        2.92         2.13        4.02
+  balun imbalance, dB             0.88        0.86         0.50        0.08
+  LNA VDS - VDSAT, mV             -11.1       +42.5        -15.2       +26.8
+  ==============================  ==========  ===========  ==========  ===========
+
+  The two misses of the plan's own targets stay as they were found in the
+  review of the LNA bias change: at ff_hot_low and ss_hot_bcs an LNA device
+  ends 11 and 15 mV inside triode (``lna_headroom_crossings``), and the balun's
+  imbalance reaches 0.88 dB against the plan's 0.5 dB (``balun_balance``). No
+  row of the specification depends on either, and both corners keep at least
+  22 dB of gain.
 
 nf with the extracted core
   The nf deck holds two copies of the chain. With the extracted core its

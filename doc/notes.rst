@@ -362,7 +362,7 @@ Crossings
   gain at 1.7 GHz, dB             24.72       19.75        22.29       23.25
   S11, dB                         -15.38      -14.78       -14.48      -11.97
   bandwidth, MHz                  20.25       45.07        26.18       25.66
-  LNA margin, deg                 149.0       144.9        150.0       147.7
+  LNA loop margin, deg            149.0       144.9        150.0       147.7
   TIA margin, deg                 53.5        49.8         60.9        55.3
   CMFB margin, deg                72.4        59.0         66.1        66.1
   start-up, us                    2.48        2.92         2.13        4.02

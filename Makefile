@@ -40,8 +40,8 @@ signoff: gmid extracted
 
 test: pytest signoff
 
-# hr3 with the seeds of row hr3_mismatch at every corner, about two hours on 8 cores
-MISMATCH_CORNERS ?= tt ss_cold ss_hot ff_cold
+# hr3 with the seeds of row hr3_mismatch at the corners that CI runs without them, about two and a half hours on 8 cores
+MISMATCH_CORNERS ?= ss_cold ss_hot ff_cold
 SAMPLES ?= 10
 comma := ,
 empty :=

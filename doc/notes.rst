@@ -339,15 +339,26 @@ Cost of the extracted core in the chain
 Runs outside CI
 ---------------
 
-Mismatch at ss_cold
-  ``make mismatch MISMATCH_CORNERS=ss_cold JOBS=5`` on a copy of commit
-  e6de240 (extracted core) was stopped after its first batch, because the
-  machine was shared with a CI run and the session's time ran out. Nominal
-  ss_cold gave 52.32 and 51.26 dB (I and Q), and samples 1 to 4 gave 50.11 and
-  53.15, 54.98 and 49.72, 54.64 and 56.95, and 46.20 and 49.62 dB. The worst,
-  46.20 dB, clears the 34 dB row, and one of four samples is near the 45 dB
-  stretch row. Samples 5 to 10 at ss_cold and every sample at ss_hot and
-  ff_cold have not run, which ``signoff/pending`` lists.
+Mismatch at three corners
+  ``make mismatch MISMATCH_CORNERS="ss_cold ss_hot ff_cold" SAMPLES=10
+  JOBS=6`` ran on a clean clone of commit 1a67ea4 (the circuits of the CI run at
+  6b765e5, extracted core). Each figure is the worse of I and Q, in dB:
+
+  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  Corner   Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
+  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  ss_cold  51.25    42.87    42.66    44.91    48.23    40.45    44.80    46.91    45.74    45.58    52.69  
+  ss_hot   56.09    43.67    44.21    46.50    52.60    40.49    46.52    50.47    46.37    47.13    50.72  
+  ff_cold  55.79    44.71    46.19    48.46    53.64    43.27    48.87    not run  not run  not run  not run
+  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+  The worst samples are 40.45 dB at ss_cold, 40.49 dB at ss_hot, 43.27 dB at ff_cold. Every sample clears the 34 dB row, and
+  some fall below the 45 dB stretch row at each corner that ran, as seed 5 does
+  at tt in CI (42.26 dB). The same seeds gave other figures in the partial
+  run at commit e6de240 (worst 46.20 dB over seeds 1 to 4 at ss_cold), whose
+  netlist did not yet hold the bias line capacitors. We take the new draw to
+  come from the added devices, which we did not check.
+  Seeds 7, 8, 9, 10 at ff_cold did not finish before the session ended and were stopped, which ``signoff/pending`` lists.
 
 Crossings
   ``make crossings`` ran on a clean clone of commit 1a67ea4 (the circuits of

@@ -36,7 +36,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 6b765e5 wit
 | HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 51.25 dB, met | hr3, extracted core |
 | HR3 over mismatch, stretch row | at least 45 dB, not binding | | 42.26 dB, seed 5, missed | hr3, extracted core |
 
-Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW. The power row is judged at tt alone. Both planted circuit faults are caught in that run: the open start-up branch fails the startup row, and the shorted string unit of the layout fails LVS. The IIP3 and model agreement rows wait for the real-number model, which this commit does not contain yet, so CI gives SIGNOFF OPEN. That run took 5 755 s of wall time on 8 cores, and for its last half hour it shared the machine with model, crossing and mismatch runs (design notes, CI run time).
+Outside CI, `make mismatch` on commit 1a67ea4 gave a worst HR3 of 40.45 dB over the ten seeds at ss_cold, 40.49 dB at ss_hot and 43.27 dB over seeds 1 to 6 at ff_cold, and `make crossings` met every row at the four crossing corners (design notes, Runs outside CI). Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW. The power row is judged at tt alone. Both planted circuit faults are caught in that run: the open start-up branch fails the startup row, and the shorted string unit of the layout fails LVS. The IIP3 and model agreement rows wait for the real-number model, which this commit does not contain yet, so CI gives SIGNOFF OPEN. That run took 5 755 s of wall time on 8 cores, and for its last half hour it shared the machine with model, crossing and mismatch runs (design notes, CI run time).
 
 ## Ports
 
@@ -81,4 +81,4 @@ python3 -m pip install numpy pytest gdstk
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. Two longer runs stay outside CI: `make mismatch` runs the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold (about three and a half hours on 8 cores), and `make crossings` runs the shortest benches at the crossing corners.
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. Two longer runs stay outside CI: `make mismatch` runs the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold (about two and a half hours on 8 cores), and `make crossings` runs the shortest benches at the crossing corners.

@@ -25,7 +25,7 @@ save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 
 * The fundamental is a large IF, which reltol 1e-3 and a 20 ps ceiling hold to 0.02 dB.
 * The third-harmonic run keeps 1e-4 and 5 ps: with the looser settings its small IF
-* moved HR3 by 3 dB at ss_cold (design notes, Cost of hr3 at ss_cold).
+* moved HR3 by 3 dB at ss_cold (design notes, Cost of hr3 with the extracted core).
 option reltol=1e-3
 tran 5p 311n 0 20p
 wrdata hr3_fund.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)

@@ -15,9 +15,9 @@ xmp3 vbp vbp vdd vdd sg13_lv_pmos w=52u l=1u ng=8
 xmp4 vbn vbp vdd vdd sg13_lv_pmos w=52u l=1u ng=8
 
 * supply filter
-* 1.9 pF from each bias line to its rail. Besides filtering supply and reference noise,
-* it holds vbp at vdd and vbn at vss through the supply ramp. Without it the ramp
-* itself pulled vbp down and started the core, so the start-up branch was hardly needed.
+* 1.9 pF from each bias line to its rail holds vbp at vdd and vbn at vss through the
+* supply ramp. Without it the ramp itself pulled vbp down and started the core, so the
+* start-up branch was hardly needed.
 xcbp vdd vbp cap_cmim w=36u l=36u
 xcbn vbn vss cap_cmim w=36u l=36u
 

@@ -107,8 +107,9 @@ Cost of a conv transient
 HR3 needs the tighter tolerance
   hr3 was tried at reltol 1e-3 as well. Its two transients took 253 and 235 s
   against 287 and 312 s, but HR3 at tt moved from 56.69 to 56.04 dB, so the
-  step error is no longer small against the third-harmonic response. hr3 stays
-  at the project's reltol 1e-4 and 5 ps ceiling, under 6 CPU minutes at tt.
+  step error is no longer small against the third-harmonic response. The
+  2.404 GHz run stays at the project's reltol 1e-4 and 5 ps ceiling. Only the
+  804 MHz run was loosened later (Cost of hr3 with the extracted core).
 
 TIA margins with and without the load
   The loops bench runs the TIA loops with the stated baseband load and again

@@ -6,7 +6,7 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings clean
+.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings bwcheck clean
 
 all: gmid extracted chain
 
@@ -63,6 +63,14 @@ mismatch: extracted
 # crossing corners, once before the corners count as closed
 crossings: extracted
 	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
+
+# bw's roll-off cross-checked from RF with the LO running, at ss_hot, where bw is least
+bwcheck: extracted
+	@status=0; \
+	$(SIGNOFF) sim sweeps/bwcheck.toml bw bw_tran --corner ss_hot --samples 0 \
+	  -j $(JOBS) --out build/bwcheck || status=1; \
+	$(PYTHON) -m felhr.bwcheck build/bwcheck || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

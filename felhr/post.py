@@ -24,6 +24,8 @@ BW_REFERENCE = 1e6
 NF = {"f_rf": 1e9, "f_if": 3e6, "states": 8}
 # design values at tt: bias reference and the whole vdd current (LNA, balun, two TIAs, bias)
 STARTUP = {"band": 0.02, "floor": 0.5, "branch_share": 0.01, "design": {"iref": 50e-6, "ivdd": 14.6e-3}}
+# make bwcheck only: two tones above a running LO, one 3 MHz cycle after the settling
+BW_TRAN = {"f_lo": 0.997e9, "tones": (1.000e9, 1.009e9), "settle": 60e-9, "window": 1 / 3e6}
 PATHS = ("i", "q")
 
 
@@ -141,6 +143,27 @@ def bw(folder):
     figures = [("bw_mhz", corner_frequency(frequency, data[f"v{path}"]) / 1e6) for path in PATHS]
     pole = dft.read_wrdata(folder / "rfcf.dat", ["rf", "cf"])
     figures.append(("rfcf_pole_mhz", 1 / (2 * math.pi * pole["rf"][-1].real * pole["cf"][-1].real) / 1e6))
+    return figures
+
+
+def bw_tran(folder):
+    """Per path, the gain at each tone's IF and the fall from the lower IF to the higher."""
+    data = dft.read_wrdata(folder / "bw_tran.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+    low, high = BW_TRAN["tones"]
+    f_lo, start = BW_TRAN["f_lo"], BW_TRAN["settle"]
+    stop = start + BW_TRAN["window"]
+    time = data["time"]
+    rf = dft.tones(time, data["v(rf_in)"], [low, high, f_lo, 2 * f_lo, 3 * f_lo], start, stop)
+    if min(abs(rf[0]), abs(rf[1])) == 0:
+        raise DataError("no RF tone at rf_in")
+    gains = {}
+    for path in PATHS:
+        output = data[f"v({path}_p)"] - data[f"v({path}_n)"]
+        baseband = dft.tones(time, output, [low - f_lo, high - f_lo], start, stop)
+        gains[path] = (baseband[0] / rf[0], baseband[1] / rf[1])
+    figures = [("tran_gain_low_db", db(gains[path][0])) for path in PATHS]
+    figures += [("tran_gain_high_db", db(gains[path][1])) for path in PATHS]
+    figures += [("tran_fall_db", db(gains[path][0]) - db(gains[path][1])) for path in PATHS]
     return figures
 
 
@@ -291,7 +314,8 @@ def startup(folder):
     return figures
 
 
-BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup}
+BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup,
+           "bw_tran": bw_tran}
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 """The stimulus that felhr.post assumes is the stimulus each deck applies.
 
-Reads the .param and alterparam lines of benches/conv.sp, hr3.sp and nf.sp and
+Reads the .param and alterparam lines of benches/conv.sp, hr3.sp, nf.sp and bw_tran.sp and
 compares them with the constants of felhr/post.py.
 """
 
@@ -62,6 +62,15 @@ def test_nf_deck_matches_post():
     assert number(run["f_rf"]) == post.NF["f_rf"]
     assert "noise v(bi_p, bi_n) vdrvp lin 1 3e6 3e6 1" in (BENCHES / "nf.sp").read_text()
     assert post.NF["f_if"] == 3e6
+
+
+def test_bw_tran_deck_matches_post():
+    run = deck_params("bw_tran.sp")[0]
+    assert number(run["f_lo"]) == post.BW_TRAN["f_lo"]
+    assert (number(run["f_one"]), number(run["f_two"])) == post.BW_TRAN["tones"]
+    assert number(run["t_settle"]) == pytest.approx(post.BW_TRAN["settle"])
+    assert "tran 5p 393.4n 0 20p" in (BENCHES / "bw_tran.sp").read_text()
+    assert post.BW_TRAN["settle"] + post.BW_TRAN["window"] <= 393.4e-9
 
 
 def test_number_reads_spice_suffixes():

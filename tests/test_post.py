@@ -255,3 +255,21 @@ def test_command_prints_name_equals_number(tmp_path):
                           capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(ROOT)})
     assert done.returncode == 0
     assert re.search(r"(?m)^ready_us = [0-9.]+$", done.stdout)
+
+
+# bw_tran (make bwcheck)
+
+def test_bw_tran_reads_the_fall_of_a_made_up_chain(tmp_path):
+    time = np.arange(0, 394e-9, 2e-12)
+    amplitude = 3e-3
+    rf = amplitude * (np.cos(2 * math.pi * 1.000e9 * time) + np.cos(2 * math.pi * 1.009e9 * time))
+    rf += 2e-4 * np.cos(2 * math.pi * 0.997e9 * time)
+    # 20 at 3 MHz and 16 at 12 MHz on I, half of each on Q
+    out = amplitude * (20 * np.cos(2 * math.pi * 3e6 * time) + 16 * np.cos(2 * math.pi * 12e6 * time + 0.7))
+    columns = {"time": time, "v(rf_in)": rf, "v(i_p)": 0.6 + out / 2, "v(i_n)": 0.6 - out / 2,
+               "v(q_p)": 0.6 + out / 4, "v(q_n)": 0.6 - out / 4}
+    write_wrdata(tmp_path / "bw_tran.dat", columns)
+    found = figures(post.bw_tran(tmp_path))
+    assert found["tran_gain_low_db"] == pytest.approx([20 * math.log10(20), 20 * math.log10(10)], abs=0.01)
+    assert found["tran_gain_high_db"] == pytest.approx([20 * math.log10(16), 20 * math.log10(8)], abs=0.01)
+    assert found["tran_fall_db"] == pytest.approx([20 * math.log10(20 / 16)] * 2, abs=0.01)

@@ -44,9 +44,11 @@ its item stands in ``signoff/pending``.
      - ``bw`` and the baseband half of ``nf`` drive the mixer side of the
        coupling capacitors through the balun's RF output resistance (200 ohm).
      - ``tests/test_post.py`` reads a known Rf Cf network and a two-pole
-       response; ``bw`` prints ``rfcf_pole_mhz`` beside ``bw_mhz``. The
-       transient cross-check at 3 and 12 MHz IF at ss_hot is not run yet.
-     - partly
+       response; ``bw`` prints ``rfcf_pole_mhz`` beside ``bw_mhz``.
+       ``make bwcheck`` drives the chain from RF with the LO running at 3
+       and 12 MHz IF at ss_hot; its fall agrees with bw's .ac within 0.1 dB
+       (design notes, Bandwidth from RF with the LO running).
+     - yes
    * - 4
      - A startup bench that times each current against its own end value
        passes a dead reference or a start-up branch that never turns off.

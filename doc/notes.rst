@@ -389,6 +389,15 @@ Crossings
   row of the specification depends on either, and both corners keep at least
   22 dB of gain.
 
+Bandwidth from RF with the LO running
+  ``make bwcheck JOBS=2`` on commit 95e23b7 (extracted core) ran bw and
+  bw_tran at ss_hot, where bw is least, in 21 minutes of wall time. Two tones
+  of -40 dBm at 1.000 and 1.009 GHz with the LO at 997 MHz gave 26.36 dB of
+  conversion gain at 3 MHz IF and 24.50 dB at 12 MHz on both paths. The fall
+  from 3 to 12 MHz, 1.86 dB on I and 1.85 dB on Q, is within 0.1 dB of the
+  1.78 dB that bw's .ac reads in state 0 between the same two frequencies,
+  so the bw row (16.08 MHz there) stands for the running mixer as well.
+
 nf with the extracted core
   The nf deck holds two copies of the chain. With the extracted core its
   operating point crawled through gmin stepping for over 11 CPU minutes at

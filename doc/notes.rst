@@ -389,6 +389,73 @@ Crossings
   row of the specification depends on either, and both corners keep at least
   22 dB of gain.
 
+Attempts on the LNA's headroom at the crossings
+  At 1.08 V and 105 C od follows the supply 1.7 times over, because the bleed's
+  gate sits at 0.6 od (od 0.41 V at ss_hot_bcs, 0.96 V at ff_cold), and
+  xmcref is in triode (VDS 0.15 V against 0.26 V of VDSAT), so the cascode
+  gate sits near vdd - 0.15 V and xm1's VDS carries the whole ss to ff spread
+  of xm2's VGS. The headroom in all (200 to 250 mV) is enough, but badly
+  shared: xm2 is 11 mV short at ff_hot_low, xm1 15 mV at ss_hot_bcs. Each
+  attempt changed design/lna.spice on a copy of commit 95e23b7 and ran
+  ``s11`` at the four signoff corners and at ff_hot_low and ss_hot_bcs.
+
+  1. The divider's lower rhigh replaced by an NMOS copy of the bias current,
+     so that the bleed's gate sits a fixed drop (on an rppd of l = 16 um)
+     below od and od follows vdd one for one, and the cascode replica's rhigh
+     from l = 4.5 to 5.0 um. lna_margin_v went to +47.9 mV at ff_hot_low but
+     only +0.8 mV at ss_hot_bcs.
+  2. As 1, with the bleed at L = 0.16 um, xmcref at 10 um in two fingers and
+     the drop's rppd at l = 15.5 um. lna_margin_v is +94.6, +79.5, +42.4,
+     +179.8, +38.6 and +29.0 mV at tt, ss_cold, ss_hot, ff_cold, ff_hot_low
+     and ss_hot_bcs, and S11 -10.82 dB or better. ``nf`` and ``conv`` at
+     ss_cold read 7.79 dB and 22.63 dB, against 7.65 and 22.84 dB in the CI
+     run at 6b765e5, which ran the baseline in another session.
+
+  Attempt 2 meets the target but is not in the design. It changes the bleed's
+  bias loop, which the loops bench does not judge, and landing it would void
+  the mismatch, crossing, two-tone, model and bwcheck runs recorded here, so
+  it waits for its own review and those runs. ``lna_headroom_crossings``
+  stays listed.
+
+Attempts on the balun's balance
+  Both halves move, in opposite directions. The CG sink runs at 0.14 to
+  0.26 V of VDS against its diode's 0.49 V, so its copy of the reference
+  falls at cold (28.9 times at tt, 24.2 at ss_cold), while the CS device's
+  drain is squeezed at hot and low supply (0.37 V at ff_hot_low against
+  0.58 V at tt), so its copy falls there and its gds reaches 1.8 mS beside
+  2.6 mS of load. The CG side is 0.82 dB low at ss_cold and 0.79 dB high at
+  ff_hot_low, a 1.74 dB spread, so a new resistor ratio alone cannot reach
+  0.5 dB. Each attempt changed design/balun.spice on a copy of commit 95e23b7
+  and ran ``s11`` at the four signoff corners and the four crossings. All
+  three feed the CG replica node from the CS drain, a small change of
+  topology.
+
+  ===========  ========  =========  =========  =========
+  Corner       Design    Attempt 1  Attempt 2  Attempt 3
+  ===========  ========  =========  =========  =========
+  tt           0.21      0.44       0.14       0.21
+  ss_cold      0.82      0.16       0.20       0.46
+  ss_hot       0.67      0.73       0.29       no .op
+  ff_cold      0.16      0.28       0.12       0.19
+  ff_hot_low   0.88      1.14       0.79       0.43
+  ss_cold_bcs  0.86      0.08       0.24       0.46
+  ss_hot_bcs   0.50      0.60       0.17       0.25
+  ff_cold_wcs  0.08      0.40       0.18       0.15
+  ===========  ========  =========  =========  =========
+
+  Amplitude imbalance in dB. Attempt 1 put a 2.7 kohm rppd from the CS drain
+  to the replica node over an rhigh replica; attempt 2 raised it to about
+  10 kohm and took the replica current back out with an NMOS copy of the
+  reference; attempt 3 lengthened the replica and trimmed the CG load to
+  about 270 ohm. S11 and lna_margin_v did not move in any of them. Attempt 3
+  meets 0.5 dB at seven corners, but its operating point at ss_hot stalled in
+  gmin stepping for 24 minutes and was stopped, so it has no figure there.
+  The phase imbalance, which the plan also bounds (5 degrees), is 5.12
+  degrees at ss_hot and 6.34 degrees at ff_hot_low in the design, and 4.72
+  degrees or less in every attempt where it converged. None is in the
+  design, and ``balun_balance`` stays listed with the design's 0.88 dB and
+  attempt 2's 0.79 dB as the best that converges everywhere.
+
 Bandwidth from RF with the LO running
   ``make bwcheck JOBS=2`` on commit 95e23b7 (extracted core) ran bw and
   bw_tran at ss_hot, where bw is least, in 21 minutes of wall time. Two tones

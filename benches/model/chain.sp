@@ -1,0 +1,26 @@
+* felhr model bench, transistors: conversion gain at 1 GHz with the LO at 997 MHz
+* The same stimulus, window and solver settings as the 1 GHz run of conv.
+.include header.spice
+.include cells.spice
+.include felhr_top.spice
+.include include/supplies.spice
+.include include/rf_source.spice
+.include include/lo_running.spice
+.include include/baseband_load.spice
+
+.param a_rf=6.325m ac_rf=0 f_rf=1.0e9 f_lo=0.997e9
+.param f_if=3e6 t_settle=60n
+.options reltol=1e-3 klu
+
+xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
++ i_p i_n q_p q_n vdd vddlo 0 felhr
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
+tran 5p 394n 0 20p
+wrdata chain.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
+rusage trantime tranpoints
+.endc
+.end

@@ -1,0 +1,322 @@
+"""The model bench: block simulations at one corner, the model's parameters, and its figures.
+
+python3 -m felhr.model runs in the project's root with the SIGNOFF_* variables of a command
+bench set, and prints 'name = number' lines for signoff.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import dft
+from .dft import DataError, db
+from .post import CONV, PATHS, path_gain
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ("frontend", "baseband", "edges", "chain")
+
+# block stimuli, as the decks in benches/model use them
+FRONTEND_TONES = (1.0e9, 1.05e9)
+FRONTEND_SETTLE = 20e-9
+FRONTEND_WINDOW = 20e-9
+TWO_TONE_DBM = -30.0          # each tone, available from 50 ohm, for the LNA and balun fit
+BASEBAND_DRIVE = 0.15         # V peak at the drive, about 0.3 V at the TIA output
+BASEBAND_TONE = 1e6
+BASEBAND_SETTLE = 100e-9
+EDGE_LO = 0.997e9
+LO_EDGE = 30e-12              # the bench LO's edges, so its 50 % points lie 15 ps late
+
+# model runs
+STEP_PS = 1.0
+MODEL_DBM = -40.0             # each tone of the IIP3 run
+LO_MAIN = 0.997e9
+TONES = (1.0e9, 1.001e9)
+HR_LO = 800e6
+HR_IF = 4e6
+
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                    r"interrupted due to error|Unable to open input file|^Undefined parameter", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or wrote nothing usable."""
+
+
+def dbm_to_emf(dbm):
+    """Peak EMF of a 50 ohm source with this available power."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def emf_to_dbm(emf):
+    return 10 * math.log10(emf ** 2 / (8 * 50) / 1e-3)
+
+
+# run folder
+
+def probed_baseband(top):
+    """A copy of felhr_baseband with a zero-volt source in each TIA input, named felhr_baseband_probed."""
+    match = re.search(r"(?ms)^\.subckt felhr_baseband\b.*?^\.ends felhr_baseband\b", top)
+    if not match:
+        raise BenchError("design/felhr.spice has no felhr_baseband subcircuit")
+    text = match.group(0).replace("felhr_baseband", "felhr_baseband_probed")
+    for path, tia in (("i", "xtia_i"), ("q", "xtia_q")):
+        pattern = rf"(?m)^{tia} i{path}_p i{path}_n "
+        if not re.search(pattern, text):
+            raise BenchError(f"felhr_baseband: {tia} does not take i{path}_p and i{path}_n first")
+        text = re.sub(pattern, f"{tia} t{path}_p t{path}_n ", text)
+        probes = f"vp{path}_p i{path}_p t{path}_p 0\nvp{path}_n i{path}_n t{path}_n 0\n"
+        text = text.replace(".ends felhr_baseband_probed", probes + ".ends felhr_baseband_probed")
+    return text
+
+
+def prepare(folder):
+    top = (ROOT / "design/felhr.spice").read_text()
+    top = "\n".join(line for line in top.splitlines() if not line.lower().startswith(".include"))
+    (folder / "felhr_top.spice").write_text(top + "\n\n" + probed_baseband(top) + "\n")
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        source = Path(os.environ[variable])
+        if source.resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+    shutil.copytree(ROOT / "benches/include", folder / "include", dirs_exist_ok=True)
+    for deck in DECKS:
+        shutil.copyfile(ROOT / f"benches/model/{deck}.sp", folder / f"{deck}.sp")
+    (folder / "stimulus.spice").write_text(
+        f"* written by felhr.model\n.param a_two={dbm_to_emf(TWO_TONE_DBM):.6g} a_bb={BASEBAND_DRIVE:.6g}\n")
+
+
+def simulate(folder, deck):
+    log = folder / f"{deck}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    problems = [line.strip() for line in _ERROR.findall(text)]
+    if result.returncode != 0 or problems:
+        raise BenchError(f"ngspice {deck}.sp: exit {result.returncode}, {problems[:3]}; see {log}")
+
+
+# LNA and balun
+
+def frontend(folder):
+    ac = dft.read_wrdata(folder / "frontend_ac.dat", ["frequency", "emf", "pad", "balun"])
+    frequency = ac["frequency"].real
+    response = ac["balun"] / ac["pad"]
+    at_1g = int(np.argmin(abs(frequency - 1e9)))
+    if abs(frequency[at_1g] - 1e9) > 1e6:
+        raise DataError("frontend_ac.dat has no point at 1 GHz")
+
+    # one pole: 1/|A|^2 is linear in f^2
+    slope, intercept = np.polyfit(frequency ** 2, 1 / abs(response) ** 2, 1)
+    pole = math.sqrt(intercept / slope) if slope > 0 and intercept > 0 else 1e12
+    gain = abs(response[at_1g]) * math.sqrt(1 + (1e9 / pole) ** 2)
+    pad_share = abs(ac["pad"][at_1g] / ac["emf"][at_1g])
+
+    tran = dft.read_wrdata(folder / "frontend_tran.dat", ["time", "v(rf_in)", "balun"])
+    start, stop = FRONTEND_SETTLE, FRONTEND_SETTLE + FRONTEND_WINDOW
+    low, high = FRONTEND_TONES
+    x1, x2 = dft.tones(tran["time"], tran["v(rf_in)"], [low, high], start, stop)
+    im_low, y1, y2, im_high = dft.tones(tran["time"], tran["balun"], [2 * low - high, low, high, 2 * high - low], start, stop)
+
+    # u = x + c x^3 puts (3/4) c X1 X2 beside each tone, on either side
+    ratio = (abs(im_low / y1) + abs(im_high / y2)) / 2
+    sign = 1.0 if (im_low * np.conj(y1) ** 2 * y2).real >= 0 else -1.0
+    cubic = sign * 4 / 3 * ratio / (abs(x1) * abs(x2))
+    return {"gain": gain, "pole": pole, "cubic": cubic, "pad_share": pad_share, "two_tone_im3_dbc": db(ratio)}
+
+
+# mixer and TIA
+
+def baseband(folder, vddlo):
+    weights = {"i": [], "q": []}
+    for gate in range(8):
+        data = dft.read_wrdata(folder / f"weight_{gate}.dat", ["frequency", "vd", "id", "qd"])
+        weights["i"].append((data["id"][0] / data["vd"][0]).real)
+        weights["q"].append((data["qd"][0] / data["vd"][0]).real)
+
+    ac = dft.read_wrdata(folder / "tia_ac.dat", ["frequency", "vd", "id", "qd", "vi", "vq"])
+    frequency = ac["frequency"].real
+    gain, pole = {}, {}
+    for path, current, output in (("i", "id", "vi"), ("q", "qd", "vq")):
+        transimpedance = ac[output] / ac[current]
+        gain[path] = transimpedance[0].real
+        level = abs(transimpedance) / abs(transimpedance[0])
+        below = np.nonzero(level < 1 / math.sqrt(2))[0]
+        if len(below) == 0 or below[0] == 0:
+            raise DataError("tia_ac.dat: the transimpedance never falls 3 dB inside the sweep")
+        k = below[0]
+        pole[path] = math.exp(np.interp(-3.0103, [20 * math.log10(level[k]), 20 * math.log10(level[k - 1])],
+                                        [math.log(frequency[k]), math.log(frequency[k - 1])]))
+
+    tran = dft.read_wrdata(folder / "tia_tran.dat", ["time", "vd", "id", "qd", "vi", "vq"])
+    start = BASEBAND_SETTLE
+    cubic, swing = [], []
+    for output in ("vi", "vq"):
+        fundamental, third = dft.tones(tran["time"], tran[output], [BASEBAND_TONE, 3 * BASEBAND_TONE],
+                                       start, start + 1 / BASEBAND_TONE, step=1e-10)
+        # v = y + k y^3 puts k Y^3 / 4 at the third harmonic
+        sign = 1.0 if (third * np.conj(fundamental) ** 3).real >= 0 else -1.0
+        cubic.append(sign * 4 * abs(third) / abs(fundamental) ** 3)
+        swing.append(abs(fundamental))
+    return {"weights": weights, "gain": gain, "pole": pole, "cubic": sum(cubic) / 2, "swing": sum(swing) / 2}
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = [k for k in index if above[k + 1] == rising]
+    return np.array([time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]) for k in index])
+
+
+def edges(folder, vddlo):
+    """Delay of each gate's rise and fall behind the 50 % points of the LO phase that drives it."""
+    names = ["000", "045", "090", "135", "180", "225", "270", "315"]
+    data = dft.read_wrdata(folder / "edges.dat", ["time"] + [f"v(xbb.g{name})" for name in names])
+    period = 1 / EDGE_LO
+    time = data["time"]
+    rise, fall = [], []
+    for gate, name in enumerate(names):
+        drive = (gate + 4) % 8
+        signal = data[f"v(xbb.g{name})"]
+        for rising, delays in ((True, rise), (False, fall)):
+            # the driving phase falls half a period after it rises; the gate follows it inverted
+            edge = drive * period / 8 + LO_EDGE / 2 + (period / 2 if rising else 0.0)
+            times = crossings(time, signal, vddlo / 2, rising)
+            times = times[times > 2 * period]
+            if len(times) < 2:
+                raise DataError(f"edges.dat: gate {name} has fewer than two settled {'rising' if rising else 'falling'} edges")
+            delays.append(float(np.mean((times - edge) % period)))
+    return {"rise": rise, "fall": fall}
+
+
+# transistors
+
+def chain(folder):
+    data = dft.read_wrdata(folder / "chain.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+    f_rf, f_lo = CONV["runs"]["low"]
+    start = CONV["settle"]
+    return {path: db(path_gain(data, path, f_rf, f_lo, CONV["f_if"], start, start + 1 / CONV["f_if"])[0]) for path in PATHS}
+
+
+# the model
+
+def write_parameters(folder, front, base, gates):
+    def array(values):
+        return "'{" + ", ".join(f"{value:.9g}" for value in values) + "}"
+
+    lines = [
+        f"// written by felhr.model at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
+        f"localparam real STEP_PS = {STEP_PS};",
+        f"localparam real FRONTEND_GAIN = {front['gain']:.9g};",
+        f"localparam real FRONTEND_POLE_HZ = {front['pole']:.9g};",
+        f"localparam real FRONTEND_CUBIC = {front['cubic']:.9g};",
+        f"localparam real TIA_GAIN_I = {base['gain']['i']:.9g};",
+        f"localparam real TIA_GAIN_Q = {base['gain']['q']:.9g};",
+        f"localparam real TIA_POLE_I_HZ = {base['pole']['i']:.9g};",
+        f"localparam real TIA_POLE_Q_HZ = {base['pole']['q']:.9g};",
+        f"localparam real TIA_CUBIC = {base['cubic']:.9g};",
+        f"real WEIGHT_I [0:7] = {array(base['weights']['i'])};",
+        f"real WEIGHT_Q [0:7] = {array(base['weights']['q'])};",
+        f"real GATE_RISE_PS [0:7] = {array(value * 1e12 for value in gates['rise'])};",
+        f"real GATE_FALL_PS [0:7] = {array(value * 1e12 for value in gates['fall'])};",
+    ]
+    (folder / "felhr_rx_params.svh").write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "felhr_rx.vvp"),
+               str(ROOT / "model/felhr_rx.sv"), str(ROOT / "model/felhr_rx_tb.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise BenchError(f"iverilog: {result.stderr.strip()[:400]}")
+
+
+def run_model(folder, name, f_lo, tones, bins, window_ns, settle_ns=60.0):
+    arguments = [f"+flo={f_lo:.9g}", f"+settle={settle_ns}", f"+window={window_ns:.9g}"]
+    for index, (frequency, amplitude) in enumerate(tones, start=1):
+        arguments += [f"+f{index}={frequency:.9g}", f"+a{index}={amplitude:.9g}"]
+    arguments += [f"+bin{index}={frequency:.9g}" for index, frequency in enumerate(bins)]
+    log = folder / f"model_{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["vvp", "-n", str(folder / "felhr_rx.vvp"), *arguments], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+    values = {}
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["bin"] and len(words) == 9:
+            index = int(words[1])
+            values["i", index] = complex(float(words[4]), float(words[5]))
+            values["q", index] = complex(float(words[7]), float(words[8]))
+    if result.returncode != 0 or len(values) != 2 * len(bins):
+        raise BenchError(f"model run {name}: exit {result.returncode}, {len(values)} of {2 * len(bins)} values; see {log}")
+    return values
+
+
+def model_figures(folder, chain_gain, pad_share):
+    figures = []
+    amplitude = 1e-3
+    gain = run_model(folder, "gain", LO_MAIN, [(TONES[0], amplitude)], [TONES[0] - LO_MAIN], 1e9 / (TONES[0] - LO_MAIN))
+    model_gain = {path: db(gain[path, 0] / amplitude) for path in PATHS}
+
+    # tones at rf_in for MODEL_DBM available each; IM3 at 2 and 5 MHz, tones at 3 and 4 MHz
+    tone = dbm_to_emf(MODEL_DBM) * pad_share
+    bins = [2 * TONES[0] - TONES[1] - LO_MAIN, TONES[0] - LO_MAIN, TONES[1] - LO_MAIN, 2 * TONES[1] - TONES[0] - LO_MAIN]
+    two = run_model(folder, "two_tone", LO_MAIN, [(TONES[0], tone), (TONES[1], tone)], bins, 1000.0)
+    iip3 = {}
+    for path in PATHS:
+        low = MODEL_DBM + db(two[path, 1] / two[path, 0]) / 2
+        high = MODEL_DBM + db(two[path, 2] / two[path, 3]) / 2
+        iip3[path] = min(low, high)
+
+    harmonic = {}
+    for order in (1, 3, 5):
+        run = run_model(folder, f"hr{order}", HR_LO, [(order * HR_LO + HR_IF, amplitude)], [HR_IF], 1e9 / HR_IF)
+        for path in PATHS:
+            harmonic[order, path] = run[path, 0]
+
+    figures += [("iip3_dbm", iip3[path]) for path in PATHS]
+    figures += [("gain_error_db", abs(model_gain[path] - chain_gain[path])) for path in PATHS]
+    figures += [("model_gain_db", model_gain[path]) for path in PATHS]
+    figures += [("transistor_gain_db", chain_gain[path]) for path in PATHS]
+    figures += [("model_hr3_db", db(harmonic[1, path] / harmonic[3, path])) for path in PATHS]
+    figures += [("model_hr5_db", db(harmonic[1, path] / harmonic[5, path])) for path in PATHS]
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddlo = float(os.environ.get("SIGNOFF_VDDLO") or os.environ["SIGNOFF_VDD"])
+    try:
+        prepare(folder)
+        for deck in DECKS:
+            simulate(folder, deck)
+        front = frontend(folder)
+        base = baseband(folder, vddlo)
+        gates = edges(folder, vddlo)
+        chain_gain = chain(folder)
+        write_parameters(folder, front, base, gates)
+        compile_model(folder)
+        figures = model_figures(folder, chain_gain, front["pad_share"])
+    except (BenchError, DataError, KeyError, OSError) as error:
+        print(f"Error: felhr.model: {error}")
+        return 1
+
+    figures += [
+        ("frontend_gain_db", db(front["gain"])), ("frontend_pole_ghz", front["pole"] / 1e9),
+        ("frontend_cubic_per_v2", front["cubic"]), ("frontend_two_tone_im3_dbc", front["two_tone_im3_dbc"]),
+        ("tia_gain_kohm", base["gain"]["i"] / 1e3), ("tia_gain_kohm", base["gain"]["q"] / 1e3),
+        ("tia_pole_mhz", base["pole"]["i"] / 1e6), ("tia_pole_mhz", base["pole"]["q"] / 1e6),
+        ("tia_cubic_per_v2", base["cubic"]), ("tia_fit_swing_v", base["swing"]),
+        ("gate_rise_ps_mean", 1e12 * sum(gates["rise"]) / 8), ("gate_fall_ps_mean", 1e12 * sum(gates["fall"]) / 8),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

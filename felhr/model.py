@@ -16,7 +16,7 @@ import numpy as np
 
 from . import dft
 from .dft import DataError, db
-from .post import CONV, PATHS, path_gain
+from .post import PATHS, path_gain
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ("frontend", "baseband", "edges", "chain")
@@ -26,10 +26,11 @@ FRONTEND_TONES = (1.0e9, 1.05e9)
 FRONTEND_SETTLE = 20e-9
 FRONTEND_WINDOW = 20e-9
 TWO_TONE_DBM = -30.0          # each tone, available from 50 ohm, for the LNA and balun fit
-BASEBAND_DRIVE = 0.15         # V peak at the drive, about 0.3 V at the TIA output
+BASEBAND_DRIVE = 0.6          # V peak at the drive, about 0.5 V at the TIA output
 BASEBAND_TONE = 1e6
 BASEBAND_SETTLE = 100e-9
 EDGE_LO = 0.997e9
+CHAIN = {"f_rf": 1.0e9, "f_lo": 0.99e9, "f_if": 10e6, "settle": 60e-9}
 LO_EDGE = 30e-12              # the bench LO's edges, so its 50 % points lie 15 ps late
 
 # model runs
@@ -197,9 +198,8 @@ def edges(folder, vddlo):
 
 def chain(folder):
     data = dft.read_wrdata(folder / "chain.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
-    f_rf, f_lo = CONV["runs"]["low"]
-    start = CONV["settle"]
-    return {path: db(path_gain(data, path, f_rf, f_lo, CONV["f_if"], start, start + 1 / CONV["f_if"])[0]) for path in PATHS}
+    start, f_if = CHAIN["settle"], CHAIN["f_if"]
+    return {path: db(path_gain(data, path, CHAIN["f_rf"], CHAIN["f_lo"], f_if, start, start + 1 / f_if)[0]) for path in PATHS}
 
 
 # the model
@@ -259,7 +259,8 @@ def run_model(folder, name, f_lo, tones, bins, window_ns, settle_ns=60.0):
 def model_figures(folder, chain_gain, pad_share):
     figures = []
     amplitude = 1e-3
-    gain = run_model(folder, "gain", LO_MAIN, [(TONES[0], amplitude)], [TONES[0] - LO_MAIN], 1e9 / (TONES[0] - LO_MAIN))
+    f_if = CHAIN["f_rf"] - CHAIN["f_lo"]
+    gain = run_model(folder, "gain", CHAIN["f_lo"], [(CHAIN["f_rf"], amplitude)], [f_if], 1e9 / f_if)
     model_gain = {path: db(gain[path, 0] / amplitude) for path in PATHS}
 
     # tones at rf_in for MODEL_DBM available each; IM3 at 2 and 5 MHz, tones at 3 and 4 MHz

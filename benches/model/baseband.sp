@@ -12,7 +12,7 @@
 * Magic ties floating pieces of the core's metal to ground through 1e15 ohm. With the
 * LO held, each time step then took some twenty times as long; a 1e12 ohm shunt on
 * every node brings it back, as in nf.
-.options rshunt=1e12
+.options rshunt=1e12 klu
 
 * LO held static: one gate alone high (single=1), or the eighth of the period
 * given by state, as in lo_frozen
@@ -90,7 +90,9 @@ let vi = v(i_p) - v(i_n)
 let vq = v(q_p) - v(q_n)
 wrdata tia_ac.dat vd id qd vi vq
 
-tran 1n 1.1u 0 1n
+* the third harmonic sits some 75 dB down, so the tolerance is tightened for this run
+option reltol=1e-6
+tran 1n 1.1u 0 0.5n
 let vd = v(rf_p) - v(rf_n)
 let id = (v.xbb.vpi_p#branch - v.xbb.vpi_n#branch) / 2
 let qd = (v.xbb.vpq_p#branch - v.xbb.vpq_n#branch) / 2

@@ -8,6 +8,8 @@
 .include include/baseband_load.spice
 
 .param f_lo=0.997e9
+* KLU, because Sparse's pivot order can fill the matrix in (design notes, Benches)
+.options klu
 
 xbias vdd 0 ib_lna ib_bal ib_tia_i ib_tia_q bias_gen
 xbb rf_p rf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315

@@ -13,7 +13,7 @@
 * Magic ties floating pieces of the core's metal to ground through 1e15 ohm. With the
 * LO held, each time step then took some twenty times as long; a 1e12 ohm shunt on
 * every node brings it back, as in nf.
-.options rshunt=1e12
+.options rshunt=1e12 klu
 
 .param state=0
 

@@ -6,7 +6,7 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings bwcheck clean
+.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings bwcheck twotone clean
 
 all: gmid extracted chain
 
@@ -70,6 +70,14 @@ bwcheck: extracted
 	$(SIGNOFF) sim sweeps/bwcheck.toml bw bw_tran --corner ss_hot --samples 0 \
 	  -j $(JOBS) --out build/bwcheck || status=1; \
 	$(PYTHON) -m felhr.bwcheck build/bwcheck || status=1; \
+	exit $$status
+
+# two tones 10 dB apart on the transistor chain at tt and ss_cold, about half an hour on 4 cores
+twotone: extracted
+	@status=0; \
+	$(SIGNOFF) sim sweeps/twotone.toml twotone_low twotone_high --corner tt,ss_cold --samples 0 \
+	  -j $(JOBS) --out build/twotone || status=1; \
+	$(PYTHON) -m felhr.twotone build/twotone || status=1; \
 	exit $$status
 
 clean:

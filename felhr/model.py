@@ -34,7 +34,7 @@ CHAIN = {"f_rf": 1.0e9, "f_lo": 0.99e9, "f_if": 10e6, "settle": 60e-9}
 LO_EDGE = 30e-12              # the bench LO's edges, so its 50 % points lie 15 ps late
 
 # model runs
-STEP_PS = 1.0
+STEP_PS = 2.0
 MODEL_DBM = -40.0             # each tone of the IIP3 run
 LO_MAIN = 0.997e9
 TONES = (1.0e9, 1.001e9)

@@ -26,6 +26,8 @@ NF = {"f_rf": 1e9, "f_if": 3e6, "states": 8}
 STARTUP = {"band": 0.02, "floor": 0.5, "branch_share": 0.01, "design": {"iref": 50e-6, "ivdd": 14.6e-3}}
 # make bwcheck only: two tones above a running LO, one 3 MHz cycle after the settling
 BW_TRAN = {"f_lo": 0.997e9, "tones": (1.000e9, 1.009e9), "settle": 60e-9, "window": 1 / 3e6}
+# make twotone only
+TWOTONE = {"f_lo": 0.997e9, "tones": (1.0e9, 1.001e9), "settle": 60e-9, "window": 1e-6}
 PATHS = ("i", "q")
 
 
@@ -92,6 +94,37 @@ def hr3_figures(gains):
     """HR3 of each path from its own two gains, never a worst taken across paths."""
     figures = [("hr3_db", db(gains["fund", path] / gains["third", path])) for path in PATHS]
     figures += [(f"hr3_fund_gain_{path}_db", db(gains["fund", path])) for path in PATHS]
+    return figures
+
+
+# twotone
+
+def twotone(folder):
+    """Each tone's available power, and per path the third-order products against the tones."""
+    data = dft.read_wrdata(folder / "twotone.dat", ["time", "v(src)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+    low, high = TWOTONE["tones"]
+    f_lo, start = TWOTONE["f_lo"], TWOTONE["settle"]
+    stop = start + TWOTONE["window"]
+    time = data["time"]
+    emf = dft.tones(time, data["v(src)"], [low, high], start, stop)
+    tone_dbm = 10 * math.log10(abs(emf[0]) ** 2 / (8 * 50) / 1e-3)
+    figures = [("tone_dbm", tone_dbm)]
+    products = {}
+    for path in PATHS:
+        output = data[f"v({path}_p)"] - data[f"v({path}_n)"]
+        intermod_low, tone_low, tone_high, intermod_high = dft.tones(
+            time, output, [2 * low - high - f_lo, low - f_lo, high - f_lo, 2 * high - low - f_lo], start, stop, step=1e-11)
+        products[path] = (tone_low, tone_high, intermod_low, intermod_high)
+    for path in PATHS:
+        tone_low, tone_high, intermod_low, intermod_high = products[path]
+        figures.append(("im3_dbc", db(max(abs(intermod_low / tone_low), abs(intermod_high / tone_high)))))
+    for path in PATHS:
+        tone_low, tone_high, intermod_low, intermod_high = products[path]
+        figures.append(("tone_out_dbv", db(tone_low)))
+        figures.append(("im3_out_dbv", db(max(abs(intermod_low), abs(intermod_high)))))
+    for path in PATHS:
+        tone_low, tone_high, intermod_low, intermod_high = products[path]
+        figures.append(("iip3_dbm", tone_dbm + min(db(tone_low / intermod_low), db(tone_high / intermod_high)) / 2))
     return figures
 
 
@@ -315,7 +348,7 @@ def startup(folder):
 
 
 BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup,
-           "bw_tran": bw_tran}
+           "bw_tran": bw_tran, "twotone": twotone}
 
 
 def main(argv=None):

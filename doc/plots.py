@@ -1,0 +1,187 @@
+"""The datasheet's plots and its table of rows, from one signoff run and from make mismatch.
+
+python3 doc/plots.py --run build/signoff/felhr --mismatch build/mismatch --label "CI run at 1234abc"
+writes doc/gain_band.png, doc/s11.png, doc/hr3.png, doc/baseband.png and doc/datasheet_rows.rst.
+The gain curve comes from the model, with the parameters that the model bench wrote at each corner.
+"""
+
+import argparse
+import math
+import subprocess
+import sys
+import tempfile
+import tomllib
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from felhr import dft, post  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+BAND = np.linspace(0.8e9, 1.7e9, 10)
+IF = 3e6
+
+
+def figure(title, label):
+    fig, axis = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, alpha=0.3)
+    fig.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="0.4")
+    return fig, axis
+
+
+def save(fig, path, text):
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Comment": text})
+    plt.close(fig)
+
+
+def model_gain(params, frequencies):
+    """Conversion gain (dB, I then Q) of the model at each RF frequency, the LO 3 MHz below."""
+    with tempfile.TemporaryDirectory() as work:
+        work = Path(work)
+        (work / "felhr_rx_params.svh").write_text(params.read_text())
+        binary = work / "felhr_rx.vvp"
+        subprocess.run(["iverilog", "-g2012", "-I", str(work), "-o", str(binary),
+                        str(ROOT / "model/felhr_rx.sv"), str(ROOT / "model/felhr_rx_tb.sv")], check=True)
+        gains = []
+        for frequency in frequencies:
+            result = subprocess.run(["vvp", "-n", str(binary), f"+f1={frequency:.9g}", "+a1=1e-3",
+                                     f"+flo={frequency - IF:.9g}", f"+window={1e9 / IF:.9g}", f"+bin0={IF:.9g}"],
+                                    capture_output=True, text=True, check=True)
+            words = next(line for line in result.stdout.splitlines() if line.startswith("bin 0")).split()
+            gains.append((20 * math.log10(abs(complex(float(words[4]), float(words[5]))) / 1e-3),
+                          20 * math.log10(abs(complex(float(words[7]), float(words[8]))) / 1e-3)))
+    return np.array(gains)
+
+
+def gain_band(run, label, out):
+    fig, axis = figure("Conversion gain, model (lines) and transistors (points)", label)
+    for corner, colour in (("tt", "C0"), ("ss_cold", "C3")):
+        params = run / f"spec/model/{corner}/felhr_rx_params.svh"
+        gains = model_gain(params, BAND)
+        axis.plot(BAND / 1e9, gains[:, 0], colour, label=f"model {corner}, I")
+        axis.plot(BAND / 1e9, gains[:, 1], colour, linestyle="--", label=f"model {corner}, Q")
+        figures = dict()
+        for name, value in post.conv(run / f"spec/conv/{corner}"):
+            figures.setdefault(name, value)
+        axis.plot([1.0, 1.7], [figures["gain_db"], figures["edge_gain_db"]], "o", color=colour,
+                  label=f"transistors {corner}, I")
+    axis.axhline(18, color="0.5", linewidth=0.8)
+    axis.set_xlabel("RF frequency, GHz (LO 3 MHz below)")
+    axis.set_ylabel("dB")
+    axis.legend(fontsize=6)
+    save(fig, out / "gain_band.png", f"felhr conversion gain, doc/plots.py, {label}")
+
+
+def s11(run, label, out):
+    fig, axis = figure("Input return loss", label)
+    for corner in CORNERS:
+        data = dft.read_wrdata(run / f"spec/s11/{corner}/s11.dat", ["frequency", "v(rf_in)"])
+        frequency = data["frequency"].real
+        axis.plot(frequency / 1e9, 20 * np.log10(np.abs(2 * data["v(rf_in)"] - 1)), label=corner)
+    axis.axhline(-8, color="0.5", linewidth=0.8)
+    axis.axvspan(0.8, 1.7, color="0.9")
+    axis.set_xlabel("GHz")
+    axis.set_ylabel("S11, dB")
+    axis.legend(fontsize=7)
+    save(fig, out / "s11.png", f"felhr S11, doc/plots.py, {label}")
+
+
+def hr3_values(folder):
+    if not (folder / "hr3_third.dat").is_file():
+        return []
+    return [value for name, value in post.hr3(folder) if name == "hr3_db"]
+
+
+def hr3(run, mismatch, label, out):
+    fig, axis = figure("HR3 over corners and mismatch seeds (I and Q)", label)
+    for position, corner in enumerate(CORNERS):
+        for source in (run, mismatch):
+            if source is None:
+                continue
+            nominal = hr3_values(source / f"spec/hr3/{corner}") if (source / f"spec/hr3/{corner}").is_dir() else []
+            axis.plot([position] * len(nominal), nominal, "s", color="k", markersize=4)
+            for seed in range(1, 11):
+                folder = source / f"spec/hr3/{corner}_sample_{seed}"
+                if folder.is_dir():
+                    values = hr3_values(folder)
+                    axis.plot([position + 0.04 * (seed - 5)] * len(values), values, ".", color="C0")
+    axis.axhline(34, color="0.5", linewidth=0.8)
+    axis.axhline(45, color="0.5", linewidth=0.8, linestyle=":")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("HR3, dB (squares nominal, dots seeds)")
+    save(fig, out / "hr3.png", f"felhr HR3, doc/plots.py, {label}")
+
+
+def baseband(run, label, out):
+    fig, axis = figure("Baseband response, mixer and TIA, switches in state 0", label)
+    for corner in CORNERS:
+        data = dft.read_wrdata(run / f"spec/bw/{corner}/bw.dat", ["frequency", "vi"])
+        frequency = data["frequency"].real
+        level = 20 * np.log10(np.abs(data["vi"]))
+        axis.semilogx(frequency / 1e6, level - np.interp(1e6, frequency, level), label=corner)
+    axis.axhline(-3, color="0.5", linewidth=0.8)
+    axis.set_xlim(0.1, 1000)
+    axis.set_ylim(-30, 5)
+    axis.set_xlabel("MHz")
+    axis.set_ylabel("dB against 1 MHz")
+    axis.legend(fontsize=7)
+    save(fig, out / "baseband.png", f"felhr baseband response, doc/plots.py, {label}")
+
+
+def rows_table(run, label, out):
+    """Worst figure of every row at each corner, as an RST table."""
+    limits = tomllib.loads((ROOT / "signoff/felhr.limits.toml").read_text())
+    values = {}
+    with open(run / "spec/values.csv") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split("_sample_")[0] + (" seeds" if "_sample_" in record["where"] else "")
+            values.setdefault(record["row"], {}).setdefault(where, []).append((float(record["value"]), record["netlist"]))
+    columns = list(CORNERS) + ["tt seeds"]
+    lines = [f".. Generated by doc/plots.py from the {label}; do not edit.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit"] + [f"     - {column}" for column in columns] + ["     - Netlist"]
+    for row in limits["spec"]:
+        name = row["name"]
+        bound = "at least" if "min" in row else "at most"
+        limit = f"{bound} {row.get('min', row.get('max'))} {row.get('unit', '')}".strip()
+        if row.get("stretch"):
+            limit += " (stretch)"
+        cells, netlists = [], set()
+        for column in columns:
+            found = values.get(name, {}).get(column)
+            if not found:
+                cells.append("")
+                continue
+            figures = [value for value, _ in found]
+            netlists.update(netlist for _, netlist in found)
+            cells.append(f"{(min(figures) if 'min' in row else max(figures)):.4g}")
+        lines += [f"   * - {name}", f"     - {limit}"] + [f"     - {cell}" for cell in cells]
+        lines.append(f"     - {', '.join(sorted(netlists)) or 'not run'}")
+    (out / "datasheet_rows.rst").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the datasheet's plots.")
+    parser.add_argument("--run", type=Path, required=True, help="out folder of a signoff run of signoff/felhr.toml")
+    parser.add_argument("--mismatch", type=Path, help="out folder of make mismatch")
+    parser.add_argument("--label", required=True, help="the run named on each plot")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    args = parser.parse_args()
+    rows_table(args.run, args.label, args.out)
+    gain_band(args.run, args.label, args.out)
+    s11(args.run, args.label, args.out)
+    hr3(args.run, args.mismatch, args.label, args.out)
+    baseband(args.run, args.label, args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -273,3 +273,23 @@ def test_bw_tran_reads_the_fall_of_a_made_up_chain(tmp_path):
     assert found["tran_gain_low_db"] == pytest.approx([20 * math.log10(20), 20 * math.log10(10)], abs=0.01)
     assert found["tran_gain_high_db"] == pytest.approx([20 * math.log10(16), 20 * math.log10(8)], abs=0.01)
     assert found["tran_fall_db"] == pytest.approx([20 * math.log10(20 / 16)] * 2, abs=0.01)
+
+
+# twotone
+
+def test_twotone_reads_the_intercept_of_a_made_up_chain(tmp_path):
+    time = np.arange(0, 1.06e-6, 1e-11)
+    emf = 0.02
+    tone, product = 0.3, 0.003
+    source = emf * (np.sin(2 * math.pi * 1.0e9 * time) + np.sin(2 * math.pi * 1.001e9 * time))
+    output = (tone * np.cos(2 * math.pi * 3e6 * time) + tone * np.cos(2 * math.pi * 4e6 * time)
+              + product * np.cos(2 * math.pi * 2e6 * time) + 0.5 * product * np.cos(2 * math.pi * 5e6 * time))
+    columns = {"time": time, "v(src)": source, "v(rf_in)": source / 2, "v(i_p)": 0.6 + output / 2, "v(i_n)": 0.6 - output / 2,
+               "v(q_p)": 0.6 + output / 4, "v(q_n)": 0.6 - output / 4}
+    write_wrdata(tmp_path / "twotone.dat", columns)
+    found = figures(post.twotone(tmp_path))
+    tone_dbm = 10 * math.log10(emf ** 2 / 400 / 1e-3)
+    # linear interpolation of the 10 ps samples costs the 1 GHz tones about 0.003 dB
+    assert found["tone_dbm"][0] == pytest.approx(tone_dbm, abs=0.01)
+    assert found["im3_dbc"] == pytest.approx([-40.0, -40.0], abs=1e-3)
+    assert found["iip3_dbm"] == pytest.approx([tone_dbm + 20.0, tone_dbm + 20.0], abs=0.01)

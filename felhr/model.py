@@ -26,7 +26,7 @@ FRONTEND_TONES = (1.0e9, 1.05e9)
 FRONTEND_SETTLE = 20e-9
 FRONTEND_WINDOW = 20e-9
 TWO_TONE_DBM = -30.0          # each tone, available from 50 ohm, for the LNA and balun fit
-BASEBAND_DRIVE = 0.6          # V peak at the drive, about 0.5 V at the TIA output
+BASEBAND_DRIVE = 0.6          # V peak at the drive, 0.3 V (I) and 0.7 V (Q) at the TIA outputs at tt
 BASEBAND_TONE = 1e6
 BASEBAND_SETTLE = 100e-9
 EDGE_LO = 0.997e9
@@ -153,17 +153,22 @@ def baseband(folder, vddlo):
         pole[path] = math.exp(np.interp(-3.0103, [20 * math.log10(level[k]), 20 * math.log10(level[k - 1])],
                                         [math.log(frequency[k]), math.log(frequency[k - 1])]))
 
+    # Each path's own cubic: the third harmonic that its input current already carries
+    # (the mixer's input is distorted at the slow corner) passes through Z(3f) and is
+    # taken off first. In state 0 the Q path runs at about 2.4 times the I path's swing.
     tran = dft.read_wrdata(folder / "tia_tran.dat", ["time", "vd", "id", "qd", "vi", "vq"])
-    start = BASEBAND_SETTLE
-    cubic, swing = [], []
-    for output in ("vi", "vq"):
-        fundamental, third = dft.tones(tran["time"], tran[output], [BASEBAND_TONE, 3 * BASEBAND_TONE],
-                                       start, start + 1 / BASEBAND_TONE, step=1e-10)
+    start, stop = BASEBAND_SETTLE, BASEBAND_SETTLE + 1 / BASEBAND_TONE
+    cubic, swing = {}, {}
+    for path, current, output in (("i", "id", "vi"), ("q", "qd", "vq")):
+        transimpedance = ac[output] / ac[current]
+        at_third = np.interp(math.log(3 * BASEBAND_TONE), np.log(frequency), transimpedance.real) + 1j * np.interp(
+            math.log(3 * BASEBAND_TONE), np.log(frequency), transimpedance.imag)
+        fundamental, third = dft.tones(tran["time"], tran[output], [BASEBAND_TONE, 3 * BASEBAND_TONE], start, stop, step=1e-10)
+        third_in = dft.tones(tran["time"], tran[current], [BASEBAND_TONE, 3 * BASEBAND_TONE], start, stop, step=1e-10)[1]
         # v = y + k y^3 puts k Y^3 / 4 at the third harmonic
-        sign = 1.0 if (third * np.conj(fundamental) ** 3).real >= 0 else -1.0
-        cubic.append(sign * 4 * abs(third) / abs(fundamental) ** 3)
-        swing.append(abs(fundamental))
-    return {"weights": weights, "gain": gain, "pole": pole, "cubic": sum(cubic) / 2, "swing": sum(swing) / 2}
+        cubic[path] = (4 * (third - at_third * third_in) / fundamental ** 3).real
+        swing[path] = abs(fundamental)
+    return {"weights": weights, "gain": gain, "pole": pole, "cubic": cubic, "swing": swing}
 
 
 def crossings(time, signal, level, rising):
@@ -218,7 +223,8 @@ def write_parameters(folder, front, base, gates):
         f"localparam real TIA_GAIN_Q = {base['gain']['q']:.9g};",
         f"localparam real TIA_POLE_I_HZ = {base['pole']['i']:.9g};",
         f"localparam real TIA_POLE_Q_HZ = {base['pole']['q']:.9g};",
-        f"localparam real TIA_CUBIC = {base['cubic']:.9g};",
+        f"localparam real TIA_CUBIC_I = {base['cubic']['i']:.9g};",
+        f"localparam real TIA_CUBIC_Q = {base['cubic']['q']:.9g};",
         f"real WEIGHT_I [0:7] = {array(base['weights']['i'])};",
         f"real WEIGHT_Q [0:7] = {array(base['weights']['q'])};",
         f"real GATE_RISE_PS [0:7] = {array(value * 1e12 for value in gates['rise'])};",
@@ -311,7 +317,8 @@ def main():
         ("frontend_cubic_per_v2", front["cubic"]), ("frontend_two_tone_im3_dbc", front["two_tone_im3_dbc"]),
         ("tia_gain_kohm", base["gain"]["i"] / 1e3), ("tia_gain_kohm", base["gain"]["q"] / 1e3),
         ("tia_pole_mhz", base["pole"]["i"] / 1e6), ("tia_pole_mhz", base["pole"]["q"] / 1e6),
-        ("tia_cubic_per_v2", base["cubic"]), ("tia_fit_swing_v", base["swing"]),
+        ("tia_cubic_per_v2", base["cubic"]["i"]), ("tia_cubic_per_v2", base["cubic"]["q"]),
+        ("tia_fit_swing_v", base["swing"]["i"]), ("tia_fit_swing_v", base["swing"]["q"]),
         ("gate_rise_ps_mean", 1e12 * sum(gates["rise"]) / 8), ("gate_fall_ps_mean", 1e12 * sum(gates["fall"]) / 8),
     ]
     for name, value in figures:

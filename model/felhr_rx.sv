@@ -81,9 +81,9 @@ module felhr_rx (
     tia_i += (current_i - tia_i) * TIA_ALPHA_I;
     tia_q += (current_q - tia_q) * TIA_ALPHA_Q;
     linear = TIA_GAIN_I * tia_i;
-    i_out = linear + TIA_CUBIC * linear * linear * linear;
+    i_out = linear + TIA_CUBIC_I * linear * linear * linear;
     linear = TIA_GAIN_Q * tia_q;
-    q_out = linear + TIA_CUBIC * linear * linear * linear;
+    q_out = linear + TIA_CUBIC_Q * linear * linear * linear;
   end
 
 endmodule

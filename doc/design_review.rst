@@ -280,3 +280,46 @@ leakage starts the reference. The row fails at three of the four corners under
 the fault (design notes, The supply ramp started the reference). Not run in
 that review: the old design at any ramp, the faulted copy at 100 us, tt at
 10 ns and 100 us, the crossings, and the supply-noise benefit.
+
+Review of the model
+-------------------
+
+The real-number model, its testbench and the model bench were read against the
+specification by a reviewer who had no part in them. It ran the model in Icarus
+on the parameters of the first model bench runs at tt, ss_cold and ff_cold, and
+did not rerun ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 20
+     - The TIA's cubic was the mean of two per-path fits that disagree in sign
+       (+0.107 and -0.100 per V^2 at ff_cold, written as +0.0033), and each fit
+       charged the TIA with third harmonic already present in its input
+       current. At ss_cold the model's IIP3 moves from -12.04 to -11.10 dBm
+       with the I path's own cubic.
+     - major
+     - Each path gets its own cubic, from its own output less Z(3 MHz) times
+       the third harmonic of its input current (-0.137 and -0.478 per V^2 at
+       ss_cold).
+     - The model bench prints both paths' ``tia_cubic_per_v2``.
+     - yes
+
+Checked by the same review and found right: the gate mapping and conduction
+windows against the LO buffers and the mixer's wiring, the fractional
+conduction and the DFT scaling (the model's gain at tt, 25.571 dB, against
+25.572 dB from the Fourier sum of the weights), the front end's cubic with its
+4/3 factor and sign, the IIP3 reference to 50 ohm available power, the like
+for like comparison in ``gain_error_db``, and the bench's exit on a failed
+simulation. Its limitations, which the datasheet states: no noise, HR3 and HR5
+from DC weights and gate edges at vddlo/2, a memoryless front end with one pole
+fitted over 0.8 to 1.7 GHz, and TIA fits at 0.3 V (I) and 0.7 V (Q) of swing.
+Not checked: the transistors' own IIP3 (``make twotone``) and the planted model
+fault.

@@ -313,6 +313,40 @@ TIA noise
   ff_cold. Replacing R_sh with a current sink is the remaining lever and was
   not taken.
 
+Model
+-----
+
+First runs of the model bench
+  ``signoff sim signoff/felhr.toml model --samples 0`` at the four corners, on
+  the model branch before the review's fix of the TIA cubic (commits 0790487
+  to d3779ef, extracted core), gave:
+
+  ========  ==========  ===============  ================  ==================
+  Corner    IIP3, dBm   Gain error, dB   Model gain, dB    Transistor gain, dB
+  ========  ==========  ===============  ================  ==================
+  tt        -10.42      0.15             25.57             25.42
+  ss_cold   -12.05      0.08             22.35             22.27
+  ss_hot    -12.21      0.28             25.36             25.08
+  ff_cold   -10.32      0.13             22.80             22.67
+  ========  ==========  ===============  ================  ==================
+
+  The gains are at 1 GHz with the LO at 990 MHz. The LNA and balun set the
+  IIP3 at every corner (about -10.4 dBm on their own at tt), so the stretch
+  row's -11 dBm is missed at ss_cold and ss_hot. The model's HR3 (75 to
+  85 dB) comes from the switch weights at DC and the gate edges alone, and it
+  is far above the transistors' 51 to 58 dB, so the model is no guide to HR3.
+  With the planted fault (the LNA's feedback resistor drawn as rhigh) the
+  model gave -18.76 dBm at tt, so the iip3 row fails under it. The review of
+  the model (Design review, Review of the model) found the TIA cubic wrong. The
+  fix moves IIP3 at ss_cold by about 1 dB, and these runs have not been
+  repeated with it.
+
+Cost of a block deck with the LO held
+  The model bench's front-end deck first ran on ngspice's default solver
+  without a shunt. 2 ns of its transient took 66 CPU seconds for 208 steps.
+  With ``.options rshunt=1e12`` it took 3.1 s for the same steps, and every
+  model deck now runs on KLU as well.
+
 Layout
 ------
 

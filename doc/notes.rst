@@ -336,10 +336,26 @@ First runs of the model bench
   85 dB) comes from the switch weights at DC and the gate edges alone, and it
   is far above the transistors' 51 to 58 dB, so the model is no guide to HR3.
   With the planted fault (the LNA's feedback resistor drawn as rhigh) the
-  model gave -18.76 dBm at tt, so the iip3 row fails under it. The review of
-  the model (Design review, Review of the model) found the TIA cubic wrong. The
-  fix moves IIP3 at ss_cold by about 1 dB, and these runs have not been
-  repeated with it.
+  model gave -18.76 dBm at tt, so the iip3 row fails under it.
+
+  The review of the model (Design review, Review of the model) found the TIA
+  cubic wrong. We refitted the parameters with the fixed ``felhr.model``
+  (commit b02c896) from the block data of the same four runs, without
+  rerunning ngspice, and ran the model again:
+
+  ========  ===============  ===============
+  Corner    IIP3 I/Q, dBm    Gain error, dB
+  ========  ===============  ===============
+  tt        -10.43/-10.46    0.15
+  ss_cold   -11.10/-12.83    0.08
+  ss_hot    -12.02/-12.36    0.28
+  ff_cold   -10.40/-10.67    0.13
+  ========  ===============  ===============
+
+  The Q path reads lower at ss_cold because its TIA was fitted at 0.55 V of
+  swing against the I path's 0.29 V. The bench itself has not yet run with
+  the fix, and the transistors' own IIP3 (``make twotone``) is still to be
+  compared.
 
 Cost of a block deck with the LO held
   The model bench's front-end deck first ran on ngspice's default solver

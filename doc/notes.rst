@@ -357,6 +357,25 @@ First runs of the model bench
   the fix, and the transistors' own IIP3 (``make twotone``) is still to be
   compared.
 
+Two tones on the transistors
+  ``signoff sim sweeps/twotone.toml twotone_low twotone_high --corner tt
+  --samples 0`` on a clone of commit 70b57c9 (extracted core, 69 CPU minutes
+  and about 410 000 steps each) gave, for I and Q:
+
+  ===========  ============  ================  =============
+  Tones, dBm   IM3, dBc      IIP3, dBm         Output tone
+  ===========  ============  ================  =============
+  -32          -41.2/-41.0   -11.48/-11.38     -15.9 dBV
+  -22          -19.8/-19.8   -12.10/-12.12     -8.2 dBV
+  ===========  ============  ================  =============
+
+  ``python3 -m felhr.twotone`` reads a rise of 2.90 and 2.92 dB a dB for the
+  products, so the lower level is in the cubic region. The output tone rises
+  only 7.7 dB for the 10 dB step, so the chain is about 2.3 dB compressed at
+  -22 dBm. The model's -10.43 and -10.46 dBm at tt lie 1.0 dB above the
+  transistors' -11.4 dBm, because it leaves out the mixer's own distortion.
+  ss_cold, the other corner of ``make twotone``, has not run.
+
 Cost of a block deck with the LO held
   The model bench's front-end deck first ran on ngspice's default solver
   without a shunt. 2 ns of its transient took 66 CPU seconds for 208 steps.

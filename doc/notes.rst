@@ -373,7 +373,8 @@ Two tones on the transistors
   products, so the lower level is in the cubic region. The output tone rises
   only 7.7 dB for the 10 dB step, so the chain is about 2.3 dB compressed at
   -22 dBm. The model's -10.43 and -10.46 dBm at tt lie 1.0 dB above the
-  transistors' -11.4 dBm, because it leaves out the mixer's own distortion.
+  transistors' -11.4 dBm. The model leaves out the switching mixer's own
+  distortion, which we take to be the cause but have not checked.
   ss_cold, the other corner of ``make twotone``, has not run.
 
 Cost of a block deck with the LO held

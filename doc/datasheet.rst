@@ -64,9 +64,85 @@ Performance
 
 .. include:: datasheet_rows.rst
 
-Each figure is the worst of I and Q at its corner. Rows on ``conv``, ``hr3``,
-``s11``, ``bw``, ``nf``, ``loops`` and ``startup`` come from transistors with the
-extracted mixer core, and ``iip3`` and ``model_gain`` from the real-number model,
-whose parameters the model bench measures on the same transistors at each corner.
-The noise figure is an estimate from .noise with the switches frozen in each of
-the eight states, which ignores harmonic noise folding.
+Each figure is the worst of I and Q at its corner, from the run that the table's
+first line names. Rows on ``conv``, ``hr3``, ``s11``, ``bw``, ``nf``, ``loops``
+and ``startup`` come from transistors: every chain bench simulates the
+extracted mixer core (its Magic extraction with the fingers merged) inside the
+otherwise schematic chain. The ``core_*`` rows come from the extracted core
+alone. ``iip3`` and ``model_gain`` come from the real-number model, whose
+parameters the model bench fits on the same transistors at each corner. The
+noise figure is an estimate from .noise with the switches frozen in each of the
+eight states, which leaves out harmonic noise folding. The ``power`` and
+``function_tt`` rows are judged at tt alone. HR3 over mismatch at ss_cold,
+ss_hot and ff_cold comes from ``make mismatch`` and is plotted below; no CI row
+judges it.
+
+Open items
+----------
+
+Every item that ``signoff/pending`` lists, as the generated list below states
+it. SIGNOFF PASS is the only verdict that signs felhr off.
+
+.. include:: datasheet_pending.rst
+
+Real-number model
+-----------------
+
+``model/felhr_rx.sv`` is the behavioural view for system simulation, in
+real-number SystemVerilog that runs in Icarus (``iverilog -g2012``).
+
+=========  =========  ===========  ==================================================
+Port       Direction  Type         Function
+=========  =========  ===========  ==================================================
+rf_in      in         real         RF voltage at the rf_in pin, volts
+lo         in         logic [7:0]  the eight LO phases, bit p for lo_(45 p)
+i_out      out        real         I baseband, i_p - i_n, volts
+q_out      out        real         Q baseband, q_p - q_n, volts
+=========  =========  ===========  ==================================================
+
+The LNA and balun are a gain, one pole and a cubic term on rf_in. Each mixer
+multiplies the front end's output by the sum of its eight switch weights, each
+counted for the share of a 2 ps step that its gate is high; gate p follows the
+inverted LO phase p + 4 after its own rise and fall delays, so HR3 and HR5
+follow from the weights and the gate timing. Each TIA is a transimpedance, one
+pole and a cubic term. The model bench writes ``felhr_rx_params.svh`` at each
+corner; the parameters of the run that the table names:
+
+.. include:: datasheet_model.rst
+
+Not in the model: noise, memory in the front end beyond its one pole, the
+weights' change with frequency (they come from a single-gate .ac at low
+frequency), gate edges other than their 50 % points, and TIA nonlinearity
+beyond the swing of its fit (0.3 V on I and 0.7 V on Q). The model's IIP3 is
+about 1 dB more optimistic than a two-tone run on the transistors at tt
+(design notes, Model).
+
+Plots
+-----
+
+Each plot names on its face the run that made it; ``doc/plots.py`` draws them
+all from a signoff run's output folder and from ``make mismatch``.
+
+.. figure:: gain_band.png
+
+   Conversion gain over 0.8 to 1.7 GHz with the LO 3 MHz below: lines from
+   the model with the parameters fitted at tt and ss_cold, points from the
+   transistor ``conv`` bench at 1 and 1.7 GHz.
+
+.. figure:: s11.png
+
+   S11 over the band at the four corners, from the ``s11`` bench.
+
+.. figure:: hr3.png
+
+   HR3 at the four corners, nominal and over the ten fixed mismatch seeds:
+   tt seeds from CI, the other corners' seeds from ``make mismatch``.
+
+.. figure:: baseband.png
+
+   Baseband response of mixer and TIA with the switches frozen in state 0,
+   from the ``bw`` bench.
+
+.. figure:: mixer_core_layout.png
+
+   The drawn I and Q mixer core, from ``layout/mixer_core.py``.

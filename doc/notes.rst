@@ -353,9 +353,28 @@ First runs of the model bench
   ========  ===============  ===============
 
   The Q path reads lower at ss_cold because its TIA was fitted at 0.55 V of
-  swing against the I path's 0.29 V. The bench itself has not yet run with
-  the fix, and the transistors' own IIP3 (``make twotone``) is still to be
-  compared.
+  swing against the I path's 0.29 V.
+
+Model bench with the fix
+  ``signoff sim signoff/felhr.toml model --corner tt,ss_cold,ss_hot,ff_cold
+  -j 4`` on commit 9c3698f (extracted core, 12 minutes of wall time beside
+  four hr3 runs) gave, I then Q:
+
+  ========  ===============  ===============  ===============  ===============
+  Corner    IIP3, dBm        Gain error, dB   Model HR3, dB    Model HR5, dB
+  ========  ===============  ===============  ===============  ===============
+  tt        -10.42/-10.46    0.15/0.14        81.0/83.7        85.3/87.9
+  ss_cold   -11.09/-12.83    0.08/0.07        75.4/77.0        82.1/83.6
+  ss_hot    -12.02/-12.36    0.28/0.27        75.0/76.7        81.3/82.9
+  ff_cold   -10.40/-10.67    0.13/0.13        78.4/79.5        83.8/84.6
+  ========  ===============  ===============  ===============  ===============
+
+  These are the refit's figures to within 0.01 dB, so the rows iip3 (at least
+  -15 dBm) and model_gain (at most 1 dB) are met at every corner, and the
+  stretch row iip3 (at least -11 dBm) is missed at ss_cold and ss_hot. The
+  model's HR3 and HR5 come from switch weights at DC and the gates' 50 %
+  points; they lie 20 dB and more above the transistors' HR3, so the model is
+  no guide to harmonic rejection.
 
 Two tones on the transistors
   ``signoff sim sweeps/twotone.toml twotone_low twotone_high --corner tt

@@ -66,19 +66,29 @@ felhr has no enable, register or calibration, so there is no logic, no OpenROAD 
 | design/ | One hand-written SPICE subcircuit a block, and felhr.spice, the top level with its estimated wire loads |
 | layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
-| felhr/ | Python: gm/ID tables, coherent DFT and the post-processing of every bench |
+| model/ | felhr_rx.sv, the real-number SystemVerilog model, and its testbench |
+| felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench and the model bench |
 | signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
-| sweeps/ | crossings.toml, the crossing corners, run by `make crossings` and never by CI |
+| sweeps/ | Configurations that CI never runs: the crossing corners, the two-tone runs and the bandwidth cross-check |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | Design review, design notes and the layout plot |
+| doc/ | Datasheet with its plots and their generator (plots.py), design review and design notes |
 
 ## Set-up and checks
 
 The project needs the `signoff` command, which judges the benches at every corner of the limits file. Only SIGNOFF PASS on the last line of its output is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ```
-python3 -m pip install numpy pytest gdstk
+python3 -m pip install numpy pytest gdstk matplotlib
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. Two longer runs stay outside CI: `make mismatch` runs the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold (about two and a half hours on 8 cores), and `make crossings` runs the shortest benches at the crossing corners.
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench also needs Icarus Verilog (`iverilog -g2012`). Four longer runs stay outside CI, and their figures are in the design notes:
+
+| Target | What it runs |
+|---|---|
+| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, about two and a half hours on 8 cores |
+| `make crossings` | the shortest benches at the four crossing corners |
+| `make twotone` | two tones 10 dB apart on the transistor chain at tt and ss_cold, and the 3 dB/dB check of the products |
+| `make bwcheck` | the baseband fall from 3 to 12 MHz IF with the LO running at ss_hot, against bw's .ac |
+
+`python3 doc/plots.py --run build/signoff/felhr --core build/signoff/mixer_core --mismatch build/mismatch --label "..."` redraws the datasheet's plots and tables from a signoff run.

@@ -394,7 +394,24 @@ Two tones on the transistors
   -22 dBm. The model's -10.43 and -10.46 dBm at tt lie 1.0 dB above the
   transistors' -11.4 dBm. The model leaves out the switching mixer's own
   distortion, which we take to be the cause but have not checked.
-  ss_cold, the other corner of ``make twotone``, has not run.
+
+  The ss_cold half ran as ``signoff sim sweeps/twotone.toml twotone_low
+  twotone_high --corner ss_cold --samples 0 -j 2`` on commit 9c3698f (the
+  same circuits, 73 minutes of wall time beside other runs):
+
+  ===========  ============  ================  =============
+  Tones, dBm   IM3, dBc      IIP3, dBm         Output tone
+  ===========  ============  ================  =============
+  -32          -40.5/-40.3   -11.75/-11.87     -18.3 dBV
+  -22          -16.4/-16.1   -13.82/-13.94     -11.9 dBV
+  ===========  ============  ================  =============
+
+  The products rise 3.05 dB a dB on both paths. Against the model bench at
+  ss_cold (-11.09 dBm on I, -12.83 dBm on Q) the model is 0.7 dB optimistic
+  on I and 1.0 dB pessimistic on Q, so it is within the dB or two that the
+  iip3 row needs at both corners that ran. Every figure clears the -15 dBm
+  row, and the transistors miss the -11 dBm stretch row at ss_cold as the
+  model does.
 
 Cost of a block deck with the LO held
   The model bench's front-end deck first ran on ngspice's default solver

@@ -216,11 +216,14 @@ at the crossings.
        and -12.0 dBm at the balun output at ss_hot against -10.5 dBm. P1dB at
        ss_hot is near -19 dBm, where xm2 and then xm1 enter triode.
      - major
-     - None yet. The binding -15 dBm row is the model's, which is not built;
-       the chain comes to about -12.5 dBm by the budget.
-     - The model bench and ``make twotone``, not built yet (``model`` in
-       ``signoff/pending``).
-     - no
+     - None. The binding -15 dBm row is the model's, and the chain meets it
+       with 2 dB or more at every corner.
+     - ``iip3`` on the model bench at every corner in CI (-12.02 and
+       -12.36 dBm at ss_hot, design notes, Model bench with the fix), and
+       ``make twotone`` on the transistors at tt and ss_cold (design notes,
+       Two tones on the transistors). The transistor two-tone has not run at
+       ss_hot.
+     - yes
    * - 17
      - At ss, 1.08 V, 105 C with bcs passives, at ff 1.08 V 105 C and at tt
        1.08 V 105 C, xm1 or xm2 end 11 to 17 mV inside triode, because

@@ -113,9 +113,12 @@ corner; the parameters of the run that the table names:
 Not in the model: noise, memory in the front end beyond its one pole, the
 weights' change with frequency (they come from a single-gate .ac at low
 frequency), gate edges other than their 50 % points, and TIA nonlinearity
-beyond the swing of its fit (0.3 V on I and 0.7 V on Q). The model's IIP3 is
-about 1 dB more optimistic than a two-tone run on the transistors at tt
-(design notes, Model).
+beyond the swing of its fit (0.3 V on I and 0.7 V on Q). The model's IIP3 lies
+within about 1 dB of two-tone runs on the transistors at tt and ss_cold (design
+notes, Two tones on the transistors). Its HR3 and HR5, which the model bench
+prints with the LO at 800 MHz, come from the DC weights and the gates' 50 %
+points alone and lie 20 dB and more above the transistors' HR3, so the model
+must not be used for harmonic rejection.
 
 Plots
 -----

@@ -456,16 +456,21 @@ Mismatch at three corners
   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
   ss_cold  51.25    42.87    42.66    44.91    48.23    40.45    44.80    46.91    45.74    45.58    52.69  
   ss_hot   56.09    43.67    44.21    46.50    52.60    40.49    46.52    50.47    46.37    47.13    50.72  
-  ff_cold  55.79    44.71    46.19    48.46    53.64    43.27    48.87    not run  not run  not run  not run
+  ff_cold  55.79    44.71    46.19    48.46    53.64    43.27    48.87    51.71    48.67    49.12    55.85  
   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
-  The worst samples are 40.45 dB at ss_cold, 40.49 dB at ss_hot, 43.27 dB at ff_cold. Every sample clears the 34 dB row, and
+  The worst samples are 40.45 dB at ss_cold, 40.49 dB at ss_hot and 43.27 dB
+  at ff_cold. Every sample clears the 34 dB row, and
   some fall below the 45 dB stretch row at each corner that ran, as seed 5 does
   at tt in CI (42.26 dB). The same seeds gave other figures in the partial
   run at commit e6de240 (worst 46.20 dB over seeds 1 to 4 at ss_cold), whose
   netlist did not yet hold the bias line capacitors. We take the new draw to
   come from the added devices, which we did not check.
-  Seeds 7, 8, 9, 10 at ff_cold did not finish before the session ended and were stopped, which ``signoff/pending`` lists.
+  Seeds 7 to 10 at ff_cold did not finish in that run and were stopped. They
+  ran later as ``signoff sim signoff/felhr.toml hr3 --corner ff_cold
+  --samples 10 -j 4`` on the same clone of commit 1a67ea4 (123 minutes of wall
+  time, partly shared with other runs), which also ran the nominal case and
+  seeds 1 to 6 again and gave their figures to the last digit.
 
 Crossings
   ``make crossings`` ran on a clean clone of commit 1a67ea4 (the circuits of

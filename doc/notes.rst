@@ -506,9 +506,11 @@ Attempts on the LNA's headroom at the crossings
   xmcref is in triode (VDS 0.15 V against 0.26 V of VDSAT), so the cascode
   gate sits near vdd - 0.15 V and xm1's VDS carries the whole ss to ff spread
   of xm2's VGS. The headroom in all (200 to 250 mV) is enough, but badly
-  shared: xm2 is 11 mV short at ff_hot_low, xm1 15 mV at ss_hot_bcs. Each
-  attempt changed design/lna.spice on a copy of commit 95e23b7 and ran
-  ``s11`` at the four signoff corners and at ff_hot_low and ss_hot_bcs.
+  shared: xm2 is 11 mV short at ff_hot_low, xm1 15 mV at ss_hot_bcs. A wider
+  xmcref, tried in the review of the LNA bias change, did not help (design
+  review, row 17). Each attempt below changed design/lna.spice on a copy of
+  commit 95e23b7 and ran ``s11`` at the four signoff corners and at
+  ff_hot_low and ss_hot_bcs.
 
   1. The divider's lower rhigh replaced by an NMOS copy of the bias current,
      so that the bleed's gate sits a fixed drop (on an rppd of l = 16 um)

@@ -124,7 +124,8 @@ Plots
 -----
 
 Each plot names on its face the run that made it; ``doc/plots.py`` draws them
-all from a signoff run's output folder and from ``make mismatch``.
+all from a signoff run's output folder and from ``make mismatch`` (its folder,
+or its table in the design notes).
 
 .. figure:: gain_band.png
 
@@ -139,7 +140,10 @@ all from a signoff run's output folder and from ``make mismatch``.
 .. figure:: hr3.png
 
    HR3 at the four corners, nominal and over the ten fixed mismatch seeds:
-   tt seeds from CI, the other corners' seeds from ``make mismatch``.
+   nominal figures and tt seeds (I and Q) from the CI run at bb3c847, the
+   other corners' seeds (the worse of I and Q) from ``make mismatch`` at
+   1a67ea4, as its table in the design notes (Runs outside CI, Mismatch at
+   three corners) gives them, since that run's folder is no longer here.
 
 .. figure:: baseband.png
 

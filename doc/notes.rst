@@ -588,6 +588,21 @@ nf with the extracted core
 CI run time
 -----------
 
+The ``.ci/run`` on a clean clone of commit bb3c847 with an empty HOME took
+6 237 s of wall time on eight cores and exited 0, with SIGNOFF PASS for
+felhr.toml (spec 5 378 s, faults 676 s) and SIGNOFF PASS for mixer_core.toml.
+Nothing else heavy ran beside it, so this is the unshared figure that the run
+below did not measure. It is over the 45 minutes the project aims at and under
+CI's 120 minutes. The fourteen hr3 runs took 25 900 CPU seconds in it, 447 to
+952 s for the 804 MHz transient and 1 083 to 1 701 s for the 2.404 GHz one
+(ff_cold the dearest, with 70 659 and 137 250 steps), which is 54 minutes of
+all eight cores on their own, so no order of the runs brings the whole under
+45 minutes with this deck. The levers tried (step ceiling, tolerance, solver)
+are in Benches, Cost of hr3 at ss_cold and Cost of hr3 with the extracted
+core; each either took more steps or moved HR3 by up to 3 dB. The faults took
+676 s, most of it the model fault's four model bench corners. The two earlier
+runs follow.
+
 The ``.ci/run`` on a clean clone of commit 6b765e5 with an empty HOME took
 5 755 s of wall time on eight cores and exited 0, with SIGNOFF OPEN for
 felhr.toml (spec 5 406 s, faults 259 s) and SIGNOFF PASS for mixer_core.toml.

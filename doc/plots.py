@@ -1,6 +1,8 @@
 """The datasheet's plots and its table of rows, from one signoff run and from make mismatch.
 
 python3 doc/plots.py --run build/signoff/felhr --core build/signoff/mixer_core --mismatch build/mismatch --label "CI run at 1234abc"
+(or --mismatch-notes doc/notes.rst in place of --mismatch, when make mismatch's folder is gone: the seeds at
+ss_cold, ss_hot and ff_cold are then read from the design notes' table Mismatch at three corners, worse of I and Q)
 writes doc/gain_band.png, doc/s11.png, doc/hr3.png, doc/baseband.png, and doc/datasheet_rows.rst,
 doc/datasheet_model.rst and doc/datasheet_pending.rst, which the datasheet includes.
 The gain curve comes from the model, with the parameters that the model bench wrote at each corner.
@@ -103,8 +105,30 @@ def hr3_values(folder):
     return [value for name, value in post.hr3(folder) if name == "hr3_db"]
 
 
-def hr3(run, mismatch, label, out):
+def notes_mismatch(notes):
+    """corner -> the ten seeds' HR3 (worse of I and Q) from the design notes' table Mismatch at three corners."""
+    lines = notes.read_text().splitlines()
+    start = lines.index("Mismatch at three corners")
+    seeds = {}
+    for line in lines[start + 1:]:
+        if line and not line.startswith(" "):
+            break
+        words = line.split()
+        if words and words[0] in CORNERS:
+            numbers = [float(word) for word in words[1:]]
+            if len(numbers) != 11:
+                raise SystemExit(f"plots.py: cannot read the mismatch row {line!r} in {notes}")
+            seeds[words[0]] = numbers[1:]
+    if not seeds:
+        raise SystemExit(f"plots.py: no mismatch rows under 'Mismatch at three corners' in {notes}")
+    return seeds
+
+
+def hr3(run, mismatch, label, out, notes=None):
     fig, axis = figure("HR3 over corners and mismatch seeds (I and Q)", label)
+    for position, corner in enumerate(CORNERS):
+        for seed, value in enumerate((notes or {}).get(corner, []), start=1):
+            axis.plot([position + 0.04 * (seed - 5)], [value], "x", color="C1", markersize=4)
     for position, corner in enumerate(CORNERS):
         for source in (run, mismatch):
             if source is None:
@@ -119,7 +143,8 @@ def hr3(run, mismatch, label, out):
     axis.axhline(34, color="0.5", linewidth=0.8)
     axis.axhline(45, color="0.5", linewidth=0.8, linestyle=":")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylabel("HR3, dB (squares nominal, dots seeds)")
+    axis.set_ylabel("HR3, dB (squares nominal, dots seeds)" if notes is None else
+                    "HR3, dB (squares nominal, dots seeds,\ncrosses seeds from the design notes)", fontsize=8)
     save(fig, out / "hr3.png", f"felhr HR3, doc/plots.py, {label}")
 
 
@@ -252,6 +277,8 @@ def main():
     parser.add_argument("--run", type=Path, required=True, help="out folder of a signoff run of signoff/felhr.toml")
     parser.add_argument("--core", type=Path, help="out folder of a signoff run of signoff/mixer_core.toml")
     parser.add_argument("--mismatch", type=Path, help="out folder of make mismatch")
+    parser.add_argument("--mismatch-notes", type=Path,
+                        help="design notes whose table Mismatch at three corners stands in for --mismatch")
     parser.add_argument("--label", required=True, help="the run named on each plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
@@ -260,7 +287,8 @@ def main():
     pending_list(args.label, args.out)
     gain_band(args.run, args.label, args.out)
     s11(args.run, args.label, args.out)
-    hr3(args.run, args.mismatch, args.label, args.out)
+    notes = notes_mismatch(args.mismatch_notes) if args.mismatch_notes else None
+    hr3(args.run, args.mismatch, args.label, args.out, notes)
     baseband(args.run, args.label, args.out)
 
 

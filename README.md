@@ -15,7 +15,7 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 6b765e5 with an empty HOME, which ended SIGNOFF OPEN for felhr.toml (only the two model rows open, both on signoff/pending) and SIGNOFF PASS for mixer_core.toml. Later commits change documents only. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, and the core's own rows come from its extraction alone. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit bb3c847 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change documents only. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
@@ -31,12 +31,19 @@ The figures below come from one `.ci/run` on a clean clone of commit 6b765e5 wit
 | TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.4 deg, ff_cold | loops, extracted core |
 | TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.3 deg | 60.1 deg, ff_cold | loops, extracted core |
 | Start-up time (ready_us) | at most 10 us | 3.05 us | 5.12 us, ss_cold | startup, extracted core |
+| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -10.46 dBm | -12.83 dBm, ss_cold | model, fitted on the extracted core |
+| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.15 dB | 0.28 dB, ss_hot | model and conv deck, extracted core |
 | Core weight error against sqrt 2 | at most 0.2 % | | 0.173 %, ss_cold | core, extracted core alone |
 | Core side against centre skew at 2.404 GHz | at most 2 ps | | 0.66 ps, ss_hot | core, extracted core alone |
 | HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 51.25 dB, met | hr3, extracted core |
 | HR3 over mismatch, stretch row | at least 45 dB, not binding | | 42.26 dB, seed 5, missed | hr3, extracted core |
+| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.83 dBm, ss_cold, missed (also at ss_hot, -12.36 dBm) | model, fitted on the extracted core |
 
-Outside CI, `make mismatch` on commit 1a67ea4 gave a worst HR3 of 40.45 dB over the ten seeds at ss_cold, 40.49 dB at ss_hot and 43.27 dB over seeds 1 to 6 at ff_cold, and `make crossings` met every row at the four crossing corners (design notes, Runs outside CI). Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW. The power row is judged at tt alone. Both planted circuit faults are caught in that run: the open start-up branch fails the startup row, and the shorted string unit of the layout fails LVS. The IIP3 and model agreement rows wait for the real-number model, which this commit does not contain yet, so CI gives SIGNOFF OPEN. That run took 5 755 s of wall time on 8 cores, and for its last half hour it shared the machine with model, crossing and mismatch runs (design notes, CI run time).
+The three planted faults are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold, the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -21.27 dBm at ss_cold, and the shorted string unit of the layout fails LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW; the power row is judged at tt alone. signoff/pending holds two targets of the plan that no row of the specification judges, each missed after three recorded attempts: the LNA's headroom at two crossing corners and the balun's balance (design notes, Runs outside CI).
+
+Outside CI, `make mismatch` on commit 1a67ea4 gave a worst HR3 of 40.45 dB over the ten seeds at ss_cold, 40.49 dB at ss_hot and 43.27 dB at ff_cold; `make crossings` met every row at the four crossing corners; the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model; and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+
+That CI run took 6 237 s of wall time on 8 cores with nothing else heavy on the machine, over the 45 minutes the project aims at and under CI's 120-minute limit. hr3 alone took 25 900 CPU seconds in it, 54 minutes of the whole machine, and what was tried to cut it is in the design notes (CI run time).
 
 ## Ports
 
@@ -91,4 +98,4 @@ make
 | `make twotone` | two tones 10 dB apart on the transistor chain at tt and ss_cold, and the 3 dB/dB check of the products |
 | `make bwcheck` | the baseband fall from 3 to 12 MHz IF with the LO running at ss_hot, against bw's .ac |
 
-`python3 doc/plots.py --run build/signoff/felhr --core build/signoff/mixer_core --mismatch build/mismatch --label "..."` redraws the datasheet's plots and tables from a signoff run.
+`python3 doc/plots.py --run build/signoff/felhr --core build/signoff/mixer_core --mismatch build/mismatch --label "..."` redraws the datasheet's plots and tables from a signoff run; `--mismatch-notes doc/notes.rst` in place of `--mismatch` takes the other corners' seeds from the design notes' table when make mismatch's folder is gone.

@@ -597,9 +597,11 @@ CI's 120 minutes. The fourteen hr3 runs took 25 900 CPU seconds in it, 447 to
 952 s for the 804 MHz transient and 1 083 to 1 701 s for the 2.404 GHz one
 (ff_cold the dearest, with 70 659 and 137 250 steps), which is 54 minutes of
 all eight cores on their own, so no order of the runs brings the whole under
-45 minutes with this deck. The levers tried (step ceiling, tolerance, solver)
-are in Benches, Cost of hr3 at ss_cold and Cost of hr3 with the extracted
-core; each either took more steps or moved HR3 by up to 3 dB. The faults took
+45 minutes with this deck. The levers tried are in Benches, Cost of hr3 at
+ss_cold and Cost of hr3 with the extracted core: KLU, now in the deck, cut the
+factorisation of mismatch samples but left the steps as they were; a 10 ps
+ceiling took more steps; and reltol 1e-3 with a 20 ps ceiling halved the steps
+but moved HR3 by 3 dB, so only the 804 MHz transient runs that way. The faults took
 676 s, most of it the model fault's four model bench corners. The two earlier
 runs follow.
 

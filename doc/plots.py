@@ -129,7 +129,6 @@ def hr3(run, mismatch, label, out, notes=None):
     for position, corner in enumerate(CORNERS):
         for seed, value in enumerate((notes or {}).get(corner, []), start=1):
             axis.plot([position + 0.04 * (seed - 5)], [value], "x", color="C1", markersize=4)
-    for position, corner in enumerate(CORNERS):
         for source in (run, mismatch):
             if source is None:
                 continue

@@ -27,9 +27,15 @@ build/extracted/mixer_core_merged.spice: build/gds/mixer_core.gds design/mixer_c
 	$(SIGNOFF) extract signoff/mixer_core.toml -D merged= --out build/signoff/mixer_core.extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice $@
 
-# every bench once at one corner, as while designing
+# every bench once at one corner without the mismatch samples, then the figures against their rows
 chain:
-	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim signoff/felhr.toml $$bench --corner $(CORNER); done
+	@status=0; \
+	$(SIGNOFF) sim signoff/felhr.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
+	  --out build/chain > build/chain.log 2>&1 || status=1; \
+	tail -n 3 build/chain.log; \
+	echo; cut -d '|' -f 2-5,9 build/chain/spec/table.md || status=1; \
+	echo "Runs and logs in build/chain/spec; the whole output of signoff sim in build/chain.log"; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -40,7 +46,8 @@ signoff: gmid extracted
 
 test: pytest signoff
 
-# hr3 with the seeds of row hr3_mismatch at the corners that CI runs without them, about two and a half hours on 8 cores
+# hr3 with the seeds of rows hr3_mismatch and hr5_mismatch at the corners that CI runs without them,
+# about two and a half hours on 8 cores
 MISMATCH_CORNERS ?= ss_cold ss_hot ff_cold
 SAMPLES ?= 10
 comma := ,
@@ -53,8 +60,8 @@ mismatch: extracted
 	  --samples $(SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
 	for corner in $(MISMATCH_CORNERS); do \
 	  for seed in $$(seq $(SAMPLES)); do \
-	    set -- $$(sed -n 's/^hr3_db = //p' build/mismatch/spec/hr3/$${corner}_sample_$$seed/post.log 2>/dev/null); \
-	    if [ $$# -eq 2 ]; then echo "$$corner sample $$seed: hr3_db I $$1 Q $$2"; \
+	    set -- $$(sed -n 's/^hr[35]_db = //p' build/mismatch/spec/hr3/$${corner}_sample_$$seed/post.log 2>/dev/null); \
+	    if [ $$# -eq 4 ]; then echo "$$corner sample $$seed: hr3_db I $$1 Q $$2, hr5_db I $$3 Q $$4"; \
 	    else echo "$$corner sample $$seed: no value"; status=1; fi; \
 	  done; \
 	done; \

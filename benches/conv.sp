@@ -7,12 +7,12 @@
 
 .param vdd=1.2 vddlo=1.2
 .param a_rf=6.325m ac_rf=0 f_rf=1.0e9 f_lo=0.997e9
-* the window is one IF cycle after 60 ns of settling, 394 ns in all
-.param f_if=3e6 t_settle=60n
-* reltol 1e-3 and a 20 ps step ceiling, against the project's 1e-4 and 5 ps, about halve
-* the steps and move the gain by under 0.02 dB (design notes, Benches)
+* the window is one IF cycle after 40 ns of settling, 374 ns in all
+.param f_if=3e6 t_settle=40n
+* reltol 3e-3 and a 20 ps step ceiling, against the project's 1e-4 and 5 ps, take under
+* half the steps and move the gain by under 0.02 dB (design notes, Benches)
 * KLU, because Sparse's pivot order can fill the matrix in (design notes, Benches)
-.options reltol=1e-3 klu
+.options reltol=3e-3 klu
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 + i_p i_n q_p q_n vdd vddlo 0 felhr
@@ -23,7 +23,7 @@ set wr_vecnames
 save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(sup) i(vsup) v(suplo) i(vsuplo)
 
 * 1 GHz
-tran 5p 394n 0 20p
+tran 5p 374n 0 20p
 wrdata conv_low.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(sup) i(vsup) v(suplo) i(vsuplo)
 rusage trantime tranpoints traniter
 
@@ -31,7 +31,7 @@ rusage trantime tranpoints traniter
 alterparam f_rf=1.7e9
 alterparam f_lo=1.697e9
 reset
-tran 5p 394n 0 20p
+tran 5p 374n 0 20p
 wrdata conv_high.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(sup) i(vsup) v(suplo) i(vsuplo)
 rusage trantime tranpoints traniter
 .endc

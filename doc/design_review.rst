@@ -284,6 +284,74 @@ the fault (design notes, The supply ramp started the reference). Not run in
 that review: the old design at any ramp, the faulted copy at 100 us, tt at
 10 ns and 100 us, the crossings, and the supply-noise benefit.
 
+Review of the second and third landings
+---------------------------------------
+
+The netlists, decks, layout script, fault patches, model and documents at
+commit f4a01b9 were read against the specification, with ``.ci/run`` on a
+clean clone of that commit (SIGNOFF PASS for both configurations, 1968 s of wall
+time on eight cores, 11 530 CPU seconds of transient analysis).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 21
+     - The same CI took 6237 s on another machine of the same kind, whose
+       ngspice steps were about 3.5 times slower (13 to 17 ms against 4 ms).
+       hr3 is 70 % of the transient CPU (14 runs of two transients), so an
+       HR5 transient of its own in every hr3 run would add about 58 % and
+       leave no room on the slower machine.
+     - blocking
+     - HR5's tones ride in hr3's two transients on an IF bin of their own
+       (8 MHz against 4 MHz). hr3's fundamental run and both conv runs moved
+       to a looser tolerance, and conv to shorter settling, where no figure
+       moved by more than 0.02 dB.
+     - hr3's CPU at tt before and after in one session (design notes, Cost
+       of hr3 with HR5), and the CI run's wall time and transient CPU (design
+       notes, CI run time).
+     - yes
+   * - 22
+     - At reltol 1e-4 the hr3 step is set by the tolerance, not by the LO
+       sources' breakpoints, and a ceiling above 5 ps takes more steps. An
+       ``option`` placed before ``reset`` has no effect, because ``reset``
+       restores the deck's .option line.
+     - note
+     - The hr3 deck sets each run's options after ``reset``. The tolerance of
+       each run was tried against the figures it could move.
+     - The accuracy runs in the design notes (Cost of hr3 with HR5).
+     - yes
+   * - 23
+     - The model's HR3 and HR5 (81 to 88 dB at tt) lie 24 dB and more above
+       the transistors' HR3 (57 dB at tt), because they come from DC weights
+       and 50 % gate points alone.
+     - major
+     - Not built yet. Listed as ``model_harmonic_rejection``.
+     - not yet
+     - no
+   * - 24
+     - HR3 over mismatch is the headline's weakest margin (40.45 dB worst at
+       ss_cold in make mismatch, 42.26 dB at tt in CI), and which devices set
+       it has not been measured. I and Q of one seed differ by up to 7 dB.
+     - major
+     - Not built yet. Listed as ``mismatch_split``.
+     - not yet
+     - no
+   * - 25
+     - The LNA's cascode gate follows vdd at tt and ss_hot, because its
+       reference device xmcref sits in triode, so the input device ends inside
+       triode at two crossing corners.
+     - major
+     - Not built yet. Listed as ``lna_headroom_crossings``.
+     - ``s11`` prints ``lna_margin_v`` at every corner; ``make crossings``.
+     - see notes
+
 Review of the model
 -------------------
 

@@ -3,7 +3,7 @@
 python3 doc/plots.py --run build/signoff/felhr --core build/signoff/mixer_core --mismatch build/mismatch --label "CI run at 1234abc"
 (or --mismatch-notes doc/notes.rst in place of --mismatch, when make mismatch's folder is gone: the seeds at
 ss_cold, ss_hot and ff_cold are then read from the design notes' table Mismatch at three corners, worse of I and Q)
-writes doc/gain_band.png, doc/s11.png, doc/hr3.png, doc/baseband.png, and doc/datasheet_rows.rst,
+writes doc/gain_band.png, doc/s11.png, doc/hr3.png (HR3 and HR5), doc/baseband.png, and doc/datasheet_rows.rst,
 doc/datasheet_model.rst and doc/datasheet_pending.rst, which the datasheet includes.
 The gain curve comes from the model, with the parameters that the model bench wrote at each corner.
 """
@@ -99,10 +99,14 @@ def s11(run, label, out):
     save(fig, out / "s11.png", f"felhr S11, doc/plots.py, {label}")
 
 
-def hr3_values(folder):
-    if not (folder / "hr3_third.dat").is_file():
-        return []
-    return [value for name, value in post.hr3(folder) if name == "hr3_db"]
+def hr_values(folder):
+    """{"hr3_db": [I, Q], "hr5_db": [I, Q]} of one hr3 run, empty where the run left no records."""
+    if not (folder / "hr3_harmonic.dat").is_file():
+        return {}
+    values = {}
+    for name, value in post.hr3(folder):
+        values.setdefault(name, []).append(value)
+    return values
 
 
 def notes_mismatch(notes):
@@ -125,26 +129,32 @@ def notes_mismatch(notes):
 
 
 def hr3(run, mismatch, label, out, notes=None):
-    fig, axis = figure("HR3 over corners and mismatch seeds (I and Q)", label)
-    for position, corner in enumerate(CORNERS):
-        for seed, value in enumerate((notes or {}).get(corner, []), start=1):
-            axis.plot([position + 0.04 * (seed - 5)], [value], "x", color="C1", markersize=4)
-        for source in (run, mismatch):
-            if source is None:
-                continue
-            nominal = hr3_values(source / f"spec/hr3/{corner}") if (source / f"spec/hr3/{corner}").is_dir() else []
-            axis.plot([position] * len(nominal), nominal, "s", color="k", markersize=4)
-            for seed in range(1, 11):
-                folder = source / f"spec/hr3/{corner}_sample_{seed}"
-                if folder.is_dir():
-                    values = hr3_values(folder)
-                    axis.plot([position + 0.04 * (seed - 5)] * len(values), values, ".", color="C0")
-    axis.axhline(34, color="0.5", linewidth=0.8)
-    axis.axhline(45, color="0.5", linewidth=0.8, linestyle=":")
-    axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylabel("HR3, dB (squares nominal, dots seeds)" if notes is None else
-                    "HR3, dB (squares nominal, dots seeds,\ncrosses seeds from the design notes)", fontsize=8)
-    save(fig, out / "hr3.png", f"felhr HR3, doc/plots.py, {label}")
+    fig, axes = plt.subplots(1, 2, figsize=(7.4, 3.4), dpi=110, sharey=True)
+    fig.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="0.4")
+    for axis, name, title in zip(axes, ("hr3_db", "hr5_db"), ("HR3", "HR5")):
+        axis.set_title(f"{title} over corners and mismatch seeds (I and Q)", fontsize=9)
+        axis.grid(True, alpha=0.3)
+        for position, corner in enumerate(CORNERS):
+            if name == "hr3_db":
+                for seed, value in enumerate((notes or {}).get(corner, []), start=1):
+                    axis.plot([position + 0.04 * (seed - 5)], [value], "x", color="C1", markersize=4)
+            for source in (run, mismatch):
+                if source is None:
+                    continue
+                folder = source / f"spec/hr3/{corner}"
+                nominal = hr_values(folder).get(name, []) if folder.is_dir() else []
+                axis.plot([position] * len(nominal), nominal, "s", color="k", markersize=4)
+                for seed in range(1, 11):
+                    folder = source / f"spec/hr3/{corner}_sample_{seed}"
+                    if folder.is_dir():
+                        values = hr_values(folder).get(name, [])
+                        axis.plot([position + 0.04 * (seed - 5)] * len(values), values, ".", color="C0")
+        axis.axhline(34, color="0.5", linewidth=0.8)
+        axis.axhline(45, color="0.5", linewidth=0.8, linestyle=":")
+        axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
+    axes[0].set_ylabel("dB (squares nominal, dots seeds)" if notes is None else
+                       "dB (squares nominal, dots seeds,\ncrosses HR3 seeds from the design notes)", fontsize=8)
+    save(fig, out / "hr3.png", f"felhr HR3 and HR5, doc/plots.py, {label}")
 
 
 def baseband(run, label, out):

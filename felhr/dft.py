@@ -31,13 +31,14 @@ def read_wrdata(path, wanted=None):
             continue
         if len(words) != len(names):
             raise DataError(f"{path}: line {number} has {len(words)} values, the header names {len(names)} (file cut off?)")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise DataError(f"{path}: line {number} holds something that is not a number") from None
+        rows.append(words)
     if not rows:
         raise DataError(f"{path}: no rows of data")
-    data = np.array(rows)
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        number = next(index for index, words in enumerate(rows) if not all(map(_is_number, words)))
+        raise DataError(f"{path}: data row {number + 1} holds something that is not a number") from None
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path}: holds nan or inf")
 

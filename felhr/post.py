@@ -17,8 +17,12 @@ from .dft import DataError, db, phase_deg, wrap_deg
 BOLTZMANN = 1.380649e-23
 
 # Stimulus of each bench, as set by the .param lines of its deck (tests/test_benches.py keeps the two equal).
-CONV = {"f_if": 3e6, "settle": 60e-9, "runs": {"low": (1.0e9, 0.997e9), "high": (1.7e9, 1.697e9)}}
-HR3 = {"f_lo": 800e6, "f_if": 4e6, "settle": 60e-9, "window": 250e-9, "runs": {"fund": 804e6, "third": 2404e6}}
+CONV = {"f_if": 3e6, "settle": 40e-9, "runs": {"low": (1.0e9, 0.997e9), "high": (1.7e9, 1.697e9)}}
+# hr3 runs two transients of two tones each; every tone is (RF, IF) and is named by the harmonic it rejects
+HR = {"f_lo": 800e6, "settle": 60e-9, "window": 250e-9, "emf": {"fund": 6.325e-3, "harmonic": 20e-3},
+      "runs": {"fund": {3: (804e6, 4e6), 5: (792e6, 8e6)}, "harmonic": {3: (2404e6, 4e6), 5: (3992e6, 8e6)}}}
+# a tone weaker than this share of its EMF at rf_in is taken as missing
+RF_FLOOR = 0.01
 S11_BAND = (0.8e9, 1.7e9)
 BW_REFERENCE = 1e6
 NF = {"f_rf": 1e9, "f_if": 3e6, "states": 8}
@@ -80,20 +84,47 @@ def conv(folder):
     return figures
 
 
+def tone_gains(data, tones, f_lo, start, stop, emf):
+    """Complex IF output over complex RF amplitude at rf_in, {path: [gain of each (RF, IF) tone]}.
+
+    Every tone is fitted jointly with the LO's first five harmonics at rf_in, and every IF
+    with the IFs' first three harmonics at the outputs.
+    """
+    time = data["time"]
+    rf_frequencies = [f_rf for f_rf, _ in tones]
+    rf = dft.tones(time, data["v(rf_in)"], rf_frequencies + [k * f_lo for k in range(1, 6)], start, stop)
+    for f_rf, amplitude in zip(rf_frequencies, rf):
+        if abs(amplitude) < RF_FLOOR * emf:
+            raise DataError(f"no {f_rf / 1e6:g} MHz tone at rf_in ({abs(amplitude):.3g} V)")
+    if_frequencies = sorted({k * f_if for _, f_if in tones for k in (1, 2, 3)})
+    gains = {}
+    for path in PATHS:
+        output = data[f"v({path}_p)"] - data[f"v({path}_n)"]
+        baseband = dict(zip(if_frequencies, dft.tones(time, output, if_frequencies, start, stop)))
+        gains[path] = [baseband[f_if] / amplitude for (_, f_if), amplitude in zip(tones, rf)]
+    return gains
+
+
 def hr3(folder):
     gains = {}
-    for name, f_rf in HR3["runs"].items():
-        data = dft.read_wrdata(folder / f"hr3_{name}.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
-        start = HR3["settle"]
+    start = HR["settle"]
+    for run, tones in HR["runs"].items():
+        data = dft.read_wrdata(folder / f"hr3_{run}.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+        found = tone_gains(data, list(tones.values()), HR["f_lo"], start, start + HR["window"], HR["emf"][run])
         for path in PATHS:
-            gains[name, path] = path_gain(data, path, f_rf, HR3["f_lo"], HR3["f_if"], start, start + HR3["window"])[0]
-    return hr3_figures(gains)
+            for harmonic, gain in zip(tones, found[path]):
+                gains[run, harmonic, path] = gain
+    return hr_figures(gains)
 
 
-def hr3_figures(gains):
-    """HR3 of each path from its own two gains, never a worst taken across paths."""
-    figures = [("hr3_db", db(gains["fund", path] / gains["third", path])) for path in PATHS]
-    figures += [(f"hr3_fund_gain_{path}_db", db(gains["fund", path])) for path in PATHS]
+def hr_figures(gains):
+    """HR3 and HR5 of each path from its own gains, never a worst taken across paths."""
+    figures = []
+    for harmonic in (3, 5):
+        figures += [(f"hr{harmonic}_db", db(gains["fund", harmonic, path] / gains["harmonic", harmonic, path]))
+                    for path in PATHS]
+    for harmonic in (3, 5):
+        figures += [(f"hr{harmonic}_fund_gain_{path}_db", db(gains["fund", harmonic, path])) for path in PATHS]
     return figures
 
 

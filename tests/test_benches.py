@@ -47,14 +47,24 @@ def test_conv_deck_matches_post():
 
 
 def test_hr3_deck_matches_post():
-    fund, third = deck_params("hr3.sp")
-    assert number(fund["f_lo"]) == post.HR3["f_lo"]
-    assert number(fund["f_if"]) == post.HR3["f_if"]
-    assert number(fund["t_settle"]) == pytest.approx(post.HR3["settle"])
-    assert number(fund["t_window"]) == pytest.approx(post.HR3["window"])
-    assert number(fund["f_rf"]) == post.HR3["runs"]["fund"]
-    assert number(third["f_rf"]) == post.HR3["runs"]["third"]
-    assert number(third["f_lo"]) == post.HR3["f_lo"]
+    runs = dict(zip(post.HR["runs"], deck_params("hr3.sp")))
+    assert len(runs) == 2
+    for name, tones in post.HR["runs"].items():
+        run = runs[name]
+        assert number(run["f_lo"]) == post.HR["f_lo"]
+        assert number(run["t_settle"]) == pytest.approx(post.HR["settle"])
+        assert number(run["t_window"]) == pytest.approx(post.HR["window"])
+        assert number(run["a_rf"]) == pytest.approx(post.HR["emf"][name])
+        for harmonic, (f_rf, f_if) in tones.items():
+            assert number(run[f"f_rf{harmonic}"]) == f_rf
+            assert number(run[f"f_if{harmonic}"]) == f_if
+            # the IF that the post-processing reads is the one this tone makes
+            assert abs(f_rf - round(f_rf / post.HR["f_lo"]) * post.HR["f_lo"]) == f_if
+    text = (BENCHES / "hr3.sp").read_text()
+    stops = [number(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+    assert len(stops) == 2 and min(stops) >= post.HR["settle"] + post.HR["window"]
+    assert "vrf3 src3 0 dc 0 sin(0 {a_rf} {f_rf3})" in text
+    assert "vrf5 src src3 dc 0 sin(0 {a_rf} {f_rf5})" in text
 
 
 def test_nf_deck_matches_post():

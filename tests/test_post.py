@@ -59,21 +59,107 @@ def test_swapped_q_sign_shows_in_the_quadrature_phase(tmp_path):
     assert found["gain_iq_phase_deg"] == pytest.approx([-90.0], abs=0.1)
 
 
+def harmonic_run(path, tones, stop=320e-9, rf_amplitude=3e-3, garble=None):
+    """A two-tone hr3 transient from a made-up receiver.
+
+    tones maps each RF frequency to (IF, gain of I, gain of Q); Q lags I by 90 degrees.
+    """
+    time = np.arange(0, stop, 2.5e-12)
+    rf = 2e-4 * np.cos(2 * math.pi * 800e6 * time) + 1e-4 * np.cos(2 * math.pi * 2400e6 * time)
+    out_i = np.zeros_like(time)
+    out_q = np.zeros_like(time)
+    for f_rf, (f_if, gain_i, gain_q) in tones.items():
+        rf += rf_amplitude * np.cos(2 * math.pi * f_rf * time + 0.3)
+        out_i += rf_amplitude * gain_i * np.cos(2 * math.pi * f_if * time + 0.3)
+        out_q += rf_amplitude * gain_q * np.sin(2 * math.pi * f_if * time + 0.3)
+    columns = {"time": time, "v(rf_in)": rf, "v(i_p)": 0.6 + out_i / 2, "v(i_n)": 0.6 - out_i / 2,
+               "v(q_p)": 0.6 + out_q / 2, "v(q_n)": 0.6 - out_q / 2}
+    write_wrdata(path, columns)
+    if garble:
+        lines = path.read_text().splitlines()
+        lines[garble] = lines[garble].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def hr_runs(folder, hr3_i, hr3_q, hr5_i, hr5_q, fund=(10.0, 12.0, 8.0, 9.0), **options):
+    """Both hr3 records for the given rejections (dB) and fundamental gains (I and Q at 4 and 8 MHz)."""
+    gain3_i, gain3_q, gain5_i, gain5_q = fund
+    harmonic_run(folder / "hr3_fund.dat", {804e6: (4e6, gain3_i, gain3_q), 792e6: (8e6, gain5_i, gain5_q)}, **options)
+    harmonic_run(folder / "hr3_harmonic.dat",
+                 {2404e6: (4e6, gain3_i * 10 ** (-hr3_i / 20), gain3_q * 10 ** (-hr3_q / 20)),
+                  3992e6: (8e6, gain5_i * 10 ** (-hr5_i / 20), gain5_q * 10 ** (-hr5_q / 20))}, **options)
+
+
 @pytest.mark.parametrize("leak_i, leak_q", [(-10, -20), (-20, -10)])
 def test_hr3_is_taken_within_each_path(tmp_path, leak_i, leak_q):
     # both paths 24 dB, third-harmonic leakage unequal: min/min across paths would print 44 dB
     gain = 10 ** (24 / 20)
-    chain_run(tmp_path / "hr3_fund.dat", 804e6, 800e6, 4e6, gain, gain, stop=320e-9)
-    chain_run(tmp_path / "hr3_third.dat", 2404e6, 800e6, 4e6, 10 ** (leak_i / 20), 10 ** (leak_q / 20), stop=320e-9)
+    harmonic_run(tmp_path / "hr3_fund.dat", {804e6: (4e6, gain, gain), 792e6: (8e6, gain, gain)})
+    harmonic_run(tmp_path / "hr3_harmonic.dat", {2404e6: (4e6, 10 ** (leak_i / 20), 10 ** (leak_q / 20)),
+                                                  3992e6: (8e6, 0.01, 0.01)})
     found = figures(post.hr3(tmp_path))
     assert found["hr3_db"] == pytest.approx([24 - leak_i, 24 - leak_q], abs=0.02)
 
 
+@pytest.mark.parametrize("first, second", [(38.0, 47.0), (47.0, 38.0)])
+def test_hr5_of_each_path_in_either_order(tmp_path, first, second):
+    # HR3 and HR5 unequal within each path and across paths, so a swapped bin, a swapped
+    # path or a factor of 2 (6 dB) in either gain shows
+    hr_runs(tmp_path, hr3_i=52.0, hr3_q=44.0, hr5_i=first, hr5_q=second)
+    found = figures(post.hr3(tmp_path))
+    assert found["hr5_db"] == pytest.approx([first, second], abs=0.02)
+    assert found["hr3_db"] == pytest.approx([52.0, 44.0], abs=0.02)
+    assert found["hr5_fund_gain_i_db"] == pytest.approx([20 * math.log10(8.0)], abs=0.01)
+    assert found["hr5_fund_gain_q_db"] == pytest.approx([20 * math.log10(9.0)], abs=0.01)
+    assert found["hr3_fund_gain_i_db"] == pytest.approx([20.0], abs=0.01)
+
+
+def test_hr5_reference_gain_is_the_8_mhz_bin(tmp_path):
+    # a fundamental of 8 MHz that is half as large halves HR5 in linear terms and leaves HR3
+    hr_runs(tmp_path, 50.0, 50.0, 40.0, 40.0, fund=(10.0, 10.0, 5.0, 5.0))
+    halved = figures(post.hr3(tmp_path))
+    assert halved["hr5_db"] == pytest.approx([40.0, 40.0], abs=0.02)
+    assert halved["hr5_fund_gain_i_db"] == pytest.approx([20 * math.log10(5.0)], abs=0.01)
+    assert halved["hr3_db"] == pytest.approx([50.0, 50.0], abs=0.02)
+
+
 def test_hr3_rejects_a_run_that_stops_early(tmp_path):
-    chain_run(tmp_path / "hr3_fund.dat", 804e6, 800e6, 4e6, 10, 10, stop=200e-9)
-    chain_run(tmp_path / "hr3_third.dat", 2404e6, 800e6, 4e6, 0.1, 0.1, stop=200e-9)
+    hr_runs(tmp_path, 40.0, 40.0, 40.0, 40.0, stop=200e-9)
     with pytest.raises(DataError, match="outside the run"):
         post.hr3(tmp_path)
+
+
+@pytest.mark.parametrize("run, frequency", [("hr3_fund.dat", 792e6), ("hr3_harmonic.dat", 3992e6)])
+def test_hr5_fails_without_its_tone(tmp_path, run, frequency):
+    hr_runs(tmp_path, 40.0, 40.0, 40.0, 40.0)
+    tones = ({804e6: (4e6, 10.0, 10.0)} if run == "hr3_fund.dat" else {2404e6: (4e6, 0.1, 0.1)})
+    harmonic_run(tmp_path / run, tones)
+    with pytest.raises(DataError, match=f"no {frequency / 1e6:g} MHz tone"):
+        post.hr3(tmp_path)
+
+
+def test_hr5_fails_on_a_reference_at_another_frequency(tmp_path):
+    # 796 MHz in place of 792 MHz: no tone where the reference should be
+    hr_runs(tmp_path, 40.0, 40.0, 40.0, 40.0)
+    harmonic_run(tmp_path / "hr3_fund.dat", {804e6: (4e6, 10.0, 10.0), 796e6: (4e6, 8.0, 8.0)})
+    with pytest.raises(DataError, match="no 792 MHz tone"):
+        post.hr3(tmp_path)
+
+
+def test_hr5_fails_on_a_garbled_record(tmp_path):
+    hr_runs(tmp_path, 40.0, 40.0, 40.0, 40.0)
+    harmonic_run(tmp_path / "hr3_fund.dat", {804e6: (4e6, 10.0, 10.0), 792e6: (8e6, 8.0, 8.0)}, garble=5000)
+    with pytest.raises(DataError, match="not a number"):
+        post.hr3(tmp_path)
+
+
+def test_hr3_main_prints_both_rows_for_each_path(tmp_path, capsys):
+    hr_runs(tmp_path, 51.0, 49.0, 43.0, 41.0)
+    assert post.main(["hr3", "--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    values = [float(line.split("=")[1]) for line in lines if line.startswith(("hr3_db", "hr5_db"))]
+    assert values == pytest.approx([51.0, 49.0, 43.0, 41.0], abs=0.02)
 
 
 # s11 and balance

@@ -89,11 +89,11 @@ python3 -m pip install numpy pytest gdstk matplotlib
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, and runs every bench once at tt. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench also needs Icarus Verilog (`iverilog -g2012`). Four longer runs stay outside CI, and their figures are in the design notes:
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, runs every chain bench once at tt without the mismatch samples (`--samples 0`, into build/chain), and ends with one table of the rows' figures against their limits. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench also needs Icarus Verilog (`iverilog -g2012`). Four longer runs stay outside CI, and their figures are in the design notes:
 
 | Target | What it runs |
 |---|---|
-| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, about two and a half hours on 8 cores |
+| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each, about two and a half hours on 8 cores |
 | `make crossings` | the shortest benches at the four crossing corners |
 | `make twotone` | two tones 10 dB apart on the transistor chain at tt and ss_cold, and the 3 dB/dB check of the products |
 | `make bwcheck` | the baseband fall from 3 to 12 MHz IF with the LO running at ss_hot, against bw's .ac |

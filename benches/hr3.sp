@@ -40,13 +40,12 @@ tran 5p 311n 0 20p
 wrdata hr3_fund.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 rusage trantime tranpoints traniter
 
-* The harmonic tones are -30 dBm. The integration leaves an error floor at the IF bins
-* that does not scale with the tones, and at -40 dBm it moved HR5 at tt by 0.33 dB when
-* the ceiling was halved, against 0.03 dB at -30 dBm (design notes, HR5 in hr3's transients).
+* Both runs drive -40 dBm. At -30 dBm the two harmonic tones read HR5 0.4 dB apart from
+* one tone alone at tt, which fits the 2.404 GHz tone's second harmonic reaching 8 MHz
+* through the LO's sixth (design notes, HR5 in hr3's transients).
 * reset restores the .options line, so the run's own options follow it
 alterparam f_rf3=2404e6
 alterparam f_rf5=3992e6
-alterparam a_rf=20m
 reset
 option reltol=1e-4
 tran 5p 311n 0 5p

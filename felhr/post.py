@@ -19,7 +19,7 @@ BOLTZMANN = 1.380649e-23
 # Stimulus of each bench, as set by the .param lines of its deck (tests/test_benches.py keeps the two equal).
 CONV = {"f_if": 3e6, "settle": 40e-9, "runs": {"low": (1.0e9, 0.997e9), "high": (1.7e9, 1.697e9)}}
 # hr3 runs two transients of two tones each; every tone is (RF, IF) and is named by the harmonic it rejects
-HR = {"f_lo": 800e6, "settle": 60e-9, "window": 250e-9, "emf": {"fund": 6.325e-3, "harmonic": 20e-3},
+HR = {"f_lo": 800e6, "settle": 60e-9, "window": 250e-9, "emf": {"fund": 6.325e-3, "harmonic": 6.325e-3},
       "runs": {"fund": {3: (804e6, 4e6), 5: (792e6, 8e6)}, "harmonic": {3: (2404e6, 4e6), 5: (3992e6, 8e6)}}}
 # a tone weaker than this share of its EMF at rf_in is taken as missing
 RF_FLOOR = 0.01

@@ -73,9 +73,10 @@ alone. ``iip3`` and ``model_gain`` come from the real-number model, whose
 parameters the model bench fits on the same transistors at each corner. The
 noise figure is an estimate from .noise with the switches frozen in each of the
 eight states, which leaves out harmonic noise folding. The ``power`` and
-``function_tt`` rows are judged at tt alone. HR3 over mismatch at ss_cold,
-ss_hot and ff_cold comes from ``make mismatch`` and is plotted below; no CI row
-judges it.
+``function_tt`` rows are judged at tt alone. HR3 and HR5 come from the same
+two transients of ``hr3``, HR3 on a 4 MHz IF and HR5 on 8 MHz. HR3 over
+mismatch at ss_cold, ss_hot and ff_cold comes from ``make mismatch`` and is
+plotted below; no CI row judges it, and HR5 has not yet been run there.
 
 Open items
 ----------
@@ -139,11 +140,12 @@ or its table in the design notes).
 
 .. figure:: hr3.png
 
-   HR3 at the four corners, nominal and over the ten fixed mismatch seeds:
-   nominal figures and tt seeds (I and Q) from the CI run at bb3c847, the
-   other corners' seeds (the worse of I and Q) from ``make mismatch`` at
-   1a67ea4, as its table in the design notes (Runs outside CI, Mismatch at
-   three corners) gives them, since that run's folder is no longer here.
+   HR3 (left) and HR5 (right) at the four corners, nominal and over the ten
+   fixed mismatch seeds at tt (I and Q), from the CI run at a6ac2f2. The HR3
+   seeds at the other corners (the worse of I and Q) come from ``make
+   mismatch`` at 1a67ea4, as its table in the design notes (Runs outside CI,
+   Mismatch at three corners) gives them. Their netlists differ from this
+   run's in comments only, and they were read with one tone per transient.
 
 .. figure:: baseband.png
 

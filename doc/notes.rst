@@ -99,7 +99,8 @@ Cost of a conv transient
   reltol 1e-3, 50 ps ceiling              23 929  82      -0.0045
   ======================================  ======  ======  ===============
 
-  conv now runs at reltol 1e-3 with a 20 ps ceiling. With ``signoff sim ...
+  conv then ran at reltol 1e-3 with a 20 ps ceiling (later 3e-3, in Cost of
+  conv, second pass). With ``signoff sim ...
   conv --corner tt`` at commit ec3a727 a transient took 198 CPU seconds and
   62 850 steps at 1 GHz, and 262 s and 80 416 steps at 1.7 GHz. The edge gain
   moved from 24.434 to 24.419 dB and the power from 27.309 to 27.284 mW.
@@ -205,6 +206,100 @@ Cost of hr3 with the extracted core
   and iterations of a switching chain exactly as they were (9 758 iterations in
   20 ns either way). With the LO held still, as in the model bench's block
   decks, it made each step twenty times cheaper.
+
+HR5 in hr3's transients
+  HR5 rides in the two transients that hr3 already runs. The 804 MHz run
+  also carries a 792 MHz tone and the 2.404 GHz run a 3.992 GHz tone, so that
+  HR3 is read at a 4 MHz IF and HR5 at 8 MHz, both whole cycles of the 250 ns
+  window. The products of the two tones land on 12, 16 and 20 MHz. Every run
+  below is ``signoff sim signoff/felhr.toml hr3 --corner C --samples 0`` on a
+  copy of the working tree that was based on commit f4a01b9, with the deck
+  changed as stated, on a machine shared by four to ten such runs. Figures are
+  I/Q in dB. Where a run changed only the harmonic transient, its HR figures
+  use the fundamental record of the shared run at the same corner.
+
+  With both transients at -40 dBm, 60 ns of settling and the earlier step
+  settings, the shared tones agree with one tone per transient within 0.04 dB,
+  and the second tone added no step:
+
+  =======  =======================  =============  ==============  ==============
+  Corner   Run                      Steps, 2.4 G   HR3             HR5
+  =======  =======================  =============  ==============  ==============
+  tt       one tone each            89 832         57.802/56.893   63.999/62.908
+  tt       shared                   89 836         57.786/56.875   64.036/62.933
+  ss_cold  one tone each            79 625         52.309/51.246   61.195/58.873
+  ss_cold  shared                   79 625         52.301/51.237   61.207/58.884
+  =======  =======================  =============  ==============  ==============
+
+  The check at half the step ceiling fails by a little. Halving the harmonic
+  run's ceiling from 5 to 2.5 ps moved HR5 at tt by 0.29/0.33 dB, against the
+  0.3 dB we allow, and HR3 by 0.33/0.27 dB. At ss_cold the moves were
+  0.09/0.08 dB on HR5 and 0.03/0.03 dB on HR3. The half-ceiling run takes 57 %
+  more steps (141 327 against 89 836 at tt, 137 347 against 79 625 at
+  ss_cold), which CI cannot pay in fourteen runs.
+
+  We tried the harmonic run at -30 dBm, with the fundamental run kept at
+  -40 dBm and each gain taken against its own tone at rf_in. At tt the two
+  ceilings then agree within 0.03 dB on HR5 and 0.12 dB on HR3, and at
+  ss_cold within 0.10 dB on HR5 and 0.03 dB on HR3. This points to an error
+  floor of the integration that does not grow with the tones. But at
+  -30 dBm the two tones no longer leave each other alone. With the same
+  window (read from 40 ns, runs of 291 ns) the shared run at tt read HR3
+  57.790/56.991 and HR5 64.578/63.598 dB, against 57.668/56.821 and
+  64.261/63.174 dB with one tone each. That fits the 2.404 GHz tone's second
+  harmonic, which the LO's sixth brings to 8 MHz, but we did not isolate the
+  product. The deck therefore stays at -40 dBm for both runs, and
+  ``hr5_half_ceiling`` is listed with its 0.33 dB. Still to try: the
+  2.404 GHz tone at -40 dBm beside a 3.992 GHz tone at -30 dBm, and a 4 ps
+  ceiling.
+
+  =====================  ==============  ==============
+  tt, harmonic run       HR3             HR5
+  =====================  ==============  ==============
+  -40 dBm, 5 ps          57.786/56.875   64.036/62.933
+  -40 dBm, 2.5 ps        57.452/56.610   64.322/63.260
+  -30 dBm, 5 ps          57.783/56.968   64.572/63.603
+  -30 dBm, 2.5 ps        57.666/56.846   64.582/63.572
+  =====================  ==============  ==============
+
+  The rows above read the window from 60 ns and take the fundamental record
+  of the shared run.
+
+Cost of hr3 with HR5
+  Each lever was run at tt and ss_cold against the shared deck above and kept
+  only where no HR3, HR5 or fundamental gain moved by more than 0.1 dB.
+
+  ==============================  ===========================  ===========================  ==============================
+  Lever                           Steps at tt                  Steps at ss_cold             Largest move, dB
+  ==============================  ===========================  ===========================  ==============================
+  804 MHz run at reltol 3e-3      39 822 to 29 865             37 835 to 26 594             0.009, kept
+  2.404 GHz run at reltol 2e-4    89 836 to 77 635             79 625 to 77 635             0.32 (HR3 at tt), dropped
+  settling 60 to 40 ns            both runs 6.4 % shorter      both runs 6.4 % shorter      0.006, but 0.12 at ss_hot, dropped
+  ==============================  ===========================  ===========================  ==============================
+
+  The settling was judged from the 60 ns runs by reading the window from
+  40 ns. At tt and ss_cold nothing moved by more than 0.006 dB, but at
+  ss_hot, where the baseband is slowest, HR5 on Q moved by 0.12 dB at -40 dBm
+  and 0.19 dB at -30 dBm. We take this to be the cancellation following the
+  bias while it still settles, which we did not check further, and hr3 keeps
+  its 60 ns.
+
+  hr3's CPU at tt, before and after, was measured in one pair of runs that
+  shared the machine with nothing else: ``signoff sim signoff/felhr.toml hr3
+  --corner tt --samples 0 -j 1`` on copies of the decks and code of commits
+  f4a01b9 and a6ac2f2, started together after the CI run below. The old deck took 342.0 and 736.4 CPU
+  seconds (39 822 and 89 832 steps), the new one 245.6 and 720.6 s (29 865
+  and 89 836 steps), so after over before is 0.90 in CPU and 0.92 in steps,
+  with HR5 added. The new run gave the CI run's figures at tt to the last
+  digit printed.
+
+Cost of conv, second pass
+  conv went from reltol 1e-3 to 3e-3 and from 60 to 40 ns of settling. On
+  ``signoff sim ... conv --corner C --samples 0`` the 1 and 1.7 GHz
+  transients took 45 620 and 64 189 steps at tt against 65 995 and 85 575, and
+  37 721 and 51 011 at ss_cold against 46 332 and 80 214. The gains moved by
+  0.016 dB or less and the power by 0.015 mW. The shorter settling, read from
+  the 60 ns runs, moved no gain by more than 0.007 dB at tt, ss_cold or ss_hot.
 
 Corners
 -------
@@ -587,6 +682,20 @@ nf with the extracted core
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit a6ac2f2 with an empty HOME exited 0
+with SIGNOFF PASS for felhr.toml (spec 4 275 s, faults 594 s) and SIGNOFF PASS
+for mixer_core.toml, and ``make test`` took 5 049 s of wall time on eight cores
+with nothing else running. This is the slower kind of machine: hr3's 2.404 GHz
+transient at tt took 1 311 CPU seconds for 89 836 steps, 14.6 ms a step, and its
+804 MHz transient 326 s for 29 865 steps, 10.9 ms a step. The 52 transients that
+log their CPU took 31 063 CPU seconds, 23 365 of them in hr3's fourteen runs and 5 084 in conv's
+eight. That is 19 % less wall time than the run at bb3c847 (6 237 s), with HR5
+added, and still over the 45 minutes the project aims at. The harmonic runs
+alone (79 625 to 137 169 steps, ff_cold the dearest) hold 17 605 s, 57 % of the
+transient CPU, and their step settings are the ones that the accuracy runs in
+Benches, HR5 in hr3's transients and Cost of hr3 with HR5, could not loosen.
+The earlier runs follow.
 
 The ``.ci/run`` on a clean clone of commit bb3c847 with an empty HOME took
 6 237 s of wall time on eight cores and exited 0, with SIGNOFF PASS for

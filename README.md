@@ -1,6 +1,6 @@
 # felhr
 
-felhr is an inductorless 0.8 to 1.7 GHz quadrature receiver front-end for a wireless microcontroller, on IHP SG13G2 lv MOS at 1.2 V. A resistive-feedback LNA drives a common-gate/common-source balun, whose differential output is downconverted in I and Q by passive harmonic-reject mixers driven by eight LO phases. Each path has three sections at -45, 0 and +45 degrees of its LO, weighted 1, sqrt2, 1 by rsil strings of 17 and 12 equal units, so the third harmonic of the LO cancels without trim. A two-stage TIA with common-mode feedback turns each mixer's current into a differential baseband voltage. The headline figure is untrimmed HR3.
+felhr is an inductorless 0.8 to 1.7 GHz quadrature receiver front-end for a wireless microcontroller, on IHP SG13G2 lv MOS at 1.2 V. A resistive-feedback LNA drives a common-gate/common-source balun, whose differential output is downconverted in I and Q by passive harmonic-reject mixers driven by eight LO phases. Each path has three sections at -45, 0 and +45 degrees of its LO, weighted 1, sqrt2, 1 by rsil strings of 17 and 12 equal units, so the third and fifth harmonics of the LO cancel without trim. A two-stage TIA with common-mode feedback turns each mixer's current into a differential baseband voltage. The headline figure is untrimmed HR3, with HR5 beside it.
 
 The architecture follows the broadband inductorless multi-standard receiver front-end in 90 nm CMOS (Sections II.A to II.D) and, for the balun, "Low Power Balun-LNA for Subsampling Architecture of Receiver" (Sections II.C and II.D).
 
@@ -15,15 +15,17 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit bb3c847 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change only this README, doc/ and doc/plots.py, the datasheet's generator, which CI does not run. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit a6ac2f2 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change only this README, doc/ and signoff/pending (one row without a colon, which no check reads). Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
-| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.79 dB | 20.91 dB, ss_cold | conv, extracted core |
+| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.77 dB | 20.91 dB, ss_cold | conv, extracted core |
 | Conversion gain at 1 GHz (gain_db) | at least 18 dB | 26.02 dB | 22.84 dB, ss_cold | conv, extracted core |
-| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.06 mW | (tt only) | conv, extracted core |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 56.89 dB | 51.25 dB, ss_cold | hr3, extracted core |
-| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 42.26 dB, seed 5 | hr3, extracted core |
+| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.04 mW | (tt only) | conv, extracted core |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 56.88 dB | 51.24 dB, ss_cold | hr3, extracted core |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 42.21 dB, seed 5 | hr3, extracted core |
+| HR5, untrimmed (hr5_db) | at least 34 dB | 62.94 dB | 58.88 dB, ss_cold | hr3, extracted core |
+| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 49.26 dB, seed 5 | hr3, extracted core |
 | S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -17.23 dB | -10.30 dB, ss_cold | s11, extracted core |
 | Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.31 MHz | 16.08 MHz, ss_hot | bw, extracted core |
 | Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.02 dB | 7.65 dB, ss_cold | nf, extracted core |
@@ -35,15 +37,19 @@ The figures below come from one `.ci/run` on a clean clone of commit bb3c847 wit
 | Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.15 dB | 0.28 dB, ss_hot | model and conv deck, extracted core |
 | Core weight error against sqrt 2 | at most 0.2 % | | 0.173 %, ss_cold | core, extracted core alone |
 | Core side against centre skew at 2.404 GHz | at most 2 ps | | 0.66 ps, ss_hot | core, extracted core alone |
-| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 51.25 dB, met | hr3, extracted core |
-| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 42.26 dB, seed 5, missed | hr3, extracted core |
+| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 51.24 dB, met | hr3, extracted core |
+| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 42.21 dB, seed 5, missed | hr3, extracted core |
+| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 58.88 dB, met | hr3, extracted core |
+| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 49.26 dB, seed 5, met | hr3, extracted core |
 | IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.83 dBm, ss_cold, missed (also at ss_hot, -12.36 dBm) | model, fitted on the extracted core |
 
-The three planted faults are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold, the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -21.27 dBm at ss_cold, and the shorted string unit of the layout fails LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.9 mW; the power row is judged at tt alone. signoff/pending holds two targets of the plan that no row of the specification judges, each missed after three recorded attempts: the LNA's headroom at two crossing corners and the balun's balance (design notes, Runs outside CI).
+HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. Against one tone per transient the shared tones read within 0.04 dB at tt and ss_cold. The check at half the harmonic run's step ceiling moves HR5 at tt by up to 0.33 dB, just over the 0.3 dB the bench allows, and stands in signoff/pending (design notes, HR5 in hr3's transients).
 
-Outside CI, `make mismatch` on commit 1a67ea4 gave a worst HR3 of 40.45 dB over the ten seeds at ss_cold, 40.49 dB at ss_hot and 43.27 dB at ff_cold; `make crossings` met every row at the four crossing corners; the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model; and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+The three planted faults are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.45 us at tt, the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -21.27 dBm at ss_cold, and the shorted string unit of the layout fails LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.96 mW; the power row is judged at tt alone. signoff/pending holds two targets of the plan that no row of the specification judges, each missed after three recorded attempts (the LNA's headroom at two crossing corners and the balun's balance), the half-ceiling check of HR5, and the parts not built yet: the model's harmonic rejection, the split of mismatch by device class and HR5 over mismatch at the other three corners.
 
-That CI run took 6 237 s of wall time on 8 cores with nothing else heavy on the machine, over the 45 minutes the project aims at and under CI's 120-minute limit. hr3 alone took 25 900 CPU seconds in it, 54 minutes of the whole machine, and what was tried to cut it is in the design notes (CI run time).
+Outside CI, `make mismatch` on commit 1a67ea4 gave a worst HR3 of 40.45 dB over the ten seeds at ss_cold, 40.49 dB at ss_hot and 43.27 dB at ff_cold (one tone per transient, before HR5 was added); `make crossings` met every row at the four crossing corners; the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model; and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+
+In that CI run `make test` took 5 049 s of wall time on 8 cores with nothing else running, against 6 237 s for the run at bb3c847 on a machine of the same kind, and under CI's 120-minute limit but over the 45 minutes the project aims at. Its transients took 31 063 CPU seconds, 23 365 of them in hr3. At tt hr3's 2.404 GHz transient took 1 311 CPU seconds for 89 836 steps, 14.6 ms a step, which is the figure to compare machines by. In a pair of runs on that machine, hr3 at tt took 0.90 of the CPU of the deck before HR5 was added (design notes, Cost of hr3 with HR5, and CI run time).
 
 ## Ports
 

@@ -24,7 +24,7 @@ def read_wrdata(path, wanted=None):
     names = lines[0].split()
     if not names or any(_is_number(name) for name in names):
         raise DataError(f"{path}: first line is no header of vector names")
-    rows = []
+    rows, numbers = [], []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if not words:
@@ -32,13 +32,14 @@ def read_wrdata(path, wanted=None):
         if len(words) != len(names):
             raise DataError(f"{path}: line {number} has {len(words)} values, the header names {len(names)} (file cut off?)")
         rows.append(words)
+        numbers.append(number)
     if not rows:
         raise DataError(f"{path}: no rows of data")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
-        number = next(index for index, words in enumerate(rows) if not all(map(_is_number, words)))
-        raise DataError(f"{path}: data row {number + 1} holds something that is not a number") from None
+        number = next(number for number, words in zip(numbers, rows) if not all(map(_is_number, words)))
+        raise DataError(f"{path}: line {number} holds something that is not a number") from None
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path}: holds nan or inf")
 

@@ -19,9 +19,9 @@ BOLTZMANN = 1.380649e-23
 # Stimulus of each bench, as set by the .param lines of its deck (tests/test_benches.py keeps the two equal).
 CONV = {"f_if": 3e6, "settle": 40e-9, "runs": {"low": (1.0e9, 0.997e9), "high": (1.7e9, 1.697e9)}}
 # hr3 runs two transients of two tones each; every tone is (RF, IF) and is named by the harmonic it rejects
-HR = {"f_lo": 800e6, "settle": 60e-9, "window": 250e-9, "emf": {"fund": 6.325e-3, "harmonic": 6.325e-3},
+HR = {"f_lo": 800e6, "settle": 60e-9, "window": 250e-9, "emf": 6.325e-3,
       "runs": {"fund": {3: (804e6, 4e6), 5: (792e6, 8e6)}, "harmonic": {3: (2404e6, 4e6), 5: (3992e6, 8e6)}}}
-# a tone weaker than this share of its EMF at rf_in is taken as missing
+# a tone weaker than this share of the EMF at rf_in is taken as missing
 RF_FLOOR = 0.01
 S11_BAND = (0.8e9, 1.7e9)
 BW_REFERENCE = 1e6
@@ -84,7 +84,7 @@ def conv(folder):
     return figures
 
 
-def tone_gains(data, tones, f_lo, start, stop, emf):
+def tone_gains(data, tones, f_lo, start, stop):
     """Complex IF output over complex RF amplitude at rf_in, {path: [gain of each (RF, IF) tone]}.
 
     Every tone is fitted jointly with the LO's first five harmonics at rf_in, and every IF
@@ -94,7 +94,7 @@ def tone_gains(data, tones, f_lo, start, stop, emf):
     rf_frequencies = [f_rf for f_rf, _ in tones]
     rf = dft.tones(time, data["v(rf_in)"], rf_frequencies + [k * f_lo for k in range(1, 6)], start, stop)
     for f_rf, amplitude in zip(rf_frequencies, rf):
-        if abs(amplitude) < RF_FLOOR * emf:
+        if abs(amplitude) < RF_FLOOR * HR["emf"]:
             raise DataError(f"no {f_rf / 1e6:g} MHz tone at rf_in ({abs(amplitude):.3g} V)")
     if_frequencies = sorted({k * f_if for _, f_if in tones for k in (1, 2, 3)})
     gains = {}
@@ -110,7 +110,7 @@ def hr3(folder):
     start = HR["settle"]
     for run, tones in HR["runs"].items():
         data = dft.read_wrdata(folder / f"hr3_{run}.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
-        found = tone_gains(data, list(tones.values()), HR["f_lo"], start, start + HR["window"], HR["emf"][run])
+        found = tone_gains(data, list(tones.values()), HR["f_lo"], start, start + HR["window"])
         for path in PATHS:
             for harmonic, gain in zip(tones, found[path]):
                 gains[run, harmonic, path] = gain

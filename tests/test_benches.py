@@ -54,7 +54,7 @@ def test_hr3_deck_matches_post():
         assert number(run["f_lo"]) == post.HR["f_lo"]
         assert number(run["t_settle"]) == pytest.approx(post.HR["settle"])
         assert number(run["t_window"]) == pytest.approx(post.HR["window"])
-        assert number(run["a_rf"]) == pytest.approx(post.HR["emf"][name])
+        assert number(run["a_rf"]) == pytest.approx(post.HR["emf"])
         for harmonic, (f_rf, f_if) in tones.items():
             assert number(run[f"f_rf{harmonic}"]) == f_rf
             assert number(run[f"f_if{harmonic}"]) == f_if

@@ -15,7 +15,7 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit a6ac2f2 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change only this README, doc/ and signoff/pending (one row without a colon, which no check reads). Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit a6ac2f2 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change this README, doc/ and signoff/pending (one row without a colon, which no check reads), and in 9bef910 the post-processing's EMF constant and an error message of the wrdata reader, after which the post-processing reprints that run's hr3 and conv figures at tt and ss_cold unchanged; CI was not run again on them. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|

@@ -12,15 +12,15 @@
 .subckt felhr_baseband rf_p rf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 + i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n vdd vddlo vss ib_tia_i ib_tia_q
 
-* LO buffers invert, so each drives the opposite gate net
-xbuf000 lo_000 g180 vddlo vss lo_buffer
-xbuf045 lo_045 g225 vddlo vss lo_buffer
-xbuf090 lo_090 g270 vddlo vss lo_buffer
-xbuf135 lo_135 g315 vddlo vss lo_buffer
-xbuf180 lo_180 g000 vddlo vss lo_buffer
-xbuf225 lo_225 g045 vddlo vss lo_buffer
-xbuf270 lo_270 g090 vddlo vss lo_buffer
-xbuf315 lo_315 g135 vddlo vss lo_buffer
+* LO buffers, each driving its own phase's gate net
+xbuf000 lo_000 g000 vddlo vss lo_buffer
+xbuf045 lo_045 g045 vddlo vss lo_buffer
+xbuf090 lo_090 g090 vddlo vss lo_buffer
+xbuf135 lo_135 g135 vddlo vss lo_buffer
+xbuf180 lo_180 g180 vddlo vss lo_buffer
+xbuf225 lo_225 g225 vddlo vss lo_buffer
+xbuf270 lo_270 g270 vddlo vss lo_buffer
+xbuf315 lo_315 g315 vddlo vss lo_buffer
 
 xmix rf_p rf_n g000 g045 g090 g135 g180 g225 g270 g315 ii_p ii_n iq_p iq_n vss mixer_core
 

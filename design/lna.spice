@@ -24,17 +24,20 @@ xm2 od cascode source_cascode vss sg13_lv_nmos w=158.6u l=0.13u ng=65
 * gm/ID 10 at L 0.13 u, ID/W 20.5 uA/um, kept narrow because od sets the bandwidth
 xrload vdd od vss rppd w=2u l=6.8u
 * 910 ohm, carries 0.52 mA
-xmbleed od bleed vdd vdd sg13_lv_pmos w=155.8u l=0.2u ng=91
-* gm/ID 5 at L 0.2 u, 4.0 mA, few fingers to keep od light
+xmbleed od bleed vdd vdd sg13_lv_pmos w=155.8u l=0.16u ng=91
+* gm/ID 5, 4.0 mA, few fingers to keep od light. L 0.16 u lowers its VSG,
+* which raises od at 1.08 V.
 
 * bleed bias
-* The bleed's gate sits at 0.6 od through the rhigh divider and is held at RF
-* by xcbleed. The bleed then takes whatever xm1 draws beyond the load's share,
-* and od settles near (vdd - VSG)/0.6 (0.47 V at ss_hot, 0.96 V at ff_cold)
-* instead of at the difference of two mirrored currents times the load, which
-* left the cascode in triode at ss_hot.
-xrbleed_top od bleed vss rhigh w=1u l=10u
-xrbleed_bot bleed vss vss rhigh w=1u l=15u
+* The bleed's gate sits a fixed drop below od and is held at RF by xcbleed.
+* The bleed then takes whatever xm1 draws beyond the load's share, and od
+* settles near vdd - VSG + 0.25 V, so it follows vdd one for one. The rhigh
+* divider used before made od follow vdd 1.7 times over and starved the stack
+* at 1.08 V and 105 C.
+xrbleed od bleed vss rppd w=1u l=15.5u
+* 4.0 kohm, 0.25 V at the 62.5 uA of xmbleedsink
+xmbleedsink bleed ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
+* 1:1 with xmbias
 xcbleed bleed vdd cap_cmim w=36.5u l=36.5u
 
 * cascode bias
@@ -47,9 +50,9 @@ xmcsink pcascode ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 xmcdiode pcascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 * gm/ID 10 at L 0.2 u, 62.5 uA
 xcpcascode pcascode vdd cap_cmim w=36.5u l=36.5u
-xmcref cascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
+xmcref cascode pcascode vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2
 xmcreplica cascode cascode replica vss sg13_lv_nmos w=2.44u l=0.13u ng=1
-xrreplica replica vss vss rhigh w=1u l=4.5u
+xrreplica replica vss vss rhigh w=1u l=5u
 xccascode cascode vss cap_cmim w=36.5u l=36.5u
 
 * output follower

@@ -42,17 +42,20 @@ xcbleed bleed vdd cap_cmim w=36.5u l=36.5u
 
 * cascode bias
 * The replica sits on rhigh, whose falling resistance with temperature offsets
-* the rising reference current. xm1 keeps 0.23 to 0.36 V of VDS at the four
-* signoff corners, where rppd gave 0.15 V at ss_cold. Note that xmcref itself
-* is in triode at tt and ss_hot, so there the cascode gate follows vdd rather
-* than the replica, and at ss with bcs passives and 105 C xm1 gets only 0.18 V.
+* the rising reference current. Note that xmcref is in triode at every corner
+* (lna_cref_margin_v in s11), so the cascode gate sits a small drop below vdd
+* and follows it. Putting xmcref in saturation at 1.08 V and 105 C needs xm2 at
+* twice the width, which cost 1.5 dB of gain and 0.9 dB of NF at ss_cold (design
+* notes, Attempts on the LNA's headroom at the crossings).
 xmcsink pcascode ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 xmcdiode pcascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 * gm/ID 10 at L 0.2 u, 62.5 uA
 xcpcascode pcascode vdd cap_cmim w=36.5u l=36.5u
 xmcref cascode pcascode vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2
+* wider than the diode, for a smaller drop below vdd
 xmcreplica cascode cascode replica vss sg13_lv_nmos w=2.44u l=0.13u ng=1
 xrreplica replica vss vss rhigh w=1u l=5u
+* with the bleed's fixed drop, xm1 keeps at least 42 mV over VDSAT at the signoff corners
 xccascode cascode vss cap_cmim w=36.5u l=36.5u
 
 * output follower

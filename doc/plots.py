@@ -217,8 +217,10 @@ def rows_table(run, core, label, out):
 
 
 MODEL_PARAMETERS = (
-    ("FRONTEND_GAIN", "V/V", "LNA with balun, differential balun output over the rf_in pin, the pole fit's low-frequency gain"),
-    ("FRONTEND_POLE_HZ", "Hz", "the front end's one pole, fitted over 0.8 to 1.7 GHz"),
+    ("FRONTEND_GAIN", "V/V", "LNA with balun, differential balun output over the rf_in pin, the rolloff fit's low-frequency gain"),
+    ("FRONTEND_F0_HZ", "Hz", "the front end's second-order rolloff, fitted over 0.8 to 4 GHz"),
+    ("FRONTEND_Q", "", "quality factor of that rolloff"),
+    ("SOURCE_OHM", "ohm", "impedance at the balun output that the mixer load sees at 0.8 GHz, from one section opened"),
     ("FRONTEND_CUBIC", "1/V^2", "cubic term on the rf_in voltage, from two tones at 1.0 and 1.05 GHz"),
     ("TIA_GAIN_I", "ohm", "I TIA transimpedance, output over the mixer current, switches in state 0"),
     ("TIA_GAIN_Q", "ohm", "Q TIA, as TIA_GAIN_I"),
@@ -228,8 +230,10 @@ MODEL_PARAMETERS = (
     ("TIA_CUBIC_Q", "1/V^2", "Q TIA cubic term on its output"),
     ("WEIGHT_I", "S", "I mixer current over the balun's differential drive with gate p alone on (.ac)"),
     ("WEIGHT_Q", "S", "Q mixer current with gate p alone on"),
-    ("GATE_RISE_PS", "ps", "delay from an LO edge to the 50 % rise of gate p"),
-    ("GATE_FALL_PS", "ps", "delay from an LO edge to the 50 % fall of gate p"),
+    ("DELAY_I_PS", "ps", "delay of the I section on gate p behind its centre, from the core at 2.4 and 4 GHz"),
+    ("DELAY_Q_PS", "ps", "delay of the Q section on gate p"),
+    ("GATE_RISE_PS", "ps", "delay from an LO edge to gate p rising through the switch threshold"),
+    ("GATE_FALL_PS", "ps", "delay from an LO edge to gate p falling through the switch threshold"),
 )
 
 

@@ -19,7 +19,7 @@ from .dft import DataError, db
 from .post import PATHS, path_gain
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ("frontend", "baseband", "edges", "chain")
+DECKS = ("frontend", "baseband", "mixer", "edges", "chain")
 
 # block stimuli, as the decks in benches/model use them
 FRONTEND_TONES = (1.0e9, 1.05e9)
@@ -32,6 +32,10 @@ BASEBAND_SETTLE = 100e-9
 EDGE_LO = 0.997e9
 CHAIN = {"f_rf": 1.0e9, "f_lo": 0.99e9, "f_if": 10e6, "settle": 60e-9}
 LO_EDGE = 30e-12              # the bench LO's edges, so its 50 % points lie 15 ps late
+HARMONICS = (2.404e9, 3.992e9)   # the mixer deck's .ac points, third and fifth of an 800 MHz LO
+
+# I and Q sections by the gate that turns on their positive side: centre, then the two sides
+SECTIONS = {"i": (0, (7, 1)), "q": (2, (1, 3))}
 
 # model runs
 STEP_PS = 2.0
@@ -103,19 +107,48 @@ def simulate(folder, deck):
 
 # LNA and balun
 
+def rolloff(frequency, response):
+    """Gain, f0 and Q of a second-order low-pass through |response|.
+
+    1/|H|^2 of g / (1 + j f/(Q f0) - (f/f0)^2) is a quadratic in f^2, fitted by least squares.
+    """
+    u = (np.asarray(frequency, dtype=float) / 1e9) ** 2
+    c2, c1, c0 = np.polyfit(u, 1 / abs(np.asarray(response)) ** 2, 2)
+    if c0 <= 0 or c2 <= 0:
+        raise DataError(f"front-end response does not fall like a second-order low-pass (fit {c0:.3g}, {c1:.3g}, {c2:.3g})")
+    f0 = (c0 / c2) ** 0.25
+    inverse_q2 = f0 ** 2 * c1 / c0 + 2
+    if inverse_q2 <= 0:
+        raise DataError(f"front-end fit has no real Q (1/Q^2 = {inverse_q2:.3g})")
+    return 1 / math.sqrt(c0), f0 * 1e9, 1 / math.sqrt(inverse_q2)
+
+
+def lowpass(frequency, f0, q):
+    x = frequency / f0
+    return 1 / complex(1 - x * x, x / q)
+
+
 def frontend(folder):
     ac = dft.read_wrdata(folder / "frontend_ac.dat", ["frequency", "emf", "pad", "balun"])
-    frequency = ac["frequency"].real
-    response = ac["balun"] / ac["pad"]
+    harmonics = dft.read_wrdata(folder / "frontend_harmonics.dat", ["frequency", "pad", "balun"])
+    frequency = np.concatenate([ac["frequency"].real, harmonics["frequency"].real])
+    response = np.concatenate([ac["balun"] / ac["pad"], harmonics["balun"] / harmonics["pad"]])
     at_1g = int(np.argmin(abs(frequency - 1e9)))
     if abs(frequency[at_1g] - 1e9) > 1e6:
         raise DataError("frontend_ac.dat has no point at 1 GHz")
 
-    # one pole: 1/|A|^2 is linear in f^2
-    slope, intercept = np.polyfit(frequency ** 2, 1 / abs(response) ** 2, 1)
-    pole = math.sqrt(intercept / slope) if slope > 0 and intercept > 0 else 1e12
-    gain = abs(response[at_1g]) * math.sqrt(1 + (1e9 / pole) ** 2)
+    # second-order rolloff over the band and up to 4 GHz, exact at 1 GHz
+    _, f0, q = rolloff(frequency, response)
+    gain = abs(response[at_1g] / lowpass(1e9, f0, q))
     pad_share = abs(ac["pad"][at_1g] / ac["emf"][at_1g])
+    at_lo = int(np.argmin(abs(harmonics["frequency"].real - 0.8e9)))
+    rolloff_db = {order: db(response[len(ac["frequency"]) + at_lo] / response[len(ac["frequency"]) + index])
+                  for order, index in ((3, at_lo + 2), (5, at_lo + 4))}
+
+    open_centre = dft.read_wrdata(folder / "frontend_open.dat", ["frequency", "pad", "balun"])
+    if abs(open_centre["frequency"][0].real - harmonics["frequency"][at_lo].real) > 1e6:
+        raise DataError("frontend_open.dat is not at the frequency of the loaded run")
+    loaded_over_open = harmonics["balun"][at_lo] / open_centre["balun"][0]
 
     tran = dft.read_wrdata(folder / "frontend_tran.dat", ["time", "v(rf_in)", "balun"])
     start, stop = FRONTEND_SETTLE, FRONTEND_SETTLE + FRONTEND_WINDOW
@@ -127,7 +160,23 @@ def frontend(folder):
     ratio = (abs(im_low / y1) + abs(im_high / y2)) / 2
     sign = 1.0 if (im_low * np.conj(y1) ** 2 * y2).real >= 0 else -1.0
     cubic = sign * 4 / 3 * ratio / (abs(x1) * abs(x2))
-    return {"gain": gain, "pole": pole, "cubic": cubic, "pad_share": pad_share, "two_tone_im3_dbc": db(ratio)}
+    return {"gain": gain, "f0": f0, "q": q, "cubic": cubic, "pad_share": pad_share, "two_tone_im3_dbc": db(ratio),
+            "rolloff_db": rolloff_db, "loaded_over_open": loaded_over_open,
+            "open_frequency": float(open_centre["frequency"][0].real)}
+
+
+def source_impedance(loaded_over_open, conductance, frequency):
+    """Resistance and parallel pole that the mixer's load sees at the balun, from one section opened.
+
+    v_loaded / v_open = 1 - Z G for a section of conductance G taken off an impedance Z,
+    and 1/Z = (1 + j f/f_pole) / R.
+    """
+    if conductance <= 0:
+        raise DataError("the opened section has no conductance")
+    admittance = conductance / (1 - loaded_over_open)
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise DataError(f"the balun output is no resistance with a parallel capacitance (Z = {1 / admittance:.4g} ohm)")
+    return 1 / admittance.real, frequency * admittance.real / admittance.imag
 
 
 # mixer and TIA
@@ -171,6 +220,87 @@ def baseband(folder, vddlo):
     return {"weights": weights, "gain": gain, "pole": pole, "cubic": cubic, "swing": swing}
 
 
+def switch_threshold(gate_voltage, current, vddlo):
+    """Gate level at which a switch counts as on: the area above its conduction curve up to vddlo.
+
+    A binary switch that turns on there leaves the same gap in the conduction over a linear
+    gate edge as the real curve does.
+    """
+    gate_voltage, current = np.asarray(gate_voltage, dtype=float), np.asarray(current, dtype=float)
+    inside = gate_voltage <= vddlo + 1e-9
+    if inside.sum() < 10 or gate_voltage[inside][-1] < 0.95 * vddlo:
+        raise DataError("conduction.dat does not sweep the gate up to vddlo")
+    share = current[inside] / current[inside][-1]
+    if current[inside][-1] <= 0 or share[0] > 0.01 or np.any(np.diff(share) < -1e-3):
+        raise DataError("conduction.dat: the switch current does not rise from zero with its gate")
+    return float(np.trapezoid(1 - share, gate_voltage[inside]))
+
+
+def section_skew(admittance, frequency):
+    """Weight and delay of each side section against its path's centre, per gate.
+
+    admittance[path][gate] holds the section current over the string drive at each frequency.
+    The delay is fitted to the phase at every frequency by least squares; a side that
+    leads its centre gets a negative delay.
+    """
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    ratio, delay = {}, {}
+    for path, (centre, sides) in SECTIONS.items():
+        ratio[path], delay[path] = {}, {}
+        reference = np.asarray(admittance[path][centre])
+        for side in sides:
+            relative = np.asarray(admittance[path][side]) / reference
+            if np.any(abs(abs(relative) * math.sqrt(2) - 1) > 0.05):
+                raise DataError(f"section of gate {side} on {path} is not near 1/sqrt(2) of its centre: {abs(relative)}")
+            ratio[path][side] = float(abs(relative[0]))
+            delay[path][side] = float(-np.sum(omega * np.angle(relative)) / np.sum(omega ** 2))
+    return ratio, delay
+
+
+def mixer(folder, vddlo):
+    admittance = {path: {} for path in PATHS}
+    frequency = None
+    for gate in (0, 1, 2, 3, 7):
+        name = f"section_{45 * gate:03d}.dat"
+        data = dft.read_wrdata(folder / name, ["frequency", "vd", "id", "qd"])
+        frequency = data["frequency"].real
+        if len(frequency) < 2 or abs(frequency[0] - HARMONICS[0]) > 1e6 or abs(frequency[-1] - HARMONICS[1]) > 1e6:
+            raise DataError(f"{name} is not at {HARMONICS[0]:.4g} to {HARMONICS[1]:.4g} Hz")
+        ends = [0, -1]
+        admittance["i"][gate] = (data["id"] / data["vd"])[ends]
+        admittance["q"][gate] = (data["qd"] / data["vd"])[ends]
+    ratio, delay = section_skew(admittance, [frequency[0], frequency[-1]])
+    conduction = dft.read_wrdata(folder / "conduction.dat", ["v-sweep", "id"])
+    threshold = switch_threshold(conduction["v-sweep"].real, conduction["id"].real, vddlo)
+    return {"ratio": ratio, "delay": delay, "threshold": threshold}
+
+
+def section_weights(weights, ratio):
+    """Gate weights with each side set to its ratio to the centre from the mixer deck.
+
+    The baseband deck measures one section at a time, in series with the TIA's input, which
+    pulls the side and centre about 0.2 % apart. In the chain all sections share that
+    impedance, so only the core's own ratio sets the harmonic rejection.
+    """
+    corrected = {path: list(values) for path, values in weights.items()}
+    for path, (centre, sides) in SECTIONS.items():
+        for side in sides:
+            scale = ratio[path][side] * abs(weights[path][centre]) / abs(weights[path][side])
+            for gate in (side, (side + 4) % 8):
+                corrected[path][gate] = weights[path][gate] * scale
+    return corrected
+
+
+def section_delays(delay):
+    """Delay of each gate's section in seconds, per path; centres and unused gates at zero."""
+    delays = {path: [0.0] * 8 for path in PATHS}
+    for path, (_, sides) in SECTIONS.items():
+        for side in sides:
+            for gate in (side, (side + 4) % 8):
+                delays[path][gate] = delay[path][side]
+    return delays
+
+
 def crossings(time, signal, level, rising):
     above = signal > level
     index = np.nonzero(above[1:] != above[:-1])[0]
@@ -178,8 +308,8 @@ def crossings(time, signal, level, rising):
     return np.array([time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]) for k in index])
 
 
-def edges(folder, vddlo):
-    """Delay of each gate's rise and fall behind the 50 % points of the LO phase that drives it."""
+def edges(folder, level):
+    """Delay of each gate's rise and fall through level behind the 50 % points of the LO phase that drives it."""
     names = ["000", "045", "090", "135", "180", "225", "270", "315"]
     data = dft.read_wrdata(folder / "edges.dat", ["time"] + [f"v(xbb.g{name})" for name in names])
     period = 1 / EDGE_LO
@@ -191,7 +321,7 @@ def edges(folder, vddlo):
         for rising, delays in ((True, rise), (False, fall)):
             # the driving phase falls half a period after it rises; the gate follows it inverted
             edge = drive * period / 8 + LO_EDGE / 2 + (period / 2 if rising else 0.0)
-            times = crossings(time, signal, vddlo / 2, rising)
+            times = crossings(time, signal, level, rising)
             times = times[times > 2 * period]
             if len(times) < 2:
                 raise DataError(f"edges.dat: gate {name} has fewer than two settled {'rising' if rising else 'falling'} edges")
@@ -209,7 +339,7 @@ def chain(folder):
 
 # the model
 
-def write_parameters(folder, front, base, gates):
+def write_parameters(folder, front, base, gates, sections):
     def array(values):
         return "'{" + ", ".join(f"{value:.9g}" for value in values) + "}"
 
@@ -217,7 +347,10 @@ def write_parameters(folder, front, base, gates):
         f"// written by felhr.model at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
         f"localparam real STEP_PS = {STEP_PS};",
         f"localparam real FRONTEND_GAIN = {front['gain']:.9g};",
-        f"localparam real FRONTEND_POLE_HZ = {front['pole']:.9g};",
+        f"localparam real FRONTEND_F0_HZ = {front['f0']:.9g};",
+        f"localparam real FRONTEND_Q = {front['q']:.9g};",
+        f"localparam real SOURCE_OHM = {front['source_ohm']:.9g};",
+        f"localparam real SOURCE_POLE_HZ = {front['source_pole']:.9g};",
         f"localparam real FRONTEND_CUBIC = {front['cubic']:.9g};",
         f"localparam real TIA_GAIN_I = {base['gain']['i']:.9g};",
         f"localparam real TIA_GAIN_Q = {base['gain']['q']:.9g};",
@@ -225,8 +358,10 @@ def write_parameters(folder, front, base, gates):
         f"localparam real TIA_POLE_Q_HZ = {base['pole']['q']:.9g};",
         f"localparam real TIA_CUBIC_I = {base['cubic']['i']:.9g};",
         f"localparam real TIA_CUBIC_Q = {base['cubic']['q']:.9g};",
-        f"real WEIGHT_I [0:7] = {array(base['weights']['i'])};",
-        f"real WEIGHT_Q [0:7] = {array(base['weights']['q'])};",
+        f"real WEIGHT_I [0:7] = {array(sections['weights']['i'])};",
+        f"real WEIGHT_Q [0:7] = {array(sections['weights']['q'])};",
+        f"real DELAY_I_PS [0:7] = {array(value * 1e12 for value in sections['delays']['i'])};",
+        f"real DELAY_Q_PS [0:7] = {array(value * 1e12 for value in sections['delays']['q'])};",
         f"real GATE_RISE_PS [0:7] = {array(value * 1e12 for value in gates['rise'])};",
         f"real GATE_FALL_PS [0:7] = {array(value * 1e12 for value in gates['fall'])};",
     ]
@@ -303,9 +438,13 @@ def main():
             simulate(folder, deck)
         front = frontend(folder)
         base = baseband(folder, vddlo)
-        gates = edges(folder, vddlo)
+        core = mixer(folder, vddlo)
+        front["source_ohm"], front["source_pole"] = source_impedance(
+            front["loaded_over_open"], abs(base["weights"]["i"][SECTIONS["i"][0]]), front["open_frequency"])
+        sections = {"weights": section_weights(base["weights"], core["ratio"]), "delays": section_delays(core["delay"])}
+        gates = edges(folder, core["threshold"])
         chain_gain = chain(folder)
-        write_parameters(folder, front, base, gates)
+        write_parameters(folder, front, base, gates, sections)
         compile_model(folder)
         figures = model_figures(folder, chain_gain, front["pad_share"])
     except (BenchError, DataError, KeyError, OSError) as error:
@@ -313,7 +452,10 @@ def main():
         return 1
 
     figures += [
-        ("frontend_gain_db", db(front["gain"])), ("frontend_pole_ghz", front["pole"] / 1e9),
+        ("frontend_gain_db", db(front["gain"])), ("frontend_f0_ghz", front["f0"] / 1e9), ("frontend_q", front["q"]),
+        ("frontend_rolloff_3_db", front["rolloff_db"][3]), ("frontend_rolloff_5_db", front["rolloff_db"][5]),
+        ("source_ohm", front["source_ohm"]), ("source_pole_ghz", front["source_pole"] / 1e9),
+        ("switch_threshold_v", core["threshold"]),
         ("frontend_cubic_per_v2", front["cubic"]), ("frontend_two_tone_im3_dbc", front["two_tone_im3_dbc"]),
         ("tia_gain_kohm", base["gain"]["i"] / 1e3), ("tia_gain_kohm", base["gain"]["q"] / 1e3),
         ("tia_pole_mhz", base["pole"]["i"] / 1e6), ("tia_pole_mhz", base["pole"]["q"] / 1e6),
@@ -321,6 +463,7 @@ def main():
         ("tia_fit_swing_v", base["swing"]["i"]), ("tia_fit_swing_v", base["swing"]["q"]),
         ("gate_rise_ps_mean", 1e12 * sum(gates["rise"]) / 8), ("gate_fall_ps_mean", 1e12 * sum(gates["fall"]) / 8),
     ]
+    figures += [("section_delay_ps", 1e12 * value) for path in PATHS for value in core["delay"][path].values()]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

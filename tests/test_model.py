@@ -19,12 +19,15 @@ def ideal_weights(centre=SQRT2):
     return [UNIT * w for w in i], [UNIT * w for w in q]
 
 
-def write_parameters(folder, weights, cubic=0.0):
+def write_parameters(folder, weights, cubic=0.0, delays=([0.0] * 8, [0.0] * 8), source_ohm=0.0, edges=(100.0, 100.0)):
     array = lambda values: "'{" + ", ".join(f"{v:.12g}" for v in values) + "}"
     lines = [
         "localparam real STEP_PS = 2.0;",
         f"localparam real FRONTEND_GAIN = {FRONTEND_GAIN};",
-        "localparam real FRONTEND_POLE_HZ = 1e15;",
+        "localparam real FRONTEND_F0_HZ = 1e14;",
+        "localparam real FRONTEND_Q = 0.7071;",
+        f"localparam real SOURCE_OHM = {source_ohm};",
+        "localparam real SOURCE_POLE_HZ = 1e14;",
         f"localparam real FRONTEND_CUBIC = {cubic};",
         f"localparam real TIA_GAIN_I = {TIA_GAIN};",
         f"localparam real TIA_GAIN_Q = {TIA_GAIN};",
@@ -34,8 +37,10 @@ def write_parameters(folder, weights, cubic=0.0):
         "localparam real TIA_CUBIC_Q = 0.0;",
         f"real WEIGHT_I [0:7] = {array(weights[0])};",
         f"real WEIGHT_Q [0:7] = {array(weights[1])};",
-        f"real GATE_RISE_PS [0:7] = {array([100.0] * 8)};",
-        f"real GATE_FALL_PS [0:7] = {array([100.0] * 8)};",
+        f"real DELAY_I_PS [0:7] = {array(delays[0])};",
+        f"real DELAY_Q_PS [0:7] = {array(delays[1])};",
+        f"real GATE_RISE_PS [0:7] = {array([edges[0]] * 8)};",
+        f"real GATE_FALL_PS [0:7] = {array([edges[1]] * 8)};",
     ]
     (folder / "felhr_rx_params.svh").write_text("\n".join(lines) + "\n")
     model.compile_model(folder)

@@ -4,6 +4,9 @@
 .include header.spice
 .include cells.spice
 
+* KLU, because Sparse took 13 s for the switch sweep that KLU does in under one
+.options klu
+
 * the TIAs hold their inputs at vdd/4
 .param vcm={vdd/4} drive=10m
 

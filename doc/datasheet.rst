@@ -6,7 +6,7 @@ for a wireless microcontroller on IHP SG13G2 lv MOS at 1.2 V. A resistive
 feedback LNA drives a common-gate/common-source balun, which feeds the I and Q
 passive harmonic-reject mixers. Each mixer sums three switched sections, weighted
 1 : √2 : 1 by rsil unit strings of 17 and 12 units, so that the LO's third and
-fifth harmonics cancel without trimming. Eight inverter-chain LO buffers drive the
+fifth harmonics cancel without trimming. Eight LO buffers of two inverters each drive the
 switches, and a two-stage Miller op-amp with common-mode feedback turns each
 mixer's current into a differential baseband voltage. A constant-gm reference
 with a start-up branch biases every block.
@@ -20,7 +20,7 @@ Block diagram
    rf_in -- LNA -- balun
                      +--------- Q mixer (3 sections) --- TIA Q --- q_p, q_n
                           |
-   lo_000 .. lo_315 -- 8 LO buffers (each drives the opposite gate phase)
+   lo_000 .. lo_315 -- 8 LO buffers (each drives its own phase's gates)
 
    bias_gen: 62.5 uA to the LNA, 50 uA to the balun and to each TIA
 
@@ -35,7 +35,8 @@ Ports
 Port               Direction  Function
 =================  =========  ==========================================================
 rf_in              in         RF input, 50 ohm source, 0.8 to 1.7 GHz, 250 fF pad load
-lo_000 .. lo_315   in         eight LO phases, 0 to vddlo, 45 degrees apart, 50 % duty
+lo_000 .. lo_315   in         eight LO phases, 0 to vddlo, 45 degrees apart, 50 % duty,
+                             about 70 fF of input each
 i_p, i_n           out        I baseband, differential, loads up to 10 kohm and 5 pF
 q_p, q_n           out        Q baseband, differential, same load
 vdd                supply     1.2 V, LNA, balun, TIAs and bias

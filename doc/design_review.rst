@@ -340,17 +340,27 @@ time on eight cores, 11 530 CPU seconds of transient analysis).
        ss_cold in make mismatch, 42.26 dB at tt in CI), and which devices set
        it has not been measured. I and Q of one seed differ by up to 7 dB.
      - major
-     - Not built yet. Listed as ``mismatch_split``.
-     - not yet
-     - no
+     - Split by device class on sample 5 at tt and ss_cold: the LO buffers
+       alone take the whole loss, mostly through the absolute L draw of their
+       small early stages. The buffers are now two strong stages (63 ps
+       against 142 ps of delay), each driving its own phase's gate net.
+     - ``hr3_mismatch`` and ``hr5_mismatch`` with their stretch rows over the
+       ten samples at tt; ``make mismatch`` at the other three corners; the
+       split and the buffer candidates in the design notes (Mismatch).
+     - yes
    * - 25
      - The LNA's cascode gate follows vdd at tt and ss_hot, because its
        reference device xmcref sits in triode, so the input device ends inside
        triode at two crossing corners.
      - major
-     - Not built yet. Listed as ``lna_headroom_crossings``.
-     - ``s11`` prints ``lna_margin_v`` at every corner; ``make crossings``.
-     - see notes
+     - The bleed's gate now sits a fixed drop below od on an NMOS copy of the
+       reference, so od follows vdd one for one and every signal device keeps
+       its margin. xmcref is still in triode; saturating it needed xm2 at
+       twice the width, at 1.5 dB of gain and 0.9 dB of NF at ss_cold, and
+       was not taken. Listed as ``lna_cascode_reference``.
+     - ``s11`` prints ``lna_margin_v`` and ``lna_cref_margin_v`` at every
+       corner; ``make crossings``.
+     - yes
 
 Review of the model
 -------------------

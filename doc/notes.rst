@@ -538,6 +538,96 @@ Cost of the extracted core in the chain
   mixer_core.toml checks by LVS against the schematic. The same 10 ns run then
   takes 24.7 s, against 21.8 s for the schematic chain. conv runs on KLU too.
 
+Mismatch
+--------
+
+Splitting HR over mismatch by device class
+  Sample 5 is the worst of the ten at tt in CI and at every corner of make
+  mismatch, so the split ran hr3 on it at tt and at ss_cold. Each run took the
+  deck that ``signoff sim`` writes for that sample and kept mismatch on in one
+  class of devices, with ``mm_ok=0`` on every other kit device.
+
+  Note that ``mm_ok=0`` does not leave the other instances' draws alone. With
+  it on every class but the LO buffers, the buffers' gate edges in sample 5
+  came out unlike those of the whole sample (one fall 5 ps apart), and no
+  other class alone moved any edge by more than 0.2 ps, so the buffers had
+  been given other numbers. The kit's mismatch sections pass
+  ``(mm_ok != 1 ? 0 : 1)`` as the sigma argument of every ``agauss``, and an
+  instance switched off that way evidently takes no number from the
+  generator, so every later instance moves one draw along. The split
+  therefore ran on a scratch copy of the kit's model folder in which that
+  argument reads ``(mm_ok != 1 ? 1e12 : 1)``, which still takes each number
+  and scales it to nothing. With it, the buffers alone gave the whole
+  sample's gate edges within 0.17 ps. A split made with the kit's own
+  ``mm_ok=0`` is a different sample, and its figures are not used here.
+
+  HR3 and HR5 of I and Q in dB, hr3 bench with the extracted core, on the
+  circuits of commit 0a72cc9:
+
+  =======================  ===============  ===============  ===============  ===============
+  Mismatch on              tt HR3           tt HR5           ss_cold HR3      ss_cold HR5
+  =======================  ===============  ===============  ===============  ===============
+  every device             42.21 / 43.00    49.26 / 49.81    40.46 / 40.62    47.01 / 46.60
+  none                     57.82 / 56.91    64.04 / 62.95    SS_NONE
+  LO buffers               41.91 / 42.96    49.03 / 50.04    40.14 / 40.55    46.76 / 46.62
+  switches and dummies     59.59 / 56.15    62.48 / 63.49    53.38 / 50.92    60.72 / 59.22
+  rsil strings             58.46 / 57.35    64.21 / 63.36    52.61 / 51.37    60.92 / 58.89
+  LNA and balun            57.82 / 56.91    64.04 / 62.94    52.34 / 51.28    61.27 / 58.95
+  TIAs                     57.81 / 57.03    63.98 / 62.92    52.45 / 51.46    61.58 / 59.11
+  bias                     57.81 / 56.94    64.06 / 62.96    52.33 / 51.29    61.27 / 58.94
+  =======================  ===============  ===============  ===============  ===============
+
+  The whole-sample run at tt gives CI's 42.21 and 49.26 dB for sample 5. The
+  LO buffers take the whole loss at both corners. Every other class leaves
+  HR3 within 1.8 dB of the circuit without mismatch, and the switches move it
+  most (1.8 dB up on I and 0.8 dB down on Q at tt), so they are next in line
+  once the buffers are mended.
+
+Inside the LO buffers
+  hr3 costs about ten CPU minutes a run, so the buffers were split further
+  with a cheaper proxy: a 7.5 ns transient of the same chain deck, the eight
+  gate nets' crossings of vddlo/2 in its last LO period, and the third and
+  fifth harmonics of each path's weighted switching waveform built from those
+  crossings. It has no front end or baseband in it, so it reads about 15 dB
+  high without mismatch (69.4 / 70.8 dB against hr3's 57.8 / 56.9 dB), but it
+  follows the loss: 41.2 / 41.0 dB for the buffers alone in sample 5 against
+  hr3's 41.9 / 43.0 dB. With the scratch kit copy, mismatch on one stage of
+  the three gave 47.7 / 46.9 dB (the 1.5 um input stage), 45.8 / 49.2 dB (the
+  6 um stage) and 56.4 / 57.9 dB (the output stage). A second copy with the L
+  and W draws alone gave 45.3 / 44.0 dB, and one with the threshold and
+  current-factor draws alone 49.2 / 52.7 dB. So the absolute L draw, which
+  every L = 0.13 um device takes whatever its width, matters more than the
+  area-scaled threshold, and the small early stages carry most of it. The
+  gm/ID tables show why L counts twice at that length: VGS at gm/ID 10 rises
+  76 mV from L = 0.2 to 0.13 um at tt, so 2 nm of L also moves the threshold
+  by about 2 mV.
+
+  The time error of an edge grows with the delay of the chain, and the three
+  tapered stages took 142 ps from the LO's 50 % point to the gate's. Each
+  candidate below ran the proxy with the buffers' mismatch on in samples 1 to
+  6 (10 for the one chosen); a two-stage buffer does not invert, so the top
+  level drives each gate net from its own phase.
+
+  ==============================  ============  ===========  ==========  ==============  =========
+  Buffer (nmos/pmos um, L 0.13)   Edge spread   Proxy HR3    Proxy HR3   vddlo current   LO input
+                                  rms, ps       worst, dB    median, dB  at 800 MHz, mA  load, fF
+  ==============================  ============  ===========  ==========  ==============  =========
+  1.5/3.5, 6/15, 24/60 (before)   2.16          41.01        44.70       3.57            10
+  3/7, 12/30, 24/60               1.67          44.52        48.72       4.01
+  6/15, 24/60                     1.26          47.51        52.76       3.28
+  12/30, 24/60 (chosen)           0.84          51.41        55.99       3.44            70
+  16/40, 24/60                    0.78          52.52        55.62       3.53
+  15/38 at L 0.2 um, 24/60        0.69          51.89        56.03       3.57
+  ==============================  ============  ===========  ==========  ==============  =========
+
+  The chosen buffer puts 63 ps between the LO's 50 % point and the gate's, and
+  the proxy without mismatch reads the same 69.1 / 70.8 dB as before. The last
+  two gain little more for a larger input. The price is the LO input: each
+  phase now loads the LO source with 70 fF (from the charge of one edge into
+  the buffer with its 177 fF load), against 10 fF before, which the bench's
+  100 ohm source turns into 7 ps of extra edge, the same on every phase. The
+  LO generator outside felhr must drive it, about 0.17 mW a phase at 1.7 GHz.
+
 Runs outside CI
 ---------------
 
@@ -619,11 +709,43 @@ Attempts on the LNA's headroom at the crossings
      ss_cold read 7.79 dB and 22.63 dB, against 7.65 and 22.84 dB in the CI
      run at 6b765e5, which ran the baseline in another session.
 
-  Attempt 2 meets the target but is not in the design. It changes the bleed's
-  bias loop, which the loops bench does not judge, and landing it would void
-  the mismatch, crossing, two-tone, model and bwcheck runs recorded here, so
-  it waits for its own review and those runs. ``lna_headroom_crossings``
-  stays listed.
+  Attempt 2 is now in the design (commit de87a80), with the buffer change
+  that voided the mismatch runs anyway. On that commit ``s11`` reads
+  lna_margin_v of +94.6, +79.5, +42.4 and +179.8 mV at tt, ss_cold, ss_hot and
+  ff_cold, and S11 of -10.82 dB at ss_cold against -10.30 dB before. The
+  crossings are in Runs outside CI.
+
+Attempts on the cascode reference
+  With the bleed fixed, xmcref is in triode at every corner
+  (lna_cref_margin_v of -98.6, -55.0, -152.7 and -15.6 mV at tt, ss_cold,
+  ss_hot and ff_cold on commit de87a80), so the cascode gate sits a small drop
+  below vdd. The gate must sit at xm2's VGS plus xm1's VDS, and at ss, 1.08 V
+  and 105 C with bcs passives vdd is 1.059 V behind the bench's 1 ohm, xm2's
+  VGS is 0.71 V and xm1 needs 0.195 V, which leaves about 5 mV for xmcref's
+  VDSAT and both margins together. No size of xmcref alone can fit there.
+  Each attempt below ran on a copy of commit 0a72cc9 with the bleed change of
+  attempt 2, first as operating points and then as ``s11`` at the four signoff
+  corners and the four crossings.
+
+  3. xm2 twice as wide, the replica's rhigh at 4.88 um, xmcref 100 um at
+     L = 0.5 um. xmcref stayed 82.5 mV inside triode at ss_hot, because its
+     VDS follows the replica's gate voltage and not xm2.
+  4. A sweep of xm2 at 1.5, 2 and 3 times its width against the replica's
+     rhigh (1.5 to 2.8 um), with xmcref and its diode at 150 um and L = 0.2 um
+     in weak inversion. At 1.5 times the worst margin was +6.0 mV at best. At
+     3 times (rhigh 2.0 um) every margin was at least +37.7 mV, but S11 fell to
+     -6.76 dB at ss_cold.
+  5. xm2 at twice its width, rhigh 2.2 um, xmcref and its diode 150 um, and
+     Rf from 450 to 410 ohm to hold S11. Every margin is positive at all eight
+     corners (xmcref +22.3 mV at ss_hot, the least), but at ss_cold S11 is
+     -8.91 dB, NF 8.51 dB and the gain 21.38 dB, against -10.30, 7.65 and
+     22.84 dB before.
+
+  Attempt 5 meets the target at a cost of 1.5 dB of gain, 0.9 dB of NF and
+  1.4 dB of S11 at ss_cold, where the NF and S11 rows would keep only 0.5 and
+  0.9 dB, for a bias device that sets no signal. It is not in the design, and
+  ``lna_cascode_reference`` stays listed. The stage without a stacked cascode
+  (a current-reuse inverter with resistive feedback) was not tried.
 
 Attempts on the balun's balance
   Both halves move, in opposite directions. The CG sink runs at 0.14 to

@@ -316,11 +316,10 @@ def edges(folder, level):
     time = data["time"]
     rise, fall = [], []
     for gate, name in enumerate(names):
-        drive = (gate + 4) % 8
         signal = data[f"v(xbb.g{name})"]
         for rising, delays in ((True, rise), (False, fall)):
-            # the driving phase falls half a period after it rises; the gate follows it inverted
-            edge = drive * period / 8 + LO_EDGE / 2 + (period / 2 if rising else 0.0)
+            # each gate follows its own phase, which falls half a period after it rises
+            edge = gate * period / 8 + LO_EDGE / 2 + (0.0 if rising else period / 2)
             times = crossings(time, signal, level, rising)
             times = times[times > 2 * period]
             if len(times) < 2:

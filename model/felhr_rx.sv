@@ -26,9 +26,9 @@ module felhr_rx (
   localparam real SOURCE_ALPHA = 1.0 - $exp(-2.0 * PI * SOURCE_POLE_HZ * STEP);
 
   // gates
-  // Each LO buffer inverts, so gate p follows lo[p + 4]. Its edges land after the
-  // buffer's own delays to the switch threshold, which carry the measured duty, skew and
-  // the gap or overlap between opposite gates.
+  // Each LO buffer drives its own phase's gates, so gate p follows lo[p]. Its edges land
+  // after the buffer's own delays to the switch threshold, which carry the measured duty,
+  // skew and the gap or overlap between opposite gates.
   logic gate [0:7];
   real  high_since [0:7];
   real  high_time [0:7];
@@ -40,8 +40,8 @@ module felhr_rx (
       high_time[p] = 0.0;
     end
 
-    always @(negedge lo[(p + 4) % 8]) gate[p] <= #(GATE_RISE_PS[p]) 1'b1;
-    always @(posedge lo[(p + 4) % 8]) gate[p] <= #(GATE_FALL_PS[p]) 1'b0;
+    always @(posedge lo[p]) gate[p] <= #(GATE_RISE_PS[p]) 1'b1;
+    always @(negedge lo[p]) gate[p] <= #(GATE_FALL_PS[p]) 1'b0;
 
     always @(posedge gate[p]) high_since[p] = $realtime;
     always @(negedge gate[p]) high_time[p] += $realtime - high_since[p];

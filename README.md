@@ -11,6 +11,7 @@ The architecture follows the broadband inductorless multi-standard receiver fron
  (50 ohm,              (AC-coupled)            ||        ==> [tia Q] ==> q_p, q_n
   250 fF pad)  [bias_gen] -> currents to lna, balun, tia
  lo_000 ... lo_315 --> 8 x [lo_buffer] --> switch gates, equal load on every phase
+                      (two inverters, each drives its own phase's gates)
 ```
 
 ## Results
@@ -56,7 +57,7 @@ In that CI run `make test` took 5 049 s of wall time on 8 cores with nothing els
 | Port | Direction | Description |
 |---|---|---|
 | rf_in | input | Single-ended RF, 50 ohm, AC-coupled inside the LNA |
-| lo_000 ... lo_315 | input | Eight LO phases 45 degrees apart, 50 % duty, 0 to vddlo |
+| lo_000 ... lo_315 | input | Eight LO phases 45 degrees apart, 50 % duty, 0 to vddlo, each loading its source with about 70 fF |
 | i_p, i_n, q_p, q_n | output | Differential I and Q baseband, common mode vdd/2 |
 | vdd | supply | 1.08 to 1.32 V for bias, LNA, balun and TIA |
 | vddlo | supply | 1.08 to 1.32 V for the LO buffers |

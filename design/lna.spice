@@ -29,13 +29,14 @@ xmbleed od bleed vdd vdd sg13_lv_pmos w=155.8u l=0.16u ng=91
 * which raises od at 1.08 V.
 
 * bleed bias
-* The bleed's gate sits a fixed drop below od and is held at RF by xcbleed.
-* The bleed then takes whatever xm1 draws beyond the load's share, and od
-* settles near vdd - VSG + 0.25 V, so it follows vdd one for one. The rhigh
-* divider used before made od follow vdd 1.7 times over and starved the stack
-* at 1.08 V and 105 C.
+* The bleed's gate sits a drop below od and is held at RF by xcbleed. The
+* bleed then takes whatever xm1 draws beyond the load's share, and od settles
+* near vdd - VSG + the drop, so it follows vdd one for one. The rhigh divider
+* used before made od follow vdd 1.7 times over and starved the stack at
+* 1.08 V and 105 C. The drop is the reference current times an rppd, so it
+* tracks ib (0.24 V at tt, about half that at ss_cold).
 xrbleed od bleed vss rppd w=1u l=15.5u
-* 4.0 kohm, 0.25 V at the 62.5 uA of xmbleedsink
+* 4.0 kohm
 xmbleedsink bleed ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 * 1:1 with xmbias
 xcbleed bleed vdd cap_cmim w=36.5u l=36.5u

@@ -102,25 +102,34 @@ i_out      out        real         I baseband, i_p - i_n, volts
 q_out      out        real         Q baseband, q_p - q_n, volts
 =========  =========  ===========  ==================================================
 
-The LNA and balun are a gain, one pole and a cubic term on rf_in. Each mixer
-multiplies the front end's output by the sum of its eight switch weights, each
-counted for the share of a 2 ps step that its gate is high; gate p follows the
-inverted LO phase p + 4 after its own rise and fall delays, so HR3 and HR5
-follow from the weights and the gate timing. Each TIA is a transimpedance, one
-pole and a cubic term. The model bench writes ``felhr_rx_params.svh`` at each
-corner; the parameters of the run that the table names:
+The LNA and balun are a gain, a second-order rolloff and a cubic term on rf_in.
+Each mixer multiplies the front end's output by the sum of its eight switch
+weights, each counted for the share of a 2 ps step that its gate is above the
+switch threshold, and each side section sees the front end's output shifted by
+its own small delay behind the centre. Gate p follows LO phase p after its own
+rise and fall delays to that threshold. While neither gate of a section
+conducts, the section's load leaves the balun, whose output then rises through
+its source impedance, so the balun output carries the mixer's load at four
+times the LO. Each TIA is a transimpedance, one pole and a cubic term. The model
+bench writes ``felhr_rx_params.svh`` at each corner; the parameters of the run
+that the table names:
 
 .. include:: datasheet_model.rst
 
-Not in the model: noise, memory in the front end beyond its one pole, the
-weights' change with frequency (they come from a single-gate .ac at low
-frequency), gate edges other than their 50 % points, and TIA nonlinearity
-beyond the swing of its fit (0.3 V on I and 0.7 V on Q). The model's IIP3 lies
-within about 1 dB of two-tone runs on the transistors at tt and ss_cold (design
-notes, Two tones on the transistors). Its HR3 and HR5, which the model bench
-prints with the LO at 800 MHz, come from the DC weights and the gates' 50 %
-points alone and lie 20 dB and more above the transistors' HR3, so the model
-must not be used for harmonic rejection.
+Not in the model: noise, the TIA input's own impedance at RF, the weights'
+change with frequency beyond one delay per section, and TIA nonlinearity beyond
+the swing of its fit (0.3 V on I and 0.7 V on Q). The model's IIP3 lies within
+about 1 dB of two-tone runs on the transistors at tt and ss_cold (design notes,
+Two tones on the transistors). Its HR3 and HR5 with the LO at 800 MHz stand
+beside the transistors' below, both from the same run:
+
+.. include:: datasheet_hr_model.rst
+
+They agree within 3 dB at tt and ss_hot. At ff_cold the model reads HR3 and
+HR5 some 6 to 7 dB high, and at ss_cold HR5 some 4 to 6 dB low, because the TIA
+input at RF re-mixes the sections' currents, which the model leaves out (design
+notes, Harmonic rejection in the model). Use it for trends in HR, not for a
+figure to sign.
 
 Plots
 -----

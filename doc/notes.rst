@@ -508,6 +508,68 @@ Two tones on the transistors
   row, and the transistors miss the -11 dBm stretch row at ss_cold as the
   model does.
 
+Harmonic rejection in the model
+  The model's HR3 and HR5 came from the DC weights and the gates' 50 % points
+  alone and read 81 to 88 dB at tt, some 24 dB above the transistors. Short
+  scratch runs of the extracted core with the eight buffers and their real
+  load, the RF from an ideal source at 0.85, 2.5 and 4.15 GHz and the LO at
+  800 MHz, found three terms that set the transistors' figures.
+
+  - While both gates of a section sit below the switch threshold, the
+    section's load leaves the balun. Centre sections switch alone and side
+    sections in pairs, so the balun output is modulated at four times the LO
+    and moves a harmonic tone onto the fundamental's IF. The gaps were 11, 34,
+    21 and 2.5 ps at tt, ss_cold, ss_hot and ff_cold with the three-stage
+    buffers, and with the baseband held ideal at ss_cold HR3 fell from
+    59.9 / 59.4 dB behind 1 ohm to 49.9 / 48.0 dB behind 200 ohm. This term
+    sets HR at the ss corners.
+  - The TIA input at RF re-mixes the sections' currents. With the real TIAs
+    and a 1 ohm source HR3 at tt was 58.0 / 56.8 dB against 64.3 / 63.9 dB with
+    the baseband held ideal. It sets HR at tt and ff_cold.
+  - The front end falls by 1.7 to 4.4 dB from 0.8 to 2.4 GHz and by 4.9 to
+    9.6 dB to 4 GHz over the corners, which adds to HR3 and HR5 directly. The
+    old one-pole fit gave 2.6 and 5.4 dB at tt against 3.0 and 7.2 dB.
+
+  The frozen core's side sections lead the centre by 0.48 to 0.61 ps at tt (a
+  true delay, the same at 2.4 and 4 GHz), worth about 58 dB alone, and its
+  centre-to-side weight is 0.12 to 0.14 % above sqrt 2 (about 74 dB alone).
+
+  The model bench now fits the first and third terms and the section delays
+  from block runs: a second-order front-end rolloff over 0.8 to 4 GHz, the
+  balun's source impedance from an .ac with one section opened, each side
+  section's weight and delay behind its centre from the extracted core at
+  2.404 and 3.992 GHz (``benches/model/mixer.sp``), the switch threshold from
+  the core's conduction against its gate, and each gate's crossings of that
+  threshold from the buffers with their real load. The TIA input term is not
+  modelled. On the circuits of commit 0a72cc9, against the CI run at a6ac2f2
+  (HR3 and HR5 of I / Q, or the worse path where only that was printed):
+
+  =======  ===============  ===============  ===============  ===============
+  Corner   HR3 model        HR3 transistors  HR5 model        HR5 transistors
+  =======  ===============  ===============  ===============  ===============
+  tt       59.69 / 58.57    57.79 / 56.88    65.93 / 64.69    64.04 / 62.93
+  ss_cold  49.69 / 49.30    52.30 / 51.24    55.39 / 55.04    61.21 / 58.88
+  ss_hot   58.51 / 57.19    56.06            64.53 / 63.25    63.55
+  ff_cold  63.32 / 62.20    55.75            68.62 / 67.57    60.16
+  =======  ===============  ===============  ===============  ===============
+
+  That is within 3 dB at tt, at ss_hot and for HR3 at ss_cold. HR5 at ss_cold
+  reads 3.8 to 5.8 dB low and both at ff_cold 6.4 to 7.4 dB high, where the
+  TIA input term that the model leaves out is largest. Some of the agreement
+  at tt comes from errors that cancel: the model's gaps put about twice the
+  measured load modulation on the balun (4.2e-6 S at tt and 1.8e-5 S at
+  ss_cold for the current at f_RF - 4 f_LO), and the frozen skew overstates
+  what the switching core does. The next step is a baseband node with the
+  TIA's RF input impedance in the model, and the section conversion from a
+  short switching run instead of the frozen .ac. The figures on the final
+  circuits are in the datasheet, from the CI run.
+
+  The model bench's CPU (user and system of ``signoff sim``, one ngspice each,
+  before and after run side by side) went from 847 to 911 s over the four
+  corners, 7.5 %, which is about the run-to-run noise. The Icarus run took
+  46.9 s against 33.5 s at tt, the new mixer deck 0.6 s on KLU (13 s on
+  Sparse), and the front-end deck's two added .ac sweeps about 2 s.
+
 Cost of a block deck with the LO held
   The model bench's front-end deck first ran on ngspice's default solver
   without a shunt. 2 ns of its transient took 66 CPU seconds for 208 steps.

@@ -181,12 +181,26 @@ def source_impedance(loaded_over_open, conductance, frequency):
 
 # mixer and TIA
 
+def check_weights(weights):
+    """Each path's two centre gates against its four side gates, which must stand near sqrt 2.
+
+    A deck that holds more than one gate high reads ratios far from it (1.53 with seven gates
+    high), so the weights would be sums of sections rather than one each.
+    """
+    for path, values in weights.items():
+        size = sorted((abs(value) for value in values), reverse=True)
+        ratio = (size[0] + size[1]) / 2 / (sum(size[2:6]) / 4)
+        if abs(ratio / math.sqrt(2) - 1) > 0.02 or size[6] > 0.1 * size[5]:
+            raise DataError(f"weight_*.dat: {path} centre over side is {ratio:.4f}, not one gate at a time")
+
+
 def baseband(folder, vddlo):
     weights = {"i": [], "q": []}
     for gate in range(8):
         data = dft.read_wrdata(folder / f"weight_{gate}.dat", ["frequency", "vd", "id", "qd"])
         weights["i"].append((data["id"][0] / data["vd"][0]).real)
         weights["q"].append((data["qd"][0] / data["vd"][0]).real)
+    check_weights(weights)
 
     ac = dft.read_wrdata(folder / "tia_ac.dat", ["frequency", "vd", "id", "qd", "vi", "vq"])
     frequency = ac["frequency"].real

@@ -116,3 +116,16 @@ def test_gap_between_opposite_gates_sets_hr3_through_the_source(tmp_path):
     depth = 8 * source * (2 - SQRT2) * UNIT * gap / period
     for path in ("i", "q"):
         assert 20 * math.log10(first[path] / third[path]) == pytest.approx(20 * math.log10(2 / depth), abs=1.5)
+
+
+def test_weights_of_one_gate_each_pass():
+    side, centre = 0.479e-3, 0.479e-3 * 17 / 12
+    model.check_weights({"i": [centre, side, 0.0, -side, -centre, -side, 0.0, side],
+                         "q": [0.0, side, centre, side, 0.0, -side, -centre, -side]})
+
+
+def test_weights_of_several_gates_fail():
+    # seven gates high at once, as a deck still written for inverting buffers holds them
+    with pytest.raises(model.DataError):
+        model.check_weights({"i": [0.4127e-3, 0.2697e-3, 0.0, -0.2697e-3, -0.4127e-3, -0.2697e-3, 0.0, 0.2697e-3],
+                             "q": [0.0, 0.2697e-3, 0.4127e-3, 0.2697e-3, 0.0, -0.2697e-3, -0.4127e-3, -0.2697e-3]})

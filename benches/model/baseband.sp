@@ -17,15 +17,14 @@
 * LO held static: one gate alone high (single=1), or the eighth of the period
 * given by state, as in lo_frozen
 .param single=0 gate=0 state=0
-.param on={gate+4-8*floor((gate+4)/8)}
-.param lvl0={single ? (on==0 ? 0 : vddlo) : vddlo*(((state-0+8)-8*floor((state-0+8)/8))<4)}
-.param lvl1={single ? (on==1 ? 0 : vddlo) : vddlo*(((state-1+8)-8*floor((state-1+8)/8))<4)}
-.param lvl2={single ? (on==2 ? 0 : vddlo) : vddlo*(((state-2+8)-8*floor((state-2+8)/8))<4)}
-.param lvl3={single ? (on==3 ? 0 : vddlo) : vddlo*(((state-3+8)-8*floor((state-3+8)/8))<4)}
-.param lvl4={single ? (on==4 ? 0 : vddlo) : vddlo*(((state-4+8)-8*floor((state-4+8)/8))<4)}
-.param lvl5={single ? (on==5 ? 0 : vddlo) : vddlo*(((state-5+8)-8*floor((state-5+8)/8))<4)}
-.param lvl6={single ? (on==6 ? 0 : vddlo) : vddlo*(((state-6+8)-8*floor((state-6+8)/8))<4)}
-.param lvl7={single ? (on==7 ? 0 : vddlo) : vddlo*(((state-7+8)-8*floor((state-7+8)/8))<4)}
+.param lvl0={single ? (gate==0 ? vddlo : 0) : vddlo*(((state-0+8)-8*floor((state-0+8)/8))<4)}
+.param lvl1={single ? (gate==1 ? vddlo : 0) : vddlo*(((state-1+8)-8*floor((state-1+8)/8))<4)}
+.param lvl2={single ? (gate==2 ? vddlo : 0) : vddlo*(((state-2+8)-8*floor((state-2+8)/8))<4)}
+.param lvl3={single ? (gate==3 ? vddlo : 0) : vddlo*(((state-3+8)-8*floor((state-3+8)/8))<4)}
+.param lvl4={single ? (gate==4 ? vddlo : 0) : vddlo*(((state-4+8)-8*floor((state-4+8)/8))<4)}
+.param lvl5={single ? (gate==5 ? vddlo : 0) : vddlo*(((state-5+8)-8*floor((state-5+8)/8))<4)}
+.param lvl6={single ? (gate==6 ? vddlo : 0) : vddlo*(((state-6+8)-8*floor((state-6+8)/8))<4)}
+.param lvl7={single ? (gate==7 ? vddlo : 0) : vddlo*(((state-7+8)-8*floor((state-7+8)/8))<4)}
 vlo000 los000 0 {lvl0}
 vlo045 los045 0 {lvl1}
 vlo090 los090 0 {lvl2}

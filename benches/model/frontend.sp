@@ -15,13 +15,13 @@
 .options rshunt=1e12 klu
 
 * LO held in state 0 (gates 000, 225, 270 and 315 high), as in lo_frozen. With open=1
-* lo_180 goes high too, so g000 falls and the I centre section conducts on neither side.
+* lo_000 goes low, so g000 falls and the I centre section conducts on neither side.
 .param state=0 open=0
-.param lvl0={vddlo*(((state-0+8)-8*floor((state-0+8)/8))<4)}
+.param lvl0={open ? 0 : vddlo*(((state-0+8)-8*floor((state-0+8)/8))<4)}
 .param lvl1={vddlo*(((state-1+8)-8*floor((state-1+8)/8))<4)}
 .param lvl2={vddlo*(((state-2+8)-8*floor((state-2+8)/8))<4)}
 .param lvl3={vddlo*(((state-3+8)-8*floor((state-3+8)/8))<4)}
-.param lvl4={open ? vddlo : vddlo*(((state-4+8)-8*floor((state-4+8)/8))<4)}
+.param lvl4={vddlo*(((state-4+8)-8*floor((state-4+8)/8))<4)}
 .param lvl5={vddlo*(((state-5+8)-8*floor((state-5+8)/8))<4)}
 .param lvl6={vddlo*(((state-6+8)-8*floor((state-6+8)/8))<4)}
 .param lvl7={vddlo*(((state-7+8)-8*floor((state-7+8)/8))<4)}

@@ -362,6 +362,76 @@ time on eight cores, 11 530 CPU seconds of transient analysis).
        corner; ``make crossings``.
      - yes
 
+Review of the LO buffer and LNA bleed change
+--------------------------------------------
+
+The two-stage LO buffers, the top level that drives each gate net from its own
+phase, and the LNA's bleed biased a drop below od (commits de87a80 and
+6d1a199) were read against the specification by a reviewer who had no part in
+them. It ran s11, bw, nf, loops and startup at the four signoff corners, conv
+at tt and ss_cold, the model bench at tt, s11 at the four crossings, a Tian
+probe of the bleed loop at all eight corners, and the buffers alone at tt,
+ss_cold and ff_cold. It did not run hr3, conv at ss_hot and ff_cold, the
+model bench at the other corners, or the buffers at sf and fs or with vdd and
+vddlo apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 26
+     - The model bench's weight runs held every LO input high but the one
+       opposite the gate under test, which put seven gates high once the
+       buffers stopped inverting. gain_error_db read 4.47 dB at tt against
+       the 1 dB row, with a centre-to-side weight of 1.530.
+     - blocking
+     - The weight runs hold the gate's own phase alone high, the opened
+       centre section of the front-end deck falls through its own phase, and
+       the bench fails when a path's centre-to-side weight is more than 2 %
+       off sqrt 2.
+     - ``model_gain`` at every corner; ``tests/test_model_fit.py`` (weights
+       of several gates fail).
+     - yes
+   * - 27
+     - The model, its bench and the datasheet still said that gate p follows
+       the inverted phase p + 4. The figures were right only because the
+       bench's phases are exact complements.
+     - minor
+     - Gate p follows lo[p] in the model and its fit, and the datasheet says
+       so.
+     - ``tests/test_model.py``; the model bench's gate delays.
+     - yes
+   * - 28
+     - ``lna_headroom_crossings`` in the pending list and the README still
+       gave the old triode figures (-11.1 and -15.2 mV), while s11 at the
+       crossings now reads +38.6 and +29.0 mV.
+     - minor
+     - ``make crossings`` on the new design, and the list and README from it.
+     - ``make crossings`` (design notes, Runs outside CI).
+     - yes
+   * - 29
+     - The bleed's drop below od is the reference current times an rppd, so
+       it is not fixed: xmbleedsink carries 59.7 uA at tt and 32.5 uA at
+       ss_cold. Every row still holds.
+     - note
+     - The comment says that the drop tracks ib.
+     - ``s11`` prints ``lna_margin_v`` at every corner.
+     - yes
+
+Found right in the same review: the frozen LO states put the same gates high
+as before, the bleed loop has at least 130 degrees of margin at all eight
+corners, power at tt is 30.04 mW, and the buffers' edges are 23 ps (20 to
+80 %) at tt with 51.1 % gate duty and 42 ps a period with both opposite gates
+above 0.35 V (50 ps before). conv at tt read 25.56 dB against 26.02 dB before,
+which the reviewer put down to the bleed's 4 kohm rppd from od to its AC
+grounded gate.
+
 Review of the model
 -------------------
 

@@ -293,6 +293,19 @@ Cost of hr3 with HR5
   with HR5 added. The new run gave the CI run's figures at tt to the last
   digit printed.
 
+Cost of the two-stage LO buffers in hr3
+  The two-stage buffers' gate edges are sharper (23 ps from 20 to 80 % at tt
+  against 32.5 ps), and at the default trtol the truncation-error estimate
+  cut the step around them. In a pair of ``signoff sim ... hr3 --corner tt
+  --samples 0`` runs started together on one machine, on commit 6d1a199
+  against 0a72cc9, the 804 MHz transient took 39 814 steps and 163.5 s
+  against 29 865 and 141.8 s, and the 2.404 GHz one 142 292 steps and 1 585.8 s
+  against 89 836 and 1 187.5 s. That is 32 % more CPU for hr3, which is most of
+  CI's transient time, with 16 fewer MOS devices making each step 16 %
+  cheaper. The harmonic run therefore moved to trtol 28, which puts every step
+  at the 5 ps ceiling, so that the half-ceiling check bounds its error.
+  TRTOL28_RESULT
+
 Cost of conv, second pass
   conv went from reltol 1e-3 to 3e-3 and from 60 to 40 ns of settling. On
   ``signoff sim ... conv --corner C --samples 0`` the 1 and 1.7 GHz
@@ -720,32 +733,34 @@ Mismatch at three corners
   seeds 1 to 6 again and gave their figures to the last digit.
 
 Crossings
-  ``make crossings`` ran on a clean clone of commit 1a67ea4 (the circuits of
-  the CI run at 6b765e5), three jobs, 60 minutes of wall time, and ended
-  SIGNOFF PASS. Every row holds at all four crossing corners. The worst of I
-  and Q at each:
+  ``make crossings`` ran on a clean clone of commit 6d1a199 (two-stage LO
+  buffers, the LNA's bleed a drop below od), three jobs, 2 230 s in the spec
+  check, and ended SIGNOFF PASS. Every row holds at all four crossing corners.
+  The worst of I and Q at each:
 
   ==============================  ==========  ===========  ==========  ===========
   Figure                          ff_hot_low  ss_cold_bcs  ss_hot_bcs  ff_cold_wcs
   ==============================  ==========  ===========  ==========  ===========
-  gain at 1 GHz, dB               25.91       21.00        23.42       24.28
-  gain at 1.7 GHz, dB             24.72       19.75        22.29       23.25
-  S11, dB                         -15.38      -14.78       -14.48      -11.97
+  gain at 1 GHz, dB               24.35       20.85        23.56       25.84
+  gain at 1.7 GHz, dB             23.53       19.77        22.69       24.64
+  S11, dB                         -12.43      -15.13       -13.61      -14.89
   bandwidth, MHz                  20.25       45.07        26.18       25.66
-  LNA loop margin, deg            149.0       144.9        150.0       147.7
+  LNA loop margin, deg            167.9       156.4        161.7       158.8
   TIA margin, deg                 53.5        49.8         60.9        55.3
-  CMFB margin, deg                72.4        59.0         66.1        66.1
-  start-up, us                    2.48        2.92         2.13        4.02
-  balun imbalance, dB             0.88        0.86         0.50        0.08
-  LNA VDS - VDSAT, mV             -11.1       +42.5        -15.2       +26.8
+  CMFB margin, deg                72.4        59.0         66.1        66.0
+  start-up, us                    2.29        2.82         2.01        3.92
+  power at 1.7 GHz, mW            31.83       19.97        29.75       31.42
+  balun imbalance, dB             0.89        0.86         0.51        0.08
+  LNA VDS - VDSAT, mV             +38.6       +91.4        +29.0       +145.3
+  xmcref VDS - VDSAT, mV          -165.2      -36.5        -145.9      -60.9
   ==============================  ==========  ===========  ==========  ===========
 
-  The two misses of the plan's own targets stay as they were found in the
-  review of the LNA bias change: at ff_hot_low and ss_hot_bcs an LNA device
-  ends 11 and 15 mV inside triode (``lna_headroom_crossings``), and the balun's
-  imbalance reaches 0.88 dB against the plan's 0.5 dB (``balun_balance``). No
-  row of the specification depends on either, and both corners keep at least
-  22 dB of gain.
+  Every LNA signal device is now in saturation at all four, where the run at
+  commit 1a67ea4 had one 11.1 mV inside triode at ff_hot_low and one 15.2 mV
+  at ss_hot_bcs, so ``lna_headroom_crossings`` leaves the pending list. The
+  cascode reference xmcref stays in triode at all four
+  (``lna_cascode_reference``), and the balun's imbalance still reaches
+  0.89 dB (``balun_balance``).
 
 Attempts on the LNA's headroom at the crossings
   At 1.08 V and 105 C od follows the supply 1.7 times over, because the bleed's

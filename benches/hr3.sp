@@ -47,9 +47,10 @@ rusage trantime tranpoints traniter
 alterparam f_rf3=2404e6
 alterparam f_rf5=3992e6
 reset
-* trtol 28 puts every step at the 5 ps ceiling, whose error halving the ceiling
-* bounds (design notes, Cost of the two-stage LO buffers in hr3). At the default
-* trtol the sharper gate edges of the two-stage buffers took 142 292 steps at tt.
+* trtol 28 holds the step near the 5 ps ceiling. At the default trtol the sharper gate
+* edges of the two-stage buffers took 142 292 steps at tt, against 89 569. Halving the
+* ceiling moves HR by 0.05 dB at tt but 1.4 dB at ff_cold, where the edges are fastest
+* (design notes, Cost of the two-stage LO buffers in hr3).
 option reltol=1e-4 trtol=28
 tran 5p 311n 0 5p
 wrdata hr3_harmonic.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)

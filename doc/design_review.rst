@@ -332,9 +332,16 @@ time on eight cores, 11 530 CPU seconds of transient analysis).
        the transistors' HR3 (57 dB at tt), because they come from DC weights
        and 50 % gate points alone.
      - major
-     - Not built yet. Listed as ``model_harmonic_rejection``.
-     - not yet
-     - no
+     - The model bench fits the front end's rolloff to 4 GHz, each side
+       section's weight and delay from the extracted core at 2.404 and
+       3.992 GHz, the balun's source impedance under the mixer load that
+       changes at 4 f_lo, and the gates' crossings of the switch threshold.
+       The TIA input's impedance at RF is not modelled yet, so the model stays
+       several dB off at ff_cold and for HR5. Listed as
+       ``model_harmonic_rejection``.
+     - The datasheet's table of the model's HR3 and HR5 beside the
+       transistors' from the same CI run; ``tests/test_model_fit.py``.
+     - yes
    * - 24
      - HR3 over mismatch is the headline's weakest margin (40.45 dB worst at
        ss_cold in make mismatch, 42.26 dB at tt in CI), and which devices set

@@ -304,7 +304,29 @@ Cost of the two-stage LO buffers in hr3
   CI's transient time, with 16 fewer MOS devices making each step 16 %
   cheaper. The harmonic run therefore moved to trtol 28, which puts every step
   at the 5 ps ceiling, so that the half-ceiling check bounds its error.
-  TRTOL28_RESULT
+
+  On commit 9d989a3 (trtol 28) against the same deck with a 2.5 ps ceiling,
+  ``signoff sim ... hr3 --corner tt,ff_cold --samples 0``, two runs each on a
+  machine shared with other hr3 runs:
+
+  =======  =========  ===============  ===============  ===============  ===============
+  Corner   Ceiling    Steps, 2.4 G     CPU, 2.4 G, s    HR3              HR5
+  =======  =========  ===============  ===============  ===============  ===============
+  tt       5 ps       89 569           461.0            58.20 / 57.55    61.59 / 61.44
+  tt       2.5 ps     135 356          701.5            58.22 / 57.58    61.55 / 61.39
+  ff_cold  5 ps       106 654          542.0            57.39 / 57.33    59.41 / 59.48
+  ff_cold  2.5 ps     135 356          680.9            56.10 / 55.92    60.64 / 60.68
+  =======  =========  ===============  ===============  ===============  ===============
+
+  At tt, where the ten mismatch samples run, halving the ceiling moves HR3 and
+  HR5 by 0.05 dB or less, so the deck meets the 0.3 dB half-ceiling check
+  there, which the default trtol missed. At ff_cold, where the buffers' edges
+  are fastest (17 ps from 20 to 80 %), it moves HR3 by 1.3 to 1.4 dB and HR5 by
+  1.2 dB, and the same deck at the default trtol read 0.6 dB from the 2.5 ps
+  run there. ss_cold and ss_hot were not checked. Every figure at ff_cold
+  stays 20 dB clear of the 34 dB rows, and the 2.5 ps ceiling everywhere
+  would cost about half as many steps again, so the deck keeps 5 ps and the
+  miss stands in ``hr5_half_ceiling``.
 
 Cost of conv, second pass
   conv went from reltol 1e-3 to 3e-3 and from 60 to 40 ns of settling. On

@@ -729,30 +729,46 @@ Runs outside CI
 ---------------
 
 Mismatch at three corners
-  ``make mismatch MISMATCH_CORNERS="ss_cold ss_hot ff_cold" SAMPLES=10
-  JOBS=6`` ran on a clean clone of commit 1a67ea4 (the circuits of the CI run at
-  6b765e5, extracted core). Each figure is the worse of I and Q, in dB:
+  ``make mismatch`` ran on the two-stage LO buffers with the harmonic run at
+  trtol 28 (a clone of commit 9d989a3, whose circuits and decks equal those of
+  508118b): ``MISMATCH_CORNERS=ss_cold JOBS=3`` and ``MISMATCH_CORNERS=ss_hot
+  JOBS=5`` side by side, 50 minutes of wall time, the last ss_hot sample
+  overlapping the first minutes of a CI run that a restart of the machine
+  cut off. ff_cold has
+  not run on this design yet. Each figure is the worse of I and Q, in dB:
+
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  Corner     Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  HR3
+  ss_cold    53.85    49.01    55.08    51.11    49.82    51.89    57.64    52.01    51.23    51.07    55.11
+  ss_hot     57.90    49.36    59.10    52.29    50.98    53.40    57.27    48.29    52.67    53.24    59.49
+  HR5
+  ss_cold    62.16    56.59    58.39    59.88    59.59    60.99    57.94    52.36    56.22    61.57    61.97
+  ss_hot     62.35    53.33    57.02    60.49    64.55    63.36    54.38    49.33    53.95    58.72    58.92
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+  The worst HR3 is 49.01 dB at ss_cold (seed 1) and 48.29 dB at ss_hot
+  (seed 7), against 40.45 and 40.49 dB (both seed 5) with the three-stage
+  buffers in the run at commit 1a67ea4, and the worst HR5 52.36 and 49.33 dB,
+  so both stretch rows' 45 dB hold at both corners. Seed 5, which set every
+  corner before, now reads 51.89 and 53.40 dB. The nominal HR3 at ss_cold rose
+  from 51.25 to 53.85 dB with the buffers, whose faster edges leave a shorter
+  gap between the gates of a section (design notes, Harmonic rejection in the
+  model). The worst seeds are no longer one sample at every corner, which
+  fits a remainder of several sources of similar size rather than one
+  device.
+
+  The run at commit 1a67ea4, with the three-stage buffers and one tone per
+  transient, gave for HR3:
 
   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
   Corner   Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
-  ss_cold  51.25    42.87    42.66    44.91    48.23    40.45    44.80    46.91    45.74    45.58    52.69  
-  ss_hot   56.09    43.67    44.21    46.50    52.60    40.49    46.52    50.47    46.37    47.13    50.72  
-  ff_cold  55.79    44.71    46.19    48.46    53.64    43.27    48.87    51.71    48.67    49.12    55.85  
+  ss_cold  51.25    42.87    42.66    44.91    48.23    40.45    44.80    46.91    45.74    45.58    52.69
+  ss_hot   56.09    43.67    44.21    46.50    52.60    40.49    46.52    50.47    46.37    47.13    50.72
+  ff_cold  55.79    44.71    46.19    48.46    53.64    43.27    48.87    51.71    48.67    49.12    55.85
   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
-
-  The worst samples are 40.45 dB at ss_cold, 40.49 dB at ss_hot and 43.27 dB
-  at ff_cold. Every sample clears the 34 dB row, and
-  some fall below the 45 dB stretch row at each corner that ran, as seed 5 does
-  at tt in CI (42.26 dB). The same seeds gave other figures in the partial
-  run at commit e6de240 (worst 46.20 dB over seeds 1 to 4 at ss_cold), whose
-  netlist did not yet hold the bias line capacitors. We take the new draw to
-  come from the added devices, which we did not check.
-  Seeds 7 to 10 at ff_cold did not finish in that run and were stopped. They
-  ran later as ``signoff sim signoff/felhr.toml hr3 --corner ff_cold
-  --samples 10 -j 4`` on the same clone of commit 1a67ea4 (123 minutes of wall
-  time, partly shared with other runs), which also ran the nominal case and
-  seeds 1 to 6 again and gave their figures to the last digit.
 
 Crossings
   ``make crossings`` ran on a clean clone of commit 6d1a199 (two-stage LO

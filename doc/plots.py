@@ -110,7 +110,7 @@ def hr_values(folder):
 
 
 def notes_mismatch(notes):
-    """corner -> the ten seeds' HR3 (worse of I and Q) from the design notes' table Mismatch at three corners."""
+    """corner -> the ten seeds' HR3 (worse of I and Q) from the first table under Mismatch at three corners, up to its HR5 rows."""
     lines = notes.read_text().splitlines()
     start = lines.index("Mismatch at three corners")
     seeds = {}
@@ -118,6 +118,8 @@ def notes_mismatch(notes):
         if line and not line.startswith(" "):
             break
         words = line.split()
+        if words and words[0] == "HR5":
+            break
         if words and words[0] in CORNERS:
             numbers = [float(word) for word in words[1:]]
             if len(numbers) != 11:

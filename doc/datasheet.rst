@@ -36,7 +36,7 @@ Port               Direction  Function
 =================  =========  ==========================================================
 rf_in              in         RF input, 50 ohm source, 0.8 to 1.7 GHz, 250 fF pad load
 lo_000 .. lo_315   in         eight LO phases, 0 to vddlo, 45 degrees apart, 50 % duty,
-                             about 70 fF of input each
+                              about 70 fF of input each
 i_p, i_n           out        I baseband, differential, loads up to 10 kohm and 5 pF
 q_p, q_n           out        Q baseband, differential, same load
 vdd                supply     1.2 V, LNA, balun, TIAs and bias
@@ -75,9 +75,10 @@ parameters the model bench fits on the same transistors at each corner. The
 noise figure is an estimate from .noise with the switches frozen in each of the
 eight states, which leaves out harmonic noise folding. The ``power`` and
 ``function_tt`` rows are judged at tt alone. HR3 and HR5 come from the same
-two transients of ``hr3``, HR3 on a 4 MHz IF and HR5 on 8 MHz. HR3 over
-mismatch at ss_cold, ss_hot and ff_cold comes from ``make mismatch`` and is
-plotted below; no CI row judges it, and HR5 has not yet been run there.
+two transients of ``hr3``, HR3 on a 4 MHz IF and HR5 on 8 MHz. HR3 and HR5 over
+mismatch at ss_cold, ss_hot and ff_cold come from ``make mismatch`` (design
+notes, Runs outside CI, Mismatch at three corners) and are plotted below; no
+CI row judges them.
 
 Open items
 ----------
@@ -125,11 +126,13 @@ beside the transistors' below, both from the same run:
 
 .. include:: datasheet_hr_model.rst
 
-They agree within 3 dB at tt and ss_hot. At ff_cold the model reads HR3 and
-HR5 some 6 to 7 dB high, and at ss_cold HR5 some 4 to 6 dB low, because the TIA
-input at RF re-mixes the sections' currents, which the model leaves out (design
-notes, Harmonic rejection in the model). Use it for trends in HR, not for a
-figure to sign.
+They differ by more than the 3 dB aimed at. HR3 agrees within 3 dB at
+ss_cold and ss_hot, but the model reads it 3.7 dB high on I at tt and 4.3 to
+5.3 dB high at ff_cold; HR5 lies 2.9 to 9.7 dB off, high at every corner but
+ss_cold, where it reads 4.5 to 7.0 dB low. The cause is what the model leaves
+out: the TIA input at RF re-mixes the sections' currents (design notes,
+Harmonic rejection in the model), and the item stays open in
+``signoff/pending``. Use the model for trends in HR, not for a figure to sign.
 
 Plots
 -----
@@ -151,11 +154,10 @@ or its table in the design notes).
 .. figure:: hr3.png
 
    HR3 (left) and HR5 (right) at the four corners, nominal and over the ten
-   fixed mismatch seeds at tt (I and Q), from the CI run at a6ac2f2. The HR3
+   fixed mismatch seeds at tt (I and Q), from the CI run at be9cbb6. The
    seeds at the other corners (the worse of I and Q) come from ``make
-   mismatch`` at 1a67ea4, as its table in the design notes (Runs outside CI,
-   Mismatch at three corners) gives them. Their netlists differ from this
-   run's in comments only, and they were read with one tone per transient.
+   mismatch`` on the same circuits and decks, as its table in the design
+   notes (Runs outside CI, Mismatch at three corners) gives them.
 
 .. figure:: baseband.png
 

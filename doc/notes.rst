@@ -328,6 +328,26 @@ Cost of the two-stage LO buffers in hr3
   would cost about half as many steps again, so the deck keeps 5 ps and the
   miss stands in ``hr5_half_ceiling``.
 
+Operating point of hr3's harmonic run
+  In the CI run at be9cbb6, signoff noted that one hr3 operating point was
+  found only by ngspice's transient fallback. Read from the logs: at ss_cold
+  the harmonic run (reltol 1e-4) failed dynamic and true gmin stepping and
+  source stepping, and its transient operating point then converged; the
+  804 MHz run (reltol 3e-3) at ss_cold, and both runs at tt, ss_hot, ff_cold
+  and the ten tt samples, converged by dynamic gmin stepping. Comparing the
+  two runs' initial solutions at ss_cold, the 475 node voltages that differ by
+  more than a millivolt are rf_p, rf_n and nodes inside the mixer core's
+  strings, by up to 0.64 V (each section end ``a`` at 0.087 V after gmin
+  stepping and 0.731 V after the transient fallback). The bench's LO sources
+  start all eight phases at 0 V, so at the operating point every switch is
+  off and those nodes hang between the balun's output capacitors and off
+  switches, with no DC path; their voltage is whatever the method leaves.
+  Once the LO runs, each section's switches tie them to a TIA input every
+  cycle, with 60 ns of settling before the window, but how far HR3 and HR5
+  follow the starting point was not measured. A deck that starts with one
+  phase high, so that the operating point has a DC path, is the fix for the
+  bench's next change; until then the figures at ss_cold stand as printed.
+
 Cost of conv, second pass
   conv went from reltol 1e-3 to 3e-3 and from 60 to 40 ns of settling. On
   ``signoff sim ... conv --corner C --samples 0`` the 1 and 1.7 GHz
@@ -734,8 +754,9 @@ Mismatch at three corners
   508118b): ``MISMATCH_CORNERS=ss_cold JOBS=3`` and ``MISMATCH_CORNERS=ss_hot
   JOBS=5`` side by side, 50 minutes of wall time, the last ss_hot sample
   overlapping the first minutes of a CI run that a restart of the machine
-  cut off. ff_cold has
-  not run on this design yet. Each figure is the worse of I and Q, in dB:
+  cut off; then ``MISMATCH_CORNERS=ff_cold JOBS=8`` on a clean clone of
+  be9cbb6 after its CI run, alone on the machine, 1 497 s of wall time. Each
+  figure is the worse of I and Q, in dB:
 
   =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
   Corner     Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
@@ -743,17 +764,23 @@ Mismatch at three corners
   HR3
   ss_cold    53.85    49.01    55.08    51.11    49.82    51.89    57.64    52.01    51.23    51.07    55.11
   ss_hot     57.90    49.36    59.10    52.29    50.98    53.40    57.27    48.29    52.67    53.24    59.49
+  ff_cold    57.33    50.09    60.97    52.11    52.70    53.01    64.57    51.11    51.62    52.89    57.46
   HR5
   ss_cold    62.16    56.59    58.39    59.88    59.59    60.99    57.94    52.36    56.22    61.57    61.97
   ss_hot     62.35    53.33    57.02    60.49    64.55    63.36    54.38    49.33    53.95    58.72    58.92
+  ff_cold    59.41    52.27    54.99    59.58    58.96    61.55    52.89    48.57    53.44    56.53    57.40
   =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
-  The worst HR3 is 49.01 dB at ss_cold (seed 1) and 48.29 dB at ss_hot
-  (seed 7), against 40.45 and 40.49 dB (both seed 5) with the three-stage
-  buffers in the run at commit 1a67ea4, and the worst HR5 52.36 and 49.33 dB,
-  so both stretch rows' 45 dB hold at both corners. Seed 5, which set every
-  corner before, now reads 51.89 and 53.40 dB. The nominal HR3 at ss_cold rose
-  from 51.25 to 53.85 dB with the buffers, whose faster edges leave a shorter
+  The worst HR3 is 49.01 dB at ss_cold (seed 1), 48.29 dB at ss_hot (seed 7)
+  and 50.09 dB at ff_cold (seed 1), against 40.45, 40.49 and 43.27 dB (all
+  seed 5) with the three-stage buffers in the run at commit 1a67ea4, and the
+  worst HR5 52.36, 49.33 and 48.57 dB, so both stretch rows' 45 dB hold at
+  all three corners, as they do at tt in the CI run at be9cbb6 (49.30 and
+  48.76 dB, seed 7). Seed 5, which set every corner before, now reads 51.89,
+  53.40 and 53.01 dB. At ff_cold every harmonic run's operating point
+  converged by gmin stepping (Benches, Operating point of hr3's harmonic
+  run); the ss_cold and ss_hot logs of the earlier clone were not kept.
+  The nominal HR3 at ss_cold rose from 51.25 to 53.85 dB with the buffers, whose faster edges leave a shorter
   gap between the gates of a section (design notes, Harmonic rejection in the
   model). The worst seeds are no longer one sample at every corner, which
   fits a remainder of several sources of similar size rather than one
@@ -919,6 +946,25 @@ nf with the extracted core
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit be9cbb6 with an empty HOME exited 0
+with SIGNOFF PASS for felhr.toml (spec 1 614 s, faults 250 s) and SIGNOFF PASS
+for mixer_core.toml, and ``make test`` took 2 006 s of wall time on eight cores
+with nothing else running. This is the faster kind of machine: hr3's 2.404 GHz
+transient at tt took 370.4 CPU seconds for 89 569 steps, 4.14 ms a step,
+against 14.6 ms in the run at a6ac2f2, and its 804 MHz transient 154.9 s for
+39 814 steps, 3.89 ms a step. The 44 transients that log their CPU (conv,
+hr3 and the model bench) took 10 341 CPU seconds, 7 527 of them
+in hr3's fourteen runs and 2 117 in conv's eight. The harmonic runs took
+81 609 to 106 654 steps (ss_cold and ss_hot alike, ff_cold the most) and
+351 to 429 s. Scaled by the step time's ratio of 3.5, the transients would
+take about 36 000 CPU seconds on the slower machine against 31 063 at
+a6ac2f2, about 16 % more. That estimate assumes that every bench's steps
+slow alike, which was not measured, and no run on the slower machine checked
+it; either way the whole stays over the 45 minutes the project aims at. Of
+hr3's own growth, the 804 MHz runs' 33 % more steps on the two-stage
+buffers' sharper edges are the measured part (Cost of the two-stage LO
+buffers in hr3). The earlier runs follow.
 
 The ``.ci/run`` on a clean clone of commit a6ac2f2 with an empty HOME exited 0
 with SIGNOFF PASS for felhr.toml (spec 4 275 s, faults 594 s) and SIGNOFF PASS

@@ -16,41 +16,41 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit a6ac2f2 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change this README, doc/ and signoff/pending (one row without a colon, which no check reads), and in 9bef910 the post-processing's EMF constant and an error message of the wrdata reader, after which the post-processing reprints that run's hr3 and conv figures at tt and ss_cold unchanged; CI was not run again on them. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit be9cbb6 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change only this README, doc/ (doc/plots.py included, which now also plots HR5's seeds from the design notes) and signoff/pending, whose texts take this run's figures and whose mismatch_corners row, which no check reads, leaves once `make mismatch` had run at ff_cold; CI was not run again on them. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
-| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.77 dB | 20.91 dB, ss_cold | conv, extracted core |
-| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 26.02 dB | 22.84 dB, ss_cold | conv, extracted core |
+| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.50 dB | 20.80 dB, ss_cold | conv, extracted core |
+| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.56 dB | 22.57 dB, ss_cold | conv, extracted core |
 | Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.04 mW | (tt only) | conv, extracted core |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 56.88 dB | 51.24 dB, ss_cold | hr3, extracted core |
-| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 42.21 dB, seed 5 | hr3, extracted core |
-| HR5, untrimmed (hr5_db) | at least 34 dB | 62.94 dB | 58.88 dB, ss_cold | hr3, extracted core |
-| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 49.26 dB, seed 5 | hr3, extracted core |
-| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -17.23 dB | -10.30 dB, ss_cold | s11, extracted core |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 57.55 dB | 53.85 dB, ss_cold | hr3, extracted core |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 49.30 dB, seed 7 | hr3, extracted core |
+| HR5, untrimmed (hr5_db) | at least 34 dB | 61.44 dB | 59.41 dB, ff_cold | hr3, extracted core |
+| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 48.76 dB, seed 7 | hr3, extracted core |
+| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -15.46 dB | -10.82 dB, ss_cold | s11, extracted core |
 | Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.31 MHz | 16.08 MHz, ss_hot | bw, extracted core |
-| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.02 dB | 7.65 dB, ss_cold | nf, extracted core |
-| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 147.0 deg | 142.4 deg, ss_cold | loops, extracted core |
+| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.21 dB | 7.79 dB, ss_cold | nf, extracted core |
+| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 158.0 deg | 156.4 deg, ff_cold | loops, extracted core |
 | TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.4 deg, ff_cold | loops, extracted core |
 | TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.3 deg | 60.1 deg, ff_cold | loops, extracted core |
-| Start-up time (ready_us) | at most 10 us | 3.05 us | 5.12 us, ss_cold | startup, extracted core |
-| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -10.46 dBm | -12.83 dBm, ss_cold | model, fitted on the extracted core |
-| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.15 dB | 0.28 dB, ss_hot | model and conv deck, extracted core |
+| Start-up time (ready_us) | at most 10 us | 2.86 us | 4.92 us, ss_cold | startup, extracted core |
+| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -9.94 dBm | -12.49 dBm, ss_cold | model, fitted on the extracted core |
+| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.18 dB | 0.33 dB, ss_hot | model and conv deck, extracted core |
 | Core weight error against sqrt 2 | at most 0.2 % | | 0.173 %, ss_cold | core, extracted core alone |
 | Core side against centre skew at 2.404 GHz | at most 2 ps | | 0.66 ps, ss_hot | core, extracted core alone |
-| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 51.24 dB, met | hr3, extracted core |
-| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 42.21 dB, seed 5, missed | hr3, extracted core |
-| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 58.88 dB, met | hr3, extracted core |
-| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 49.26 dB, seed 5, met | hr3, extracted core |
-| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.83 dBm, ss_cold, missed (also at ss_hot, -12.36 dBm) | model, fitted on the extracted core |
+| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 53.85 dB, met | hr3, extracted core |
+| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 49.30 dB, seed 7, met | hr3, extracted core |
+| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 59.41 dB, met | hr3, extracted core |
+| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 48.76 dB, seed 7, met | hr3, extracted core |
+| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.49 dBm, ss_cold, missed (also at ss_hot, -11.56 dBm) | model, fitted on the extracted core |
 
-HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. Against one tone per transient the shared tones read within 0.04 dB at tt and ss_cold. The check at half the harmonic run's step ceiling moves HR5 at tt by up to 0.33 dB, just over the 0.3 dB the bench allows, and stands in signoff/pending (design notes, HR5 in hr3's transients).
+HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The harmonic run steps at its 5 ps ceiling throughout (trtol 28). Halving that ceiling moves HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows, and that miss stands in signoff/pending (design notes, Cost of the two-stage LO buffers in hr3). In this run the harmonic run's operating point at ss_cold failed gmin and source stepping and was found by ngspice's transient operating point, which signoff notes (design notes, Operating point of hr3's harmonic run).
 
-The three planted faults are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.45 us at tt, the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -21.27 dBm at ss_cold, and the shorted string unit of the layout fails LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.96 mW; the power row is judged at tt alone. signoff/pending holds two targets of the plan that no row of the specification judges, each missed after three recorded attempts (the LNA's headroom at two crossing corners and the balun's balance), the half-ceiling check of HR5, and the parts not built yet: the model's harmonic rejection, the split of mismatch by device class and HR5 over mismatch at the other three corners.
+The two planted faults of felhr.toml are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.24 us at tt, and the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.87 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection), and the half-ceiling check of HR5.
 
-Outside CI, `make mismatch` on commit 1a67ea4 gave a worst HR3 of 40.45 dB over the ten seeds at ss_cold, 40.49 dB at ss_hot and 43.27 dB at ff_cold (one tone per transient, before HR5 was added); `make crossings` met every row at the four crossing corners; the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model; and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+Outside CI, on the two-stage LO buffers, `make mismatch` gave a worst HR3 of 49.01 dB over the ten seeds at ss_cold, 48.29 dB at ss_hot and 50.09 dB at ff_cold, and a worst HR5 of 52.36, 49.33 and 48.57 dB, so the 45 dB stretch rows hold over the seeds at every corner; `make crossings` on commit 6d1a199 met every row at the four crossing corners, with the LNA's input and cascode devices in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending). Two runs outside CI date from earlier circuits, before the LO buffers changed: the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
-In that CI run `make test` took 5 049 s of wall time on 8 cores with nothing else running, against 6 237 s for the run at bb3c847 on a machine of the same kind, and under CI's 120-minute limit but over the 45 minutes the project aims at. Its transients took 31 063 CPU seconds, 23 365 of them in hr3. At tt hr3's 2.404 GHz transient took 1 311 CPU seconds for 89 836 steps, 14.6 ms a step, which is the figure to compare machines by. In a pair of runs on that machine, hr3 at tt took 0.90 of the CPU of the deck before HR5 was added (design notes, Cost of hr3 with HR5, and CI run time).
+In that CI run `make test` took 2 006 s of wall time on 8 cores with nothing else running, on a machine whose ngspice steps were about 3.5 times faster than those of the run at a6ac2f2: hr3's 2.404 GHz transient at tt took 370.4 CPU seconds for 89 569 steps, 4.14 ms a step, against 14.6 ms in the run at a6ac2f2 (5 049 s of wall time). Its transients took 10 341 CPU seconds, 7 527 of them in hr3. The two-stage buffers' sharper edges cost hr3 at tt 1.32 times the CPU of the three-stage deck in a pair of runs started together on one machine, both at the default trtol; with the harmonic run at trtol 28 it takes 89 569 steps, as the three-stage deck's took 89 836, while the 804 MHz run takes 39 814 against 29 865. Scaled by 3.5, this run's transients would take about 36 000 CPU seconds on the slower machine, against 31 063 at a6ac2f2, if every bench's steps slowed alike, which was not measured; CI was not run on the slower machine, and there it would stay over the 45 minutes the project aims at (design notes, Cost of the two-stage LO buffers in hr3, and CI run time).
 
 ## Ports
 
@@ -100,7 +100,7 @@ make
 
 | Target | What it runs |
 |---|---|
-| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each, about two and a half hours on 8 cores |
+| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each; ff_cold alone took 25 minutes on 8 cores of the faster machine |
 | `make crossings` | the shortest benches at the four crossing corners |
 | `make twotone` | two tones 10 dB apart on the transistor chain at tt and ss_cold, and the 3 dB/dB check of the products |
 | `make bwcheck` | the baseband fall from 3 to 12 MHz IF with the LO running at ss_hot, against bw's .ac |

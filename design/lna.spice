@@ -47,7 +47,7 @@ xcbleed bleed vdd cap_cmim w=36.5u l=36.5u
 * (lna_cref_margin_v in s11), so the cascode gate sits a small drop below vdd
 * and follows it. Putting xmcref in saturation at 1.08 V and 105 C needs xm2 at
 * twice the width, which cost 1.5 dB of gain and 0.9 dB of NF at ss_cold (design
-* notes, Attempts on the LNA's headroom at the crossings).
+* notes, Attempts on the cascode reference).
 xmcsink pcascode ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
 xmcdiode pcascode pcascode vdd vdd sg13_lv_pmos w=7.9u l=0.2u ng=1
 * gm/ID 10 at L 0.2 u, 62.5 uA
@@ -56,7 +56,7 @@ xmcref cascode pcascode vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2
 * wider than the diode, for a smaller drop below vdd
 xmcreplica cascode cascode replica vss sg13_lv_nmos w=2.44u l=0.13u ng=1
 xrreplica replica vss vss rhigh w=1u l=5u
-* with the bleed's fixed drop, xm1 keeps at least 42 mV over VDSAT at the signoff corners
+* with the bleed's drop below od, xm1 keeps at least 42 mV over VDSAT at the signoff corners
 xccascode cascode vss cap_cmim w=36.5u l=36.5u
 
 * output follower

@@ -7,7 +7,7 @@
 * from L 0.2 u to 0.13 u in the tt table). An edge then wanders in proportion to the
 * buffer's delay, so we use two strong stages rather than three tapered from a small
 * input. Mismatch on this block alone took HR3 to 41.9 dB at tt in sample 5 with three
-* stages (140 ps, 2.2 ps rms per edge), and two stages hold 0.84 ps rms at 63 ps.
+* stages (142 ps, 2.16 ps rms per edge), and two stages hold 0.84 ps rms at 63 ps.
 
 * input stage
 * Taper 2 to the output stage. The LO source sees 70 fF of input, against 10 fF before.

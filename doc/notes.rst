@@ -343,10 +343,27 @@ Operating point of hr3's harmonic run
   off and those nodes hang between the balun's output capacitors and off
   switches, with no DC path; their voltage is whatever the method leaves.
   Once the LO runs, each section's switches tie them to a TIA input every
-  cycle, with 60 ns of settling before the window, but how far HR3 and HR5
-  follow the starting point was not measured. A deck that starts with one
-  phase high, so that the operating point has a DC path, is the fix for the
-  bench's next change; until then the figures at ss_cold stand as printed.
+  cycle, with 60 ns of settling before the window.
+
+  Fix: the bench LO (benches/include/lo_running.spice) now starts phases 180
+  to 315 high, falling first, which gives the same waveforms from the first
+  edge on and one conducting side in every section at the operating point.
+  ``signoff sim ... hr3 --corner tt`` and ``--corner ss_cold`` then found
+  every operating point by dynamic gmin stepping, and read HR3 57.55 / 58.20
+  and 53.85 / 54.88 dB, HR5 61.44 / 61.59 and 62.17 / 65.25 dB, within
+  0.01 dB of the CI run at be9cbb6, so the floating start had not moved the
+  figures. ``conv`` at tt and ss_cold read its gains within 0.002 dB, and the
+  model bench at tt moved the gates' delays by 0.02 ps or less.
+
+Restoring a source after ``alter``
+  The model's front-end deck first opened the I centre section with
+  ``alter vlo000 dc = 0`` and restored it from a vector set just before,
+  between two analyses. That vector lived in the previous analysis's plot,
+  so the restore failed with "no such variable" and the model bench stopped
+  on the Error lines of its log. The level is now kept before the first
+  analysis, in the const plot, as the mixer deck does, and the front-end
+  deck's three data files came out byte for byte the same as with the
+  duplicated LO sources and two resets that it replaces.
 
 Cost of conv, second pass
   conv went from reltol 1e-3 to 3e-3 and from 60 to 40 ns of settling. On

@@ -154,10 +154,12 @@ or its table in the design notes).
 .. figure:: hr3.png
 
    HR3 (left) and HR5 (right) at the four corners, nominal and over the ten
-   fixed mismatch seeds at tt (I and Q), from the CI run at be9cbb6. The
+   fixed mismatch seeds at tt (I and Q), from the CI run at 8fff7f4. The
    seeds at the other corners (the worse of I and Q) come from ``make
-   mismatch`` on the same circuits and decks, as its table in the design
-   notes (Runs outside CI, Mismatch at three corners) gives them.
+   mismatch`` on the same circuits, before the bench LO started four phases
+   high (which moved the nominal figures at tt and ss_cold by 0.01 dB or
+   less), as its table in the design notes (Runs outside CI, Mismatch at
+   three corners) gives them.
 
 .. figure:: baseband.png
 

@@ -772,8 +772,11 @@ Mismatch at three corners
   JOBS=5`` side by side, 50 minutes of wall time, the last ss_hot sample
   overlapping the first minutes of a CI run that a restart of the machine
   cut off; then ``MISMATCH_CORNERS=ff_cold JOBS=8`` on a clean clone of
-  be9cbb6 after its CI run, alone on the machine, 1 497 s of wall time. Each
-  figure is the worse of I and Q, in dB:
+  be9cbb6 after its CI run, alone on the machine, 1 497 s of wall time. All
+  three ran before the bench LO started phases 180 to 315 high (commit
+  8fff7f4), which moved the nominal figures at tt and ss_cold by 0.01 dB or
+  less (Benches, Operating point of hr3's harmonic run); the seeds were not
+  run again. Each figure is the worse of I and Q, in dB:
 
   =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
   Corner     Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
@@ -963,6 +966,20 @@ nf with the extracted core
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit 8fff7f4 (the bench LO starting
+phases 180 to 315 high) with an empty HOME exited 0 with SIGNOFF PASS for
+felhr.toml (spec 1 903 s, faults 298 s) and SIGNOFF PASS for mixer_core.toml,
+and ``make test`` took 2 344 s of wall time on eight cores with nothing else
+running, on the same machine as the run at be9cbb6 below. Its transients took
+the same steps within 0.1 % (hr3's 2.404 GHz run at tt 89 579 against
+89 569) but 5.33 ms a step there against 4.14 ms, so one machine's step time
+varied by 29 % between two unshared runs; the transients took 12 750 CPU
+seconds, 9 426 of them in hr3 and 2 675 in conv. Scaled to the slower
+machine's 14.6 ms a step, the two runs give 34 900 and 36 500 CPU seconds of
+transients, 1.12 and 1.17 times the 31 063 of the run at a6ac2f2 (5 049 s of
+wall time), so 94 to 98 minutes if every bench's steps slow alike, which was
+not measured.
 
 The ``.ci/run`` on a clean clone of commit be9cbb6 with an empty HOME exited 0
 with SIGNOFF PASS for felhr.toml (spec 1 614 s, faults 250 s) and SIGNOFF PASS

@@ -16,7 +16,7 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit be9cbb6 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change only this README, doc/ (doc/plots.py included, which now also plots HR5's seeds from the design notes) and signoff/pending, whose texts take this run's figures and whose mismatch_corners row, which no check reads, leaves once `make mismatch` had run at ff_cold; CI was not run again on them. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit 8fff7f4 with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. Later commits change only this README, doc/ (not doc/plots.py) and the texts of signoff/pending; CI was not run again on them. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
@@ -44,13 +44,13 @@ The figures below come from one `.ci/run` on a clean clone of commit be9cbb6 wit
 | HR5 over mismatch, stretch row | at least 45 dB, not binding | | 48.76 dB, seed 7, met | hr3, extracted core |
 | IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.49 dBm, ss_cold, missed (also at ss_hot, -11.56 dBm) | model, fitted on the extracted core |
 
-HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The harmonic run steps at its 5 ps ceiling throughout (trtol 28). Halving that ceiling moves HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows, and that miss stands in signoff/pending (design notes, Cost of the two-stage LO buffers in hr3). In this run the harmonic run's operating point at ss_cold failed gmin and source stepping and was found by ngspice's transient operating point, which signoff notes (design notes, Operating point of hr3's harmonic run).
+HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The harmonic run steps at its 5 ps ceiling throughout (trtol 28). Halving that ceiling moves HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows, and that miss stands in signoff/pending (design notes, Cost of the two-stage LO buffers in hr3). The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 
 The two planted faults of felhr.toml are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.24 us at tt, and the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.87 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection), and the half-ceiling check of HR5.
 
-Outside CI, on the two-stage LO buffers, `make mismatch` gave a worst HR3 of 49.01 dB over the ten seeds at ss_cold, 48.29 dB at ss_hot and 50.09 dB at ff_cold, and a worst HR5 of 52.36, 49.33 and 48.57 dB, so the 45 dB stretch rows hold over the seeds at every corner; `make crossings` on commit 6d1a199 met every row at the four crossing corners, with the LNA's input and cascode devices in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending). Two runs outside CI date from earlier circuits, before the LO buffers changed: the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+Outside CI, on the two-stage LO buffers and before the bench LO's start changed (which moved the nominal figures at tt and ss_cold by 0.01 dB or less), `make mismatch` gave a worst HR3 of 49.01 dB over the ten seeds at ss_cold, 48.29 dB at ss_hot and 50.09 dB at ff_cold, and a worst HR5 of 52.36, 49.33 and 48.57 dB, so the 45 dB stretch rows hold over the seeds at every corner; `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending). Two runs outside CI date from earlier circuits, before the LO buffers changed: the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
-In that CI run `make test` took 2 006 s of wall time on 8 cores with nothing else running, on a machine whose ngspice steps were about 3.5 times faster than those of the run at a6ac2f2: hr3's 2.404 GHz transient at tt took 370.4 CPU seconds for 89 569 steps, 4.14 ms a step, against 14.6 ms in the run at a6ac2f2 (5 049 s of wall time). Its transients took 10 341 CPU seconds, 7 527 of them in hr3. The two-stage buffers' sharper edges cost hr3 at tt 1.32 times the CPU of the three-stage deck in a pair of runs started together on one machine, both at the default trtol; with the harmonic run at trtol 28 it takes 89 569 steps, as the three-stage deck's took 89 836, while the 804 MHz run takes 39 814 against 29 865. Scaled by 3.5, this run's transients would take about 36 000 CPU seconds on the slower machine, against 31 063 at a6ac2f2, if every bench's steps slowed alike, which was not measured; CI was not run on the slower machine, and there it would stay over the 45 minutes the project aims at (design notes, Cost of the two-stage LO buffers in hr3, and CI run time).
+In that CI run `make test` took 2 344 s of wall time on 8 cores with nothing else running. At tt hr3's 2.404 GHz transient took 477.8 CPU seconds for 89 579 steps, 5.33 ms a step, against 14.6 ms in the run at a6ac2f2 on the slower machine (5 049 s of wall time) and 4.14 ms for the same steps in the CI run at be9cbb6 on this machine (2 006 s), so the step time of one machine varied by 29 % between two unshared runs. Its transients took 12 750 CPU seconds, 9 426 of them in hr3. The two-stage buffers' sharper edges cost hr3 at tt 1.32 times the CPU of the three-stage deck in a pair of runs started together on one machine, both at the default trtol; with the harmonic run at trtol 28 it takes 89 579 steps, as the three-stage deck's took 89 836, while the 804 MHz run takes 39 819 against 29 865. CI was not run on the slower machine. Scaling each of the two runs' transients by its hr3 step time against 14.6 ms gives 34 900 and 36 500 CPU seconds there, 1.12 and 1.17 times the 31 063 of the run at a6ac2f2, so 94 to 98 minutes of wall time if every bench's steps slow alike, which was not measured: under CI's 120 minutes and over the 45 the project aims at (design notes, Cost of the two-stage LO buffers in hr3, and CI run time).
 
 ## Ports
 

@@ -25,7 +25,7 @@ rsrc src rf_in 50
 cpad rf_in 0 250f
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n vdd vddlo 0 felhr
++ i_p i_n q_p q_n vdd vddlo 0 vdd vdd vdd felhr
 
 .control
 set wr_singlescale

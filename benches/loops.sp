@@ -17,7 +17,7 @@
 .param a_rf=0 ac_rf=0 f_rf=1e9
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n lna_od lna_fb vdd vddlo 0 felhr_core
++ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n lna_od lna_fb vdd vddlo 0 vdd vdd vdd felhr_core
 
 * probes
 vzlna lna_fb lna_od dc 0 ac 0

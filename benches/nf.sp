@@ -23,18 +23,18 @@
 
 * RF side, the whole chain
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n vdd vddlo 0 felhr
++ i_p i_n q_p q_n vdd vddlo 0 vdd vdd vdd felhr
 
 * baseband copy on its own supplies
 vsupb supb 0 {vdd}
 rsupb supb vddb 1
 vsuplob suplob 0 {vddlo}
 rsuplob suplob vddlob 1
-xbias vddb 0 ib_lna ib_bal ib_tia_i ib_tia_q bias_gen
+xbias vddb 0 ib_lna ib_bal ib_tia_i ib_tia_q vddb bias_gen
 xdlna ib_lna ib_lna 0 0 sg13_lv_nmos w=4.4u l=0.13u
 xdbal ib_bal ib_bal 0 0 sg13_lv_nmos w=4.4u l=0.13u
 xbb brf_p brf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ bi_p bi_n bq_p bq_n bi_p bi_n bq_p bq_n vddb vddlob 0 ib_tia_i ib_tia_q felhr_baseband
++ bi_p bi_n bq_p bq_n bi_p bi_n bq_p bq_n vddb vddlob 0 ib_tia_i ib_tia_q vddb vddb felhr_baseband
 cbli_p bi_p 0 5p
 cbli_n bi_n 0 5p
 rbli bi_p bi_n 10k

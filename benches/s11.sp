@@ -11,7 +11,11 @@
 .param a_rf=0 ac_rf=1 f_rf=1e9
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n vdd vddlo 0 felhr
++ i_p i_n q_p q_n vdd vddlo 0 vdd vdd vdd felhr
+
+* KLU: with the power-down devices in, the operating point at ss_cold stalled in
+* gmin stepping under the default solver (design notes, Operating point of s11)
+.options klu
 
 .control
 set wr_singlescale

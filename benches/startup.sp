@@ -27,7 +27,7 @@ rlo270 lohigh lo_270 100
 rlo315 lohigh lo_315 100
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n vdd vddlo 0 felhr
++ i_p i_n q_p q_n vdd vddlo 0 vdd vdd vdd felhr
 
 .control
 set wr_singlescale

@@ -1,11 +1,18 @@
 * felhr balun, common-gate and common-source pair
 
-.subckt balun in out_p out_n vdd vss ib
+.subckt balun in out_p out_n vdd vss ib path_en
 
 * bias mirror
 xmbias ib ib vss vss sg13_lv_nmos w=7.42u l=0.13u ng=1
 * gm/ID 14 at L 0.13 u, ID/W 6.74 uA/um, 50 uA unit finger
 xcbias ib vss cap_cmim w=36.5u l=36.5u
+
+* power-down
+* path_en low clamps the mirror gate, which turns off every branch. The clamp
+* takes the bias generator's 50 uA while bias_en alone is high.
+xmclamp ib path_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xminv path_off path_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpinv path_off path_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * common-gate bias replica
 xmpref pbias ib vss vss sg13_lv_nmos w=7.42u l=0.13u ng=1

@@ -10,22 +10,22 @@
 * out_* are the op-amp outputs and fb_* the feedback return of each TIA;
 * felhr ties them, the loop-gain bench breaks them.
 .subckt felhr_baseband rf_p rf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n vdd vddlo vss ib_tia_i ib_tia_q
++ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n vdd vddlo vss ib_tia_i ib_tia_q path_en lo_en
 
 * LO buffers, each driving its own phase's gate net
-xbuf000 lo_000 g000 vddlo vss lo_buffer
-xbuf045 lo_045 g045 vddlo vss lo_buffer
-xbuf090 lo_090 g090 vddlo vss lo_buffer
-xbuf135 lo_135 g135 vddlo vss lo_buffer
-xbuf180 lo_180 g180 vddlo vss lo_buffer
-xbuf225 lo_225 g225 vddlo vss lo_buffer
-xbuf270 lo_270 g270 vddlo vss lo_buffer
-xbuf315 lo_315 g315 vddlo vss lo_buffer
+xbuf000 lo_000 g000 lo_en vddlo vss lo_buffer
+xbuf045 lo_045 g045 lo_en vddlo vss lo_buffer
+xbuf090 lo_090 g090 lo_en vddlo vss lo_buffer
+xbuf135 lo_135 g135 lo_en vddlo vss lo_buffer
+xbuf180 lo_180 g180 lo_en vddlo vss lo_buffer
+xbuf225 lo_225 g225 lo_en vddlo vss lo_buffer
+xbuf270 lo_270 g270 lo_en vddlo vss lo_buffer
+xbuf315 lo_315 g315 lo_en vddlo vss lo_buffer
 
 xmix rf_p rf_n g000 g045 g090 g135 g180 g225 g270 g315 ii_p ii_n iq_p iq_n vss mixer_core
 
-xtia_i ii_p ii_n i_p i_n fbi_p fbi_n vdd vss ib_tia_i tia
-xtia_q iq_p iq_n q_p q_n fbq_p fbq_n vdd vss ib_tia_q tia
+xtia_i ii_p ii_n i_p i_n fbi_p fbi_n vdd vss ib_tia_i path_en tia
+xtia_q iq_p iq_n q_p q_n fbq_p fbq_n vdd vss ib_tia_q path_en tia
 
 * wire loads, estimated
 * These are the routes between blocks. The mixer core's own LO buses and string
@@ -51,15 +51,16 @@ xwq_p q_p vss cparasitic c=10f
 xwq_n q_n vss cparasitic c=10f
 .ends felhr_baseband
 
-* Whole chain with every loop-break point brought out.
+* Whole chain with every loop-break point brought out. The chain benches tie the
+* three enables high; felhr_top drives them from the sequencer.
 .subckt felhr_core rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n lna_od lna_fb vdd vddlo vss
++ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n lna_od lna_fb vdd vddlo vss bias_en path_en lo_en
 
-xbias vdd vss ib_lna ib_bal ib_tia_i ib_tia_q bias_gen
-xlna rf_in lna_out lna_od lna_fb vdd vss ib_lna lna
-xbal lna_out rf_p rf_n vdd vss ib_bal balun
+xbias vdd vss ib_lna ib_bal ib_tia_i ib_tia_q bias_en bias_gen
+xlna rf_in lna_out lna_od lna_fb vdd vss ib_lna path_en lna
+xbal lna_out rf_p rf_n vdd vss ib_bal path_en balun
 xbb rf_p rf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n vdd vddlo vss ib_tia_i ib_tia_q felhr_baseband
++ i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n vdd vddlo vss ib_tia_i ib_tia_q path_en lo_en felhr_baseband
 
 * wire loads, estimated
 * LNA to balun, 100 um
@@ -76,7 +77,7 @@ xwib4 ib_tia_q vss cparasitic c=30f
 
 * The product: every loop closed.
 .subckt felhr rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n vdd vddlo vss
++ i_p i_n q_p q_n vdd vddlo vss bias_en path_en lo_en
 xcore rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n i_p i_n q_p q_n lna_loop lna_loop vdd vddlo vss felhr_core
++ i_p i_n q_p q_n i_p i_n q_p q_n lna_loop lna_loop vdd vddlo vss bias_en path_en lo_en felhr_core
 .ends felhr

@@ -1,6 +1,6 @@
 * felhr LNA, shunt-feedback cascode with source-follower output
 
-.subckt lna in out od fb vdd vss ib
+.subckt lna in out od fb vdd vss ib path_en
 
 * bias mirror
 xmbias ib ib vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1
@@ -10,6 +10,15 @@ xcbias ib vss cap_cmim w=36.5u l=36.5u
 * input coupling and gate bias
 xcin in gate cap_cmim w=100u l=100u
 xrgate ib gate vss rhigh w=1u l=14u
+* Pre-charge. Until path_en rises the gate is tied to ib, so the 15 pF input
+* capacitor charges as fast as ib does rather than through xrgate, whose 1 us of
+* time constant at ss_cold left the gate 22 mV short after 1.6 us. The gate sits
+* 0.6 V up at ss_cold, where an nmos alone is barely on, so a pmos is beside it.
+* Off, the pair adds about 25 fF to the gate node and carries no RF.
+xmprechargen ib path_off gate vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmprechargep ib path_en gate vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xminv path_off path_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpinv path_off path_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * feedback path
 xrf fb feedback vss rppd w=2u l=3.2u

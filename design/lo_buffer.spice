@@ -1,6 +1,6 @@
 * felhr lo_buffer: two inverters for one LO phase, so the gate follows its own phase
 
-.subckt lo_buffer in out vddlo vss
+.subckt lo_buffer in out en vddlo vss
 
 * Every L = 0.13 u device draws its own 2 nm of L whatever its width, which moves its
 * current by about 1.5 % and its threshold by about 2 mV (VGS at gm/ID 10 rises 76 mV
@@ -12,8 +12,23 @@
 * input stage
 * Taper 2 to the output stage. The LO source sees 70 fF of input, against 10 fF before.
 * The pmos is 2.5 times the nmos to keep the edges even.
-xmn1 s1 in vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmn1 s1 in stack vss sg13_lv_nmos w=12u l=0.13u ng=4
 xmp1 s1 in vddlo vddlo sg13_lv_pmos w=30u l=0.13u ng=8
+* The enable makes the input stage a NAND, so a disabled buffer holds its gate net
+* low whatever the LO does and draws no current from vddlo. The series device is
+* four times xmn1, so it adds about a fifth to the pull-down's resistance and little
+* of its own mismatch to the edge.
+xmstack stack on vss vss sg13_lv_nmos w=48u l=0.13u ng=16
+xmhold s1 on vddlo vddlo sg13_lv_pmos w=1u l=0.13u ng=1
+
+* enable, in vddlo
+* en comes from the vdd domain. The first inverter's pmos is weak, so with vdd at
+* 1.08 V and vddlo at 1.32 V its 0.24 V of VSG draws only leakage against the nmos,
+* and with vdd absent en reads low, which disables the buffer.
+xmoffn off en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmoffp off en vddlo vddlo sg13_lv_pmos w=0.3u l=1u ng=1
+xmonn on off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmonp on off vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
 
 * output stage
 * 8.4 mA peak into a gate net of 177 fF (162 fF of switch and dummy gates, 15 fF of wire).

@@ -1,10 +1,13 @@
 * felhr baseband TIA, two-stage Miller op-amp with CMFB
 
-.subckt tia in_p in_n out_p out_n fb_p fb_n vdd vss ib
+.subckt tia in_p in_n out_p out_n fb_p fb_n vdd vss ib path_en
 
 * bias mirror
 * 14.6 uA a finger of 4.375 um at tt: gm/ID 9 at L 0.5 u, ID/W 3.34 uA/um
 xmpb ib ib vdd vdd sg13_lv_pmos w=17.5u l=0.5u ng=4
+* path_en low clamps the mirror gate to vdd, which turns off both stages and the
+* CMFB. The outputs then rest at vss through the sense divider.
+xmclamp ib path_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * 854 uA input tail
 * 59 fingers, not 60, because the tail sits at a larger VDS than the CMFB tail.
 * Its current is then 3.75 times the CMFB tail's, the loads' 15:4 ratio to xmcd.
@@ -53,7 +56,9 @@ xcs sense vss cap_cmim w=17u l=17u
 xrr1 vdd r1 vss rppd w=1u l=77.5u
 xrr2 r1 r2 vss rppd w=1u l=77.5u
 xrr3 r2 ref vss rppd w=1u l=77.5u
-xrr4 ref vss vss rppd w=1u l=77.5u
+xrr4 ref foot vss rppd w=1u l=77.5u
+* 15 uA off the divider in power-down. About 50 ohm on, which lifts ref by 0.2 %.
+xmfoot foot path_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xcref ref vss cap_cmim w=25u l=25u
 
 * CMFB error amplifier

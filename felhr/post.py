@@ -28,6 +28,12 @@ BW_REFERENCE = 1e6
 NF = {"f_rf": 1e9, "f_if": 3e6, "states": 8}
 # design values at tt: bias reference and the whole vdd current (LNA, balun, two TIAs, bias)
 STARTUP = {"band": 0.02, "floor": 0.5, "branch_share": 0.01, "design": {"iref": 50e-6, "ivdd": 14.6e-3}}
+# wakeup: two clocks; a node is still moving if it drifts by more than a quarter of the band
+# over the last 1.5 us, and the supply current is averaged over one clock cycle
+WAKEUP = {"clocks": (40e6, 16e6), "band": 0.02, "tail": 1.5e-6, "drift": 0.25,
+          "marks": ("v(en)", "v(ready)", "bias_en", "path_en", "lo_en")}
+# make crossings only: vddlo with vdd and 10 us ahead of it
+TOP_RAMP = {"leads": (0.0, 10e-6), "ramp": 1e-6, "clock": 40e6}
 # make bwcheck only: two tones above a running LO, one 3 MHz cycle after the settling
 BW_TRAN = {"f_lo": 0.997e9, "tones": (1.000e9, 1.009e9), "settle": 60e-9, "window": 1 / 3e6}
 # make twotone only
@@ -378,7 +384,111 @@ def startup(folder):
     return figures
 
 
-BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup,
+# wakeup
+
+def rising_edge(time, signal, level, after=0.0):
+    """First time after 'after' that the signal rises through level, interpolated, s."""
+    signal = np.asarray(signal)
+    below = signal < level
+    for index in np.nonzero(below[:-1] & ~below[1:])[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if crossing > after:
+            return float(crossing)
+    return None
+
+
+def running_mean(time, signal, window):
+    """Mean of the signal over the window that ends at each sample (from the start while shorter)."""
+    time, signal = np.asarray(time), np.asarray(signal)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    start = np.maximum(time - window, time[0])
+    area_start = np.interp(start, time, area)
+    span = time - start
+    mean = np.array(signal, dtype=float)
+    mean[span > 0] = (area - area_start)[span > 0] / span[span > 0]
+    return mean
+
+
+def last_settled(time, nodes, start, label):
+    """Latest time at which a node enters its 2 % band about its final value, and that node.
+
+    A node that still drifts by over a quarter of the band in the last 1.5 us has no final
+    value yet, which is an error.
+    """
+    tail = time >= time[-1] - WAKEUP["tail"]
+    settled, last = start, None
+    for node, signal in nodes.items():
+        final = signal[-1]
+        drift = np.max(np.abs(signal[tail] - final))
+        if drift > WAKEUP["drift"] * WAKEUP["band"] * abs(final):
+            raise DataError(f"{label}: {node} still moves by {drift:.3g} at the end")
+        node_settled = settle_time(time, signal, final, WAKEUP["band"])
+        if node_settled > settled:
+            settled, last = node_settled, node
+    return settled, last
+
+
+def wakeup(folder):
+    figures = []
+    for clock in WAKEUP["clocks"]:
+        name = f"{clock / 1e6:g}"
+        label = f"wakeup at {name} MHz"
+        data = dft.read_wrdata(folder / f"wakeup_{name}.dat", ["time", *WAKEUP["marks"], "ivdd"])
+        time = data["time"]
+        supply = data["v(en)"].max()
+        en = rising_edge(time, data["v(en)"], supply / 2) if supply > 0 else None
+        if en is None:
+            raise DataError(f"{label}: en never rises")
+        ready = rising_edge(time, data["v(ready)"], supply / 2, after=en)
+        if ready is None:
+            raise DataError(f"{label}: ready never rises")
+        nodes = {key: value for key, value in data.items() if key not in ("time", *WAKEUP["marks"])}
+        nodes["ivdd"] = running_mean(time, nodes["ivdd"], 1 / clock)
+        settled, last = last_settled(time, nodes, en, label)
+        figures += [("wake_us", (ready - en) * 1e6), ("settle_us", (settled - en) * 1e6),
+                    ("ready_margin_us", (ready - settled) * 1e6),
+                    (f"wake_clk{name}_us", (ready - en) * 1e6), (f"ready_margin_clk{name}_us", (ready - settled) * 1e6)]
+        if last:
+            print(f"{label}: {last} settles last", file=sys.stderr)
+    return figures
+
+
+def top_ramp(folder):
+    """make crossings only: the whole top from a supply ramp, vddlo with vdd and 10 us ahead."""
+    figures = []
+    for lead in TOP_RAMP["leads"]:
+        label = f"top_ramp with vddlo {lead * 1e6:g} us ahead"
+        data = dft.read_wrdata(folder / f"top_ramp_{lead * 1e6:g}.dat", ["time", "v(rst_n)", "v(ready)", "v(vdd)", "ivdd", "ivddlo"])
+        time = data["time"]
+        supply = data["v(vdd)"][-1]
+        release = rising_edge(time, data["v(rst_n)"], supply / 2)
+        if release is None:
+            raise DataError(f"{label}: rst_n never rises")
+        early = time < release
+        if np.any(data["v(ready)"][early] > supply / 2):
+            figures.append((f"ramp_lead{lead * 1e6:g}_ready_before_reset", 1))
+        ready = rising_edge(time, data["v(ready)"], supply / 2, after=release)
+        if ready is None:
+            raise DataError(f"{label}: ready never rises")
+        nodes = {key: value for key, value in data.items() if key not in ("time", "v(rst_n)", "v(ready)", "v(vdd)", "ivddlo")}
+        nodes["ivdd"] = running_mean(time, nodes["ivdd"], 1 / TOP_RAMP["clock"])
+        settled, last = last_settled(time, nodes, release, label)
+        tag = f"ramp_lead{lead * 1e6:g}"
+        figures += [(f"{tag}_wake_us", (ready - release) * 1e6), (f"{tag}_ready_margin_us", (ready - settled) * 1e6)]
+        if lead > 0:
+            window = (time >= TOP_RAMP["ramp"]) & (time <= lead)
+            if np.count_nonzero(window) < 2:
+                raise DataError(f"{label}: no samples while only vddlo is up")
+            span, samples = time[window], data["ivddlo"][window]
+            current = np.sum(np.diff(span) * (samples[1:] + samples[:-1]) / 2) / (span[-1] - span[0])
+            figures.append((f"{tag}_ivddlo_alone_ua", current * 1e6))
+        if last:
+            print(f"{label}: {last} settles last", file=sys.stderr)
+    return figures
+
+
+BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup, "wakeup": wakeup, "top_ramp": top_ramp,
            "bw_tran": bw_tran, "twotone": twotone}
 
 

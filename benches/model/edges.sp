@@ -11,9 +11,9 @@
 * KLU, because Sparse's pivot order can fill the matrix in (design notes, Benches)
 .options klu
 
-xbias vdd 0 ib_lna ib_bal ib_tia_i ib_tia_q bias_gen
+xbias vdd 0 ib_lna ib_bal ib_tia_i ib_tia_q vdd bias_gen
 xbb rf_p rf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
-+ i_p i_n q_p q_n i_p i_n q_p q_n vdd vddlo 0 ib_tia_i ib_tia_q felhr_baseband
++ i_p i_n q_p q_n i_p i_n q_p q_n vdd vddlo 0 ib_tia_i ib_tia_q vdd vdd felhr_baseband
 xdlna ib_lna ib_lna 0 0 sg13_lv_nmos w=4.4u l=0.13u
 xdbal ib_bal ib_bal 0 0 sg13_lv_nmos w=4.4u l=0.13u
 rdrvp rf_p 0 1g

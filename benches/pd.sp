@@ -1,0 +1,72 @@
+* felhr pd: supply current in power-down, en low
+* Four short runs, each averaged over whole clock cycles: LO held with clk stopped,
+* at 16 MHz and at 40 MHz, then the LO running at 1.7 GHz with clk at 40 MHz. The
+* held LO is lo_running at 1 Hz, which stays in the state it starts in (180 to 315 high).
+.include ../design/felhr_top.spice
+.include include/supplies.spice
+.include include/lo_running.spice
+.include include/rf_source.spice
+.include include/baseband_load.spice
+
+.param vdd=1.2 vddlo=1.2
+.param a_rf=0 ac_rf=0 f_rf=1e9
+.param f_lo=1 clk_on=0 f_clk=40e6 t_edge_clk=1n
+
+* clk and rst_n from the microcontroller, 50 ohm each; en low
+vclk clks 0 pulse(0 {vdd*clk_on} {0.25/f_clk} {t_edge_clk} {t_edge_clk} {0.5/f_clk-t_edge_clk} {1/f_clk})
+rclk clks clk 50
+vrst rsts 0 {vdd}
+rrst rsts rst_n 50
+ven ens 0 0
+ren ens en 50
+cready ready 0 20f
+
+xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
++ i_p i_n q_p q_n en clk rst_n ready vdd vddlo 0 felhr_top
+
+.options klu
+
+.control
+set wr_singlescale
+save vdd vddlo clk ready i(vsup) i(vsuplo)
+
+* LO held, clk stopped
+tran 0.5n 100n
+meas tran ivdd avg i(vsup) from=50n to=100n
+meas tran ivddlo avg i(vsuplo) from=50n to=100n
+let pd = -1e6 * (ivdd + ivddlo)
+echo "pd_ua = $&pd"
+echo "pd_held_stopped_ua = $&pd"
+
+* LO held, clk at 16 MHz, two whole cycles after the first
+alterparam clk_on=1
+alterparam f_clk=16e6
+reset
+tran 0.5n 187.5n
+meas tran ivdd avg i(vsup) from=62.5n to=187.5n
+meas tran ivddlo avg i(vsuplo) from=62.5n to=187.5n
+let pd = -1e6 * (ivdd + ivddlo)
+echo "pd_ua = $&pd"
+echo "pd_held_clk16_ua = $&pd"
+
+* LO held, clk at 40 MHz
+alterparam f_clk=40e6
+reset
+tran 0.5n 75n
+meas tran ivdd avg i(vsup) from=25n to=75n
+meas tran ivddlo avg i(vsuplo) from=25n to=75n
+let pd = -1e6 * (ivdd + ivddlo)
+echo "pd_ua = $&pd"
+echo "pd_held_clk40_ua = $&pd"
+
+* LO at 1.7 GHz, clk at 40 MHz
+alterparam f_lo=1.7e9
+reset
+tran 5p 75n 0 20p
+meas tran ivdd avg i(vsup) from=25n to=75n
+meas tran ivddlo avg i(vsuplo) from=25n to=75n
+let pd = -1e6 * (ivdd + ivddlo)
+echo "pd_ua = $&pd"
+echo "pd_running_clk40_ua = $&pd"
+.endc
+.end

@@ -3,12 +3,15 @@
 // mixer sums its sections' weights while their gates are above the switch threshold, each
 // section seeing the balun output through its own delay, and the balun output rises
 // while a section conducts on neither side. HR3 and HR5 follow from those terms.
+// Until en and felhr_ctrl's ready are both high every block rests and the baseband is zero.
 // The figures come from felhr_rx_params.svh, which the model bench writes at one corner.
 `timescale 1ps / 1fs
 
 module felhr_rx (
     input  real        rf_in,
     input  logic [7:0] lo,
+    input  logic       en,
+    input  logic       ready,
     output real        i_out,
     output real        q_out
 );
@@ -72,7 +75,33 @@ module felhr_rx (
 
   always begin
     #(STEP_PS);
+    if (en && ready) live_step();
+    else begin
+      // Nothing moves while off, so wait for live instead of stepping, and take up the gate
+      // times afresh from there.
+      rest_step();
+      wait (en && ready);
+      rest_step();
+    end
+  end
 
+  // receiver off: every block at rest and the baseband at zero until ready
+  task automatic rest_step();
+    for (int p = 0; p < 8; p++) begin
+      if (gate[p]) high_since[p] = $realtime;
+      high_time[p] = 0.0;
+    end
+    frontend = 0.0;
+    frontend_rate = 0.0;
+    rf_diff = 0.0;
+    source_rise = 0.0;
+    tia_i = 0.0;
+    tia_q = 0.0;
+    i_out = 0.0;
+    q_out = 0.0;
+  endtask
+
+  task automatic live_step();
     // LNA and balun
     // Backward Euler, so that a front end far faster than the step stays stable.
     frontend_rate = (frontend_rate + FRONTEND_W0 * FRONTEND_W0 * STEP * (rf_in + FRONTEND_CUBIC * rf_in * rf_in * rf_in - frontend))
@@ -122,6 +151,6 @@ module felhr_rx (
     i_out = linear + TIA_CUBIC_I * linear * linear * linear;
     linear = TIA_GAIN_Q * tia_q;
     q_out = linear + TIA_CUBIC_Q * linear * linear * linear;
-  end
+  endtask
 
 endmodule

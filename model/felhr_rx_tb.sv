@@ -14,7 +14,8 @@ module felhr_rx_tb;
   real        rf_in, i_out, q_out;
   logic [7:0] lo;
 
-  felhr_rx dut (.rf_in(rf_in), .lo(lo), .i_out(i_out), .q_out(q_out));
+  // receiver enabled and sequenced throughout
+  felhr_rx dut (.rf_in(rf_in), .lo(lo), .en(1'b1), .ready(1'b1), .i_out(i_out), .q_out(q_out));
 
   // stimulus
   initial begin

@@ -6,7 +6,7 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings bwcheck twotone clean
+.PHONY: all gmid gds extracted chain logic test pytest signoff mismatch crossings bwcheck twotone clean
 
 all: gmid extracted chain
 
@@ -36,6 +36,10 @@ chain:
 	echo; cut -d '|' -f 2-5,9 build/chain/spec/table.md || status=1; \
 	echo "Runs and logs in build/chain/spec; the whole output of signoff sim in build/chain.log"; \
 	exit $$status
+
+# felhr_ctrl's testbenches in Icarus, into build/logic
+logic:
+	$(PYTHON) -m felhr.logic
 
 pytest:
 	$(PYTHON) -m pytest -q tests

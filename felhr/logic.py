@@ -1,0 +1,155 @@
+"""The logic bench: felhr_ctrl's testbench and the model's behind it, in Icarus.
+
+python3 -m felhr.logic compiles both into $SIGNOFF_DIR (build/logic without it), runs them and
+prints 'name = number' lines for signoff, failures being the sum of both testbenches' own.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+TIMEOUT_S = 600
+
+# Icarus reads the cells' timing blocks in part, and says so for every cell with an ifnone path
+_CELL_NOTE = re.compile(r"^(?P<file>\S+):\d+: sorry: ifnone with an edge-sensitive path is not supported\.$")
+_FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>-?\d+(\.\d+)?)$")
+
+BENCHES = {
+    "ctrl": ["rtl/felhr_ctrl.sv", "rtl/felhr_ctrl_tb.sv"],
+    "model": ["rtl/felhr_ctrl.sv", "model/felhr_rx.sv", "model/felhr_rx_ready_tb.sv"],
+}
+
+# The model's parameters for this bench are made up, with the poles far above the band, because
+# only the baseband's zero before ready and its presence after it are judged.
+MODEL_PARAMETERS = """\
+// written by felhr.logic: made-up figures, not fitted at any corner
+localparam real STEP_PS = 10.0;
+localparam real FRONTEND_GAIN = 10.0;
+localparam real FRONTEND_F0_HZ = 1e14;
+localparam real FRONTEND_Q = 0.7071;
+localparam real SOURCE_OHM = 0.0;
+localparam real SOURCE_POLE_HZ = 1e14;
+localparam real FRONTEND_CUBIC = 0.0;
+localparam real TIA_GAIN_I = 1000.0;
+localparam real TIA_GAIN_Q = 1000.0;
+localparam real TIA_POLE_I_HZ = 1e15;
+localparam real TIA_POLE_Q_HZ = 1e15;
+localparam real TIA_CUBIC_I = 0.0;
+localparam real TIA_CUBIC_Q = 0.0;
+real WEIGHT_I [0:7] = '{1.4142e-3, 1e-3, 0.0, -1e-3, -1.4142e-3, -1e-3, 0.0, 1e-3};
+real WEIGHT_Q [0:7] = '{0.0, 1e-3, 1.4142e-3, 1e-3, 0.0, -1e-3, -1.4142e-3, -1e-3};
+real DELAY_I_PS [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+real DELAY_Q_PS [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+real GATE_RISE_PS [0:7] = '{100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0};
+real GATE_FALL_PS [0:7] = '{100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0, 100.0};
+"""
+
+
+class BenchError(RuntimeError):
+    """A testbench that did not compile, run or report."""
+
+
+def cell_files():
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    files = [folder / name for name in CELLS]
+    missing = [str(path) for path in files if not path.is_file()]
+    if not os.environ.get("PDK_ROOT") or missing:
+        raise BenchError(f"the kit's standard-cell models are missing ({missing or 'PDK_ROOT unset'})")
+    return files
+
+
+def check_compiler_output(text, cells):
+    """Every line that iverilog prints must be its note on the cells' timing blocks."""
+    allowed = {str(path) for path in cells}
+    for line in text.splitlines():
+        match = _CELL_NOTE.match(line.strip())
+        if line.strip() and not (match and match.group("file") in allowed):
+            raise BenchError(f"iverilog: {line.strip()[:300]}")
+
+
+def compile_bench(folder, name, sources, cells):
+    target = folder / f"{name}.vvp"
+    target.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(target)]
+    command += [str(ROOT / source) for source in sources]
+    for path in cells:
+        command += ["-l", str(path)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    check_compiler_output(result.stdout + result.stderr, cells)
+    if result.returncode != 0 or not target.is_file():
+        raise BenchError(f"iverilog {name}: exit {result.returncode}")
+    return target
+
+
+def parse_log(text, name):
+    """Figures and failure lines of one testbench's log; exactly one 'failures' line closes it."""
+    figures, failures, lines = [], None, []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("FAIL "):
+            lines.append(line)
+            continue
+        if " = " not in line:
+            continue
+        match = _FIGURE.match(line)
+        if not match:
+            raise BenchError(f"{name}: unreadable figure line '{line[:200]}'")
+        if match.group("name") == "failures":
+            if failures is not None:
+                raise BenchError(f"{name}: more than one failures line")
+            failures = int(match.group("value"))
+        else:
+            figures.append((match.group("name"), float(match.group("value"))))
+    if failures is None:
+        raise BenchError(f"{name}: no failures line, so the testbench did not finish")
+    if failures < len(lines):
+        raise BenchError(f"{name}: {len(lines)} FAIL lines but failures = {failures}")
+    return failures, figures, lines
+
+
+def run_bench(folder, name, program):
+    log = folder / f"{name}.log"
+    try:
+        with open(log, "w") as out:
+            result = subprocess.run(["vvp", "-n", str(program)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                    timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"vvp {name}: stopped after {TIMEOUT_S} s; see {log}")
+    if result.returncode != 0:
+        raise BenchError(f"vvp {name}: exit {result.returncode}; see {log}")
+    return parse_log(log.read_text(errors="replace"), name)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    total, figures, lines = 0, [], []
+    try:
+        cells = cell_files()
+        (folder / "felhr_rx_params.svh").write_text(MODEL_PARAMETERS)
+        programs = {name: compile_bench(folder, name, sources, cells) for name, sources in BENCHES.items()}
+        for name, program in programs.items():
+            failures, own, failed = run_bench(folder, name, program)
+            total += failures
+            figures += own
+            lines += [f"{name}: {line}" for line in failed]
+    except (BenchError, OSError) as error:
+        print(f"Error: felhr.logic: {error}")
+        return 1
+
+    for line in lines[:50]:
+        print(line)
+    if len(lines) > 50:
+        print(f"... {len(lines) - 50} more FAIL lines in the logs")
+    print(f"failures = {total}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

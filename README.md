@@ -71,7 +71,28 @@ The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into bu
 
 ![Mixer core layout](doc/mixer_core_layout.png)
 
-felhr has no enable, register or calibration, so there is no logic, no OpenROAD flow and no logic fault.
+## Power-down sequencer
+
+felhr_ctrl (rtl/felhr_ctrl.sv) turns the receiver on in steps after en rises. Its reset is en and rst_n together: either one low clears every flop at once with no clock, and the release passes through a two-flop synchroniser on the gated clock, so power-up starts on clean edges. After release it raises bias_en, then path_en, then lo_en, each after its own count of clk cycles, and then ready. In READY the kit's clock gate (sg13g2_lgcp_1) stops the clock, as it does whenever en or rst_n is low, so no flop toggles while the receiver runs or sleeps.
+
+| Port | Direction | Description |
+|---|---|---|
+| en | input | Receive enable, asynchronous. Low turns every block off at once and needs no clock |
+| clk | input | Reference clock of 16 to 40 MHz. It must run whenever en and rst_n are high and ready is low, and may stop otherwise |
+| rst_n | input | Asynchronous reset, active low. It must be low while vdd ramps |
+| ready | output | High once the three steps have run their counts |
+
+| Parameter | Default | Step that it ends |
+|---|---|---|
+| BIAS_CYCLES | 64 | BIAS (bias_en alone) |
+| PATH_CYCLES | 64 | PATH (bias_en and path_en) |
+| LO_CYCLES | 16 | LO (all three enables), after which ready rises |
+
+The enables come straight from flip-flops. The step is kept one-hot beside the output flops, and a step whose code is unused, whose output flops disagree with it or whose count is out of range goes to OFF on the next edge. ready needs the READY code and all three enables, so a flop that wakes high alone never reports ready. Flops that wake at random in a step the sequence can reach would still finish that step, and no synchronous design can rule that out, so rst_n must be low while vdd ramps.
+
+The logic bench (`make logic`, or `signoff sim signoff/felhr.toml logic`) runs two self-checking testbenches in Icarus. rtl/felhr_ctrl_tb.sv drives the RTL with the kit's Verilog model of the clock gate, read from `$PDK_ROOT`, at 40 and 16 MHz: reset from unknown flops by en and by rst_n, en and rst_n low in each step, glitches of 4 ns on both, clk stopped high and low in READY, en falling and rst_n pulsed with clk stopped and clk resumed later, and 16 fixed seeds of flops started at random with en and rst_n high. It fails on any unknown output, on ready with an enable low, on an output that stays high in power-down, on a clock edge that reaches the flops in power-down or in READY, and on ready without a whole sequence. model/felhr_rx_ready_tb.sv puts felhr_ctrl in front of the real-number model, whose parameters here are made up, and checks that the baseband is zero until ready and live after it. The bench prints the sum of both testbenches' failures, and signoff/felhr.toml holds it at zero in a row of the project's own.
+
+At commit 6f11c98 the bench gave failures = 0 over 61 cases, with ready 3.66 us after en at 40 MHz and 9.15 us at 16 MHz. Of the 16 random starts, 8 were cleared by the synchroniser at once, 8 went to OFF on the first edge, and none started in a reachable step. The planted fault tests/faults/ctrl_sync_clear.patch, which clears the sequence flops on a clock edge, gave failures = 724 under `signoff sim` on a patched copy, with the enables left high in power-down. CI has not run the logic row or its fault yet. felhr_ctrl is not yet wired to the analog blocks, and the pd and wakeup benches do not exist yet.
 
 ## Layout of the repository
 
@@ -80,7 +101,8 @@ felhr has no enable, register or calibration, so there is no logic, no OpenROAD 
 | design/ | One hand-written SPICE subcircuit a block, and felhr.spice, the top level with its estimated wire loads |
 | layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
-| model/ | felhr_rx.sv, the real-number SystemVerilog model, and its testbench |
+| rtl/ | felhr_ctrl.sv, the power-up sequencer, and its testbench |
+| model/ | felhr_rx.sv, the real-number SystemVerilog model, its testbench, and the testbench behind felhr_ctrl |
 | felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench and the model bench |
 | signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
 | sweeps/ | Configurations that CI never runs: the crossing corners, the two-tone runs and the bandwidth cross-check |
@@ -96,7 +118,7 @@ python3 -m pip install numpy pytest gdstk matplotlib
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, runs every chain bench once at tt without the mismatch samples (`--samples 0`, into build/chain), and ends with one table of the rows' figures against their limits. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench also needs Icarus Verilog (`iverilog -g2012`). Four longer runs stay outside CI, and their figures are in the design notes:
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, runs every chain bench once at tt without the mismatch samples (`--samples 0`, into build/chain), and ends with one table of the rows' figures against their limits. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench and the logic bench also need Icarus Verilog (`iverilog -g2012`). Four longer runs stay outside CI, and their figures are in the design notes:
 
 | Target | What it runs |
 |---|---|

@@ -6,9 +6,9 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings bwcheck twotone clean
+.PHONY: all gmid gds extracted ctrl chain test pytest signoff mismatch crossings bwcheck twotone clean
 
-all: gmid extracted chain
+all: gmid extracted ctrl chain
 
 gmid: build/gmid/summary.txt
 
@@ -19,6 +19,13 @@ gds: build/gds/mixer_core.gds
 
 build/gds/mixer_core.gds: layout/mixer_core.py
 	$(PYTHON) layout/mixer_core.py --out $@
+
+# felhr_ctrl on the kit's cells at transistor level, for pd and wakeup
+ctrl: build/ctrl/felhr_ctrl.spice
+
+build/ctrl/felhr_ctrl.spice: rtl/felhr_ctrl.sv flow/ctrl_spice.tcl
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/yosys.log -c flow/ctrl_spice.tcl
 
 # Magic's extraction of the drawn core, with parallel fingers merged for the chain
 extracted: build/extracted/mixer_core_merged.spice
@@ -41,7 +48,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; its last line is the verdict
-signoff: gmid extracted
+signoff: gmid extracted ctrl
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 test: pytest signoff

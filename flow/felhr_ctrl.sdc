@@ -9,10 +9,12 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# en and rst_n only clear the flops and reach the rest through the two-flop
-# synchroniser, so they get no input delay and stay untimed.
+# en and rst_n are asynchronous. They clear the flops at once and reach the clock gate,
+# whose latch takes them only while clk is low, so they get no input delay and no path
+# from them is timed.
 
-# the enables drive analog blocks, which sample nothing
+# The enables drive analog blocks, which sample nothing. A fifth of the period keeps
+# the outputs timed and their wires short.
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
@@ -20,6 +22,7 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# propagated once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }

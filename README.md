@@ -71,7 +71,26 @@ The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into bu
 
 ![Mixer core layout](doc/mixer_core_layout.png)
 
-felhr has no enable, register or calibration, so there is no logic, no OpenROAD flow and no logic fault.
+## Sequencer flow
+
+felhr_ctrl (rtl/felhr_ctrl.sv) goes through the stock OpenROAD flow of the IHP SG13G2 platform by one script, `python3 -m felhr.flow`, which is also the flow bench of signoff/felhr.toml. Its settings are in flow/: config.mk, the SDC (clk at 40 MHz, en and rst_n asynchronous and untimed, 5 % early and late derates on cells and nets) and three hooks. The flow works in build/flow, repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit together, and runs on one thread. The script prints these figures from the final reports, and fails with none printed if a report is missing or can't be read:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns | Worst setup slack after routing, with RC from the extracted SPEF |
+| hold_slack_slow_ns, hold_slack_fast_ns | Worst hold slack, likewise |
+| drc_violations | Violations left by detailed routing |
+| unrouted_nets | Signal nets with two pins or more and no wire |
+| cells | Placed cells, fill aside |
+
+Stock settings that had to change on this kit:
+- Core corners sit on the site grid and the Metal1 to Metal5 tracks have the cells' pitch (0.48 by 0.42 um), because the platform's tracks miss the cells' grid.
+- The clock tree clusters 8 sinks at most, because Liberty's fanout limit of 8 binds the tree too.
+- Timing repair after the tree runs in our own hook, which reads the SDC again with the tree built.
+- Fill has no decap cells.
+- The core is about 80 um square, far more than the cells need, because the platform's TopMetal2 straps need about 55 um.
+
+`make ctrl` maps the same RTL onto the kit's cells with the typical Liberty (Yosys, flow/ctrl_spice.tcl) and writes build/ctrl/felhr_ctrl.spice, a subcircuit with ports clk, en, rst_n, bias_en, path_en, lo_en, ready, vdd and vss that calls the kit's own cell subcircuits, so that the sequencer can be simulated at transistor level in ngspice.
 
 ## Layout of the repository
 
@@ -81,9 +100,10 @@ felhr has no enable, register or calibration, so there is no logic, no OpenROAD 
 | layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
 | model/ | felhr_rx.sv, the real-number SystemVerilog model, and its testbench |
-| felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench and the model bench |
+| felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench, the model bench and the flow script |
 | signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
 | sweeps/ | Configurations that CI never runs: the crossing corners, the two-tone runs and the bandwidth cross-check |
+| flow/ | The sequencer's OpenROAD settings, SDC and hooks, and the Yosys script of its transistor netlist |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | Datasheet with its plots and their generator (plots.py), design review and design notes |
 

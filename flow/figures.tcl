@@ -2,7 +2,6 @@
 
 set figures [open $::env(REPORTS_DIR)/6_felhr_figures.rpt w]
 
-
 # worst slack per corner
 foreach corner $::env(CORNERS) {
   puts $figures [format "%s setup_slack_ns %.4f" $corner [sta::worst_slack -max -corner $corner]]
@@ -23,7 +22,7 @@ foreach net [$block getNets] {
 }
 puts $figures "unrouted_nets $unrouted"
 
-# cells without fill and tap
+# placed cells, fill aside
 set cells 0
 foreach inst [$block getInsts] {
   if {![[$inst getMaster] isFiller]} {

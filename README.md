@@ -94,6 +94,27 @@ The logic bench (`make logic`, or `signoff sim signoff/felhr.toml logic`) runs t
 
 At commit 6f11c98 the bench gave failures = 0 over 61 cases, with ready 3.66 us after en at 40 MHz and 9.15 us at 16 MHz. Of the 16 random starts, 8 were cleared by the synchroniser at once, 8 went to OFF on the first edge, and none started in a reachable step. The planted fault tests/faults/ctrl_sync_clear.patch, which clears the sequence flops on a clock edge, gave failures = 724 under `signoff sim` on a patched copy, with the enables left high in power-down. CI has not run the logic row or its fault yet. felhr_ctrl is not yet wired to the analog blocks, and the pd and wakeup benches do not exist yet.
 
+## Sequencer flow
+
+felhr_ctrl (rtl/felhr_ctrl.sv) goes through the stock OpenROAD flow of the IHP SG13G2 platform by one script, `python3 -m felhr.flow`, which is also the flow bench of signoff/felhr.toml. Its settings are in flow/: config.mk, the SDC (clk at 40 MHz, en and rst_n asynchronous and untimed, 5 % early and late derates on cells and nets) and three hooks. The flow works in build/flow, repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit together, and runs on one thread. The script prints these figures from the final reports, and fails with none printed if a report is missing or can't be read:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns | Worst setup slack after routing, with RC from the extracted SPEF |
+| hold_slack_slow_ns, hold_slack_fast_ns | Worst hold slack, likewise |
+| drc_violations | Violations left by detailed routing |
+| unrouted_nets | Signal nets with two pins or more and no wire |
+| cells | Placed cells, fill aside |
+
+Stock settings that had to change on this kit:
+- Core corners sit on the site grid and the Metal1 to Metal5 tracks have the cells' pitch (0.48 by 0.42 um), because the platform's tracks miss the cells' grid.
+- The clock tree clusters 8 sinks at most, because Liberty's fanout limit of 8 binds the tree too.
+- Timing repair after the tree runs in our own hook, which reads the SDC again with the tree built.
+- Fill has no decap cells.
+- The core is about 80 um square, far more than the cells need, because the platform's TopMetal2 straps need about 55 um.
+
+`make ctrl` maps the same RTL onto the kit's cells with the typical Liberty (Yosys, flow/ctrl_spice.tcl) and writes build/ctrl/felhr_ctrl.spice, a subcircuit with ports clk, en, rst_n, bias_en, path_en, lo_en, ready, vdd and vss that calls the kit's own cell subcircuits, so that the sequencer can be simulated at transistor level in ngspice.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -102,10 +123,12 @@ At commit 6f11c98 the bench gave failures = 0 over 61 cases, with ready 3.66 us 
 | layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
 | rtl/ | felhr_ctrl.sv, the power-up sequencer, and its testbench |
+| flow/ | felhr_ctrl's settings for the stock OpenROAD flow and its Yosys netlist script |
 | model/ | felhr_rx.sv, the real-number SystemVerilog model, its testbench, and the testbench behind felhr_ctrl |
-| felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench and the model bench |
+| felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench, the model bench, the logic bench and the flow script |
 | signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
 | sweeps/ | Configurations that CI never runs: the crossing corners, the two-tone runs and the bandwidth cross-check |
+| flow/ | The sequencer's OpenROAD settings, SDC and hooks, and the Yosys script of its transistor netlist |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | Datasheet with its plots and their generator (plots.py), design review and design notes |
 

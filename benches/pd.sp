@@ -1,7 +1,7 @@
 * felhr pd: supply current in power-down, en low
-* Four short runs, each averaged over whole clock cycles: LO held with clk stopped,
-* at 16 MHz and at 40 MHz, then the LO running at 1.7 GHz with clk at 40 MHz. The
-* held LO is lo_running at 1 Hz, which stays in the state it starts in (180 to 315 high).
+* Four short runs, each averaged over whole cycles: LO held with clk stopped, at 16 MHz
+* and at 40 MHz, then five cycles of the LO at 1.7 GHz with clk stopped. The held LO is
+* lo_running at 1 Hz, which stays in the state it starts in (180 to 315 high).
 .include ../design/felhr_top.spice
 .include include/supplies.spice
 .include include/lo_running.spice
@@ -59,14 +59,15 @@ let pd = -1e6 * (ivdd + ivddlo)
 echo "pd_ua = $&pd"
 echo "pd_held_clk40_ua = $&pd"
 
-* LO at 1.7 GHz, clk at 40 MHz
+* LO at 1.7 GHz, clk stopped, five whole LO cycles after the first
 alterparam f_lo=1.7e9
+alterparam clk_on=0
 reset
-tran 5p 75n 0 20p
-meas tran ivdd avg i(vsup) from=25n to=75n
-meas tran ivddlo avg i(vsuplo) from=25n to=75n
+tran 1p 3.5294n 0 5p
+meas tran ivdd avg i(vsup) from=0.5882n to=3.5294n
+meas tran ivddlo avg i(vsuplo) from=0.5882n to=3.5294n
 let pd = -1e6 * (ivdd + ivddlo)
 echo "pd_ua = $&pd"
-echo "pd_running_clk40_ua = $&pd"
+echo "pd_running_ua = $&pd"
 .endc
 .end

@@ -4,7 +4,7 @@
 // cycles, then ready, and in READY the kit's clock gate stops its clock until en or rst_n falls.
 `timescale 1ns / 1ps
 
-module felhr_ctrl #(parameter int BIAS_CYCLES = 64, PATH_CYCLES = 64, LO_CYCLES = 16) (input logic clk, en, rst_n, output logic bias_en, path_en, lo_en, ready);
+module felhr_ctrl #(parameter int BIAS_CYCLES = 64, PATH_CYCLES = 32, LO_CYCLES = 8) (input logic clk, en, rst_n, output logic bias_en, path_en, lo_en, ready);
 
   localparam int LONGEST = (BIAS_CYCLES > PATH_CYCLES) ? ((BIAS_CYCLES > LO_CYCLES) ? BIAS_CYCLES : LO_CYCLES)
                                                        : ((PATH_CYCLES > LO_CYCLES) ? PATH_CYCLES : LO_CYCLES);

@@ -6,7 +6,7 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted ctrl chain logic test pytest signoff mismatch crossings bwcheck twotone clean
+.PHONY: all gmid gds extracted ctrl chain logic test pytest signoff mismatch crossings pd_corners bwcheck twotone clean
 
 all: gmid extracted ctrl chain
 
@@ -79,8 +79,15 @@ mismatch: extracted
 	exit $$status
 
 # crossing corners, once before the corners count as closed
-crossings: extracted
-	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
+crossings: extracted ctrl
+	@status=0; \
+	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run sweeps/split.toml -j $(JOBS) || status=1; \
+	exit $$status
+
+# pd_lo at the corners that CI leaves to the row pd_corners' cheaper runs, about 10 CPU minutes each
+pd_corners: extracted ctrl
+	$(SIGNOFF) sim signoff/felhr.toml pd_lo --corner ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/pd_corners
 
 # bw's roll-off cross-checked from RF with the LO running, at ss_hot, where bw is least
 bwcheck: extracted

@@ -1,7 +1,7 @@
 * felhr pd: supply current in power-down, en low
-* Four short runs, each averaged over whole cycles: LO held with clk stopped, at 16 MHz
-* and at 40 MHz, then five cycles of the LO at 1.7 GHz with clk stopped. The held LO is
-* lo_running at 1 Hz, which stays in the state it starts in (180 to 315 high).
+* Three short runs with the LO held, each averaged over whole clock cycles: clk stopped,
+* at 16 MHz and at 40 MHz. The held LO is lo_running at 1 Hz, which stays in the state
+* it starts in (180 to 315 high). pd_lo adds the LO at 1.7 GHz.
 .include ../design/felhr_top.spice
 .include include/supplies.spice
 .include include/lo_running.spice
@@ -30,10 +30,12 @@ xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 set wr_singlescale
 save vdd vddlo clk ready i(vsup) i(vsuplo)
 
+* Trapezoidal integration throughout, as in pd_lo
 * LO held, clk stopped
-tran 0.5n 100n
-meas tran ivdd avg i(vsup) from=50n to=100n
-meas tran ivddlo avg i(vsuplo) from=50n to=100n
+option method=trap
+tran 0.5n 40n
+meas tran ivdd avg i(vsup) from=20n to=40n
+meas tran ivddlo avg i(vsuplo) from=20n to=40n
 let pd = -1e6 * (ivdd + ivddlo)
 echo "pd_ua = $&pd"
 echo "pd_held_stopped_ua = $&pd"
@@ -42,6 +44,7 @@ echo "pd_held_stopped_ua = $&pd"
 alterparam clk_on=1
 alterparam f_clk=16e6
 reset
+option method=trap
 tran 0.5n 187.5n
 meas tran ivdd avg i(vsup) from=62.5n to=187.5n
 meas tran ivddlo avg i(vsuplo) from=62.5n to=187.5n
@@ -52,6 +55,7 @@ echo "pd_held_clk16_ua = $&pd"
 * LO held, clk at 40 MHz
 alterparam f_clk=40e6
 reset
+option method=trap
 tran 0.5n 75n
 meas tran ivdd avg i(vsup) from=25n to=75n
 meas tran ivddlo avg i(vsuplo) from=25n to=75n
@@ -59,15 +63,5 @@ let pd = -1e6 * (ivdd + ivddlo)
 echo "pd_ua = $&pd"
 echo "pd_held_clk40_ua = $&pd"
 
-* LO at 1.7 GHz, clk stopped, five whole LO cycles after the first
-alterparam f_lo=1.7e9
-alterparam clk_on=0
-reset
-tran 1p 3.5294n 0 5p
-meas tran ivdd avg i(vsup) from=0.5882n to=3.5294n
-meas tran ivddlo avg i(vsuplo) from=0.5882n to=3.5294n
-let pd = -1e6 * (ivdd + ivddlo)
-echo "pd_ua = $&pd"
-echo "pd_running_ua = $&pd"
 .endc
 .end

@@ -1,14 +1,16 @@
 * felhr top_ramp: the whole top from a supply ramp, rst_n held low until vdd is up
 * en is high from the start, following vdd, and clk runs at 40 MHz once vdd is up.
-* rst_n rises 1 us after vdd has. The second run ramps vddlo first, 10 us ahead of
-* vdd, and reads vddlo's current while vdd is still at zero.
+* rst_n rises 1 us after vdd has. The second run ramps vddlo first, 2 us ahead of
+* vdd, and reads vddlo's current while vdd is still at zero; a longer lead only adds
+* time in the state that pd_split holds with vdd at 0. The 0.1 ns ceiling keeps the
+* sequencer's cells out of 'timestep too small' (design notes, Power-down mode).
 .include ../design/felhr_top.spice
 .include include/rf_source.spice
 .include include/baseband_load.spice
 
 .param vdd=1.2 vddlo=1.2
 .param a_rf=0 ac_rf=0 f_rf=1e9
-.param t_lead=0 f_clk=40e6 t_edge_clk=1n t_ramp=1u t_run=14u
+.param t_lead=0 f_clk=40e6 t_edge_clk=1n t_ramp=1u
 
 * supplies, 1 ohm each; vddlo ramps t_lead ahead of vdd
 vsup sup 0 pwl(0 0 {t_lead} 0 {t_lead+t_ramp} {vdd})
@@ -47,11 +49,11 @@ save rst_n ready vdd vddlo i(vsup) i(vsuplo) i_p i_n q_p q_n xdut.xrx.xcore.xbia
 + xdut.xrx.xcore.xlna.gate xdut.xrx.lna_loop xdut.xrx.xcore.lna_out xdut.xrx.xcore.xbal.drain_cg
 + xdut.xrx.xcore.xbal.drain_cs xdut.xrx.xcore.rf_p xdut.xrx.xcore.rf_n
 
-foreach lead 0 10
+foreach lead 0 2
   alterparam t_lead = {$lead}e-6
   reset
-  let end = {$lead}e-6 + t_run
-  tran 2n $&end uic
+  let end = {$lead}e-6 + 7e-6
+  tran 0.1n $&end uic
   let ivdd = -i(vsup)
   let ivddlo = -i(vsuplo)
   let iref = v(xdut.xrx.xcore.xbias.ns)

@@ -29,11 +29,11 @@ NF = {"f_rf": 1e9, "f_if": 3e6, "states": 8}
 # design values at tt: bias reference and the whole vdd current (LNA, balun, two TIAs, bias)
 STARTUP = {"band": 0.02, "floor": 0.5, "branch_share": 0.01, "design": {"iref": 50e-6, "ivdd": 14.6e-3}}
 # wakeup: two clocks; a node is still moving if it drifts by more than a quarter of the band
-# over the last 1.5 us, and the supply current is averaged over one clock cycle
+# over the last 1.5 us
 WAKEUP = {"clocks": (40e6, 16e6), "band": 0.02, "tail": 1.5e-6, "drift": 0.25,
-          "marks": ("v(en)", "v(ready)", "bias_en", "path_en", "lo_en")}
-# make crossings only: vddlo with vdd and 10 us ahead of it
-TOP_RAMP = {"leads": (0.0, 10e-6), "ramp": 1e-6, "clock": 40e6}
+          "marks": ("v(en)", "v(ready)", "v(bias_en)", "v(path_en)", "v(lo_en)")}
+# make crossings only: vddlo with vdd and 2 us ahead of it
+TOP_RAMP = {"leads": (0.0, 2e-6), "ramp": 1e-6, "clock": 40e6}
 # make bwcheck only: two tones above a running LO, one 3 MHz cycle after the settling
 BW_TRAN = {"f_lo": 0.997e9, "tones": (1.000e9, 1.009e9), "settle": 60e-9, "window": 1 / 3e6}
 # make twotone only
@@ -444,7 +444,6 @@ def wakeup(folder):
         if ready is None:
             raise DataError(f"{label}: ready never rises")
         nodes = {key: value for key, value in data.items() if key not in ("time", *WAKEUP["marks"])}
-        nodes["ivdd"] = running_mean(time, nodes["ivdd"], 1 / clock)
         settled, last = last_settled(time, nodes, en, label)
         figures += [("wake_us", (ready - en) * 1e6), ("settle_us", (settled - en) * 1e6),
                     ("ready_margin_us", (ready - settled) * 1e6),
@@ -455,7 +454,7 @@ def wakeup(folder):
 
 
 def top_ramp(folder):
-    """make crossings only: the whole top from a supply ramp, vddlo with vdd and 10 us ahead."""
+    """make crossings only: the whole top from a supply ramp, vddlo with vdd and 2 us ahead."""
     figures = []
     for lead in TOP_RAMP["leads"]:
         label = f"top_ramp with vddlo {lead * 1e6:g} us ahead"

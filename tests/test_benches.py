@@ -89,3 +89,16 @@ def test_number_reads_spice_suffixes():
     assert number("1.7e9") == 1.7e9
     with pytest.raises(ValueError):
         number("abc")
+
+
+def test_wakeup_deck_follows_the_sequencer():
+    """wakeup raises the enables on felhr_ctrl's own counts."""
+    rtl = (BENCHES.parent / "rtl" / "felhr_ctrl.sv").read_text()
+    counts = dict(re.findall(r"(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)", rtl))
+    assert set(counts) == {"BIAS", "PATH", "LO"}
+    params = deck_params("wakeup.sp")[0]
+    for step in ("bias", "path", "lo"):
+        assert int(params[f"{step}_cycles"]) == int(counts[step.upper()])
+    loop = re.search(r"^foreach clock ([\d ]+)$", (BENCHES / "wakeup.sp").read_text(), re.M)
+    assert loop, "wakeup.sp has no foreach over its clocks"
+    assert sorted(float(word) * 1e6 for word in loop.group(1).split()) == sorted(post.WAKEUP["clocks"])

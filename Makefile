@@ -6,7 +6,7 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted chain test pytest signoff mismatch crossings bwcheck twotone clean
+.PHONY: all gmid gds extracted chain chain-table test pytest signoff mismatch crossings bwcheck twotone clean
 
 all: gmid extracted chain
 
@@ -27,15 +27,32 @@ build/extracted/mixer_core_merged.spice: build/gds/mixer_core.gds design/mixer_c
 	$(SIGNOFF) extract signoff/mixer_core.toml -D merged= --out build/signoff/mixer_core.extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice $@
 
+# Columns of signoff's table.md that make chain prints, found by their header names, since
+# signoff may add or move columns. A name missing from the header fails the target.
+CHAIN_COLUMNS := Row Limit Worst Unit Status
+CHAIN_TABLE := build/chain/spec/table.md
+pick_columns = awk -F '|' -v names='$(CHAIN_COLUMNS)' ' \
+	NR == 1 { \
+	  count = split(names, wanted, " "); \
+	  for (i = 2; i < NF; i++) { header = $$i; gsub(/^ +| +$$/, "", header); found[header] = i } \
+	  for (k = 1; k <= count; k++) \
+	    if (!(wanted[k] in found)) { print "$(1): no column " wanted[k] > "/dev/stderr"; missing = 1; exit 1 } \
+	} \
+	{ line = $$(found[wanted[1]]); for (k = 2; k <= count; k++) line = line "|" $$(found[wanted[k]]); print line } \
+	END { if (missing) exit 1; if (NR < 2) { print "$(1): no rows" > "/dev/stderr"; exit 1 } }' $(1)
+
 # every bench once at one corner without the mismatch samples, then the figures against their rows
 chain:
 	@status=0; \
 	$(SIGNOFF) sim signoff/felhr.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/chain > build/chain.log 2>&1 || status=1; \
 	tail -n 3 build/chain.log; \
-	echo; cut -d '|' -f 2-5,9 build/chain/spec/table.md || status=1; \
+	echo; $(call pick_columns,build/chain/spec/table.md) || status=1; \
 	echo "Runs and logs in build/chain/spec; the whole output of signoff sim in build/chain.log"; \
 	exit $$status
+
+chain-table:
+	@$(call pick_columns,$(CHAIN_TABLE))
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,7 @@ import numpy as np
 
 from . import dft
 from .dft import DataError, db
-from .post import PATHS, path_gain
+from .post import PATHS, tone_gains
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ("frontend", "baseband", "mixer", "edges", "chain")
@@ -30,7 +30,7 @@ BASEBAND_DRIVE = 0.6          # V peak at the drive, 0.3 V (I) and 0.7 V (Q) at 
 BASEBAND_TONE = 1e6
 BASEBAND_SETTLE = 100e-9
 EDGE_LO = 0.997e9
-CHAIN = {"f_rf": 1.0e9, "f_lo": 0.99e9, "f_if": 10e6, "settle": 60e-9}
+CHAIN = {"f_rf": 1.0e9, "f_lo": 0.99e9, "f_if": 10e6, "settle": 60e-9, "emf": 6.325e-3}
 LO_EDGE = 30e-12              # the bench LO's edges, so its 50 % points lie 15 ps late
 HARMONICS = (2.404e9, 3.992e9)   # the mixer deck's .ac points, third and fifth of an 800 MHz LO
 
@@ -347,7 +347,8 @@ def edges(folder, level):
 def chain(folder):
     data = dft.read_wrdata(folder / "chain.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
     start, f_if = CHAIN["settle"], CHAIN["f_if"]
-    return {path: db(path_gain(data, path, CHAIN["f_rf"], CHAIN["f_lo"], f_if, start, start + 1 / f_if)[0]) for path in PATHS}
+    found = tone_gains(data, [(CHAIN["f_rf"], f_if)], CHAIN["f_lo"], start, start + 1 / f_if, CHAIN["emf"])
+    return {path: db(found[path][0]) for path in PATHS}
 
 
 # the model

@@ -17,7 +17,7 @@ from .dft import DataError, db, phase_deg, wrap_deg
 BOLTZMANN = 1.380649e-23
 
 # Stimulus of each bench, as set by the .param lines of its deck (tests/test_benches.py keeps the two equal).
-CONV = {"f_if": 3e6, "settle": 40e-9, "runs": {"low": (1.0e9, 0.997e9), "high": (1.7e9, 1.697e9)}}
+CONV = {"f_if": 3e6, "settle": 40e-9, "emf": 6.325e-3, "runs": {"low": (1.0e9, 0.997e9), "high": (1.7e9, 1.697e9)}}
 # hr3 runs two transients of two tones each; every tone is (RF, IF) and is named by the harmonic it rejects
 HR = {"f_lo": 800e6, "settle": 60e-9, "window": 250e-9, "emf": 6.325e-3,
       "runs": {"fund": {3: (804e6, 4e6), 5: (792e6, 8e6)}, "harmonic": {3: (2404e6, 4e6), 5: (3992e6, 8e6)}}}
@@ -37,20 +37,30 @@ PATHS = ("i", "q")
 
 # conv and hr3
 
-def path_gain(data, path, f_rf, f_lo, f_if, start, stop):
-    """Complex IF output over complex RF amplitude at rf_in, for one path."""
-    output = data[f"v({path}_p)"] - data[f"v({path}_n)"]
+def tone_gains(data, tones, f_lo, start, stop, emf):
+    """Complex IF output over complex RF amplitude at rf_in, {path: [gain of each (RF, IF) tone]}.
+
+    Every tone is fitted jointly with the LO's first five harmonics at rf_in, and every IF
+    with the IFs' first three harmonics at the outputs.
+    """
     time = data["time"]
-    rf = dft.tones(time, data["v(rf_in)"], [f_rf, f_lo, 2 * f_lo, 3 * f_lo], start, stop)[0]
-    baseband = dft.tones(time, output, [f_if, 2 * f_if, 3 * f_if], start, stop)[0]
-    if abs(rf) == 0:
-        raise DataError("no RF tone at rf_in")
-    return baseband / rf, baseband
+    rf_frequencies = [f_rf for f_rf, _ in tones]
+    rf = dft.tones(time, data["v(rf_in)"], rf_frequencies + [k * f_lo for k in range(1, 6)], start, stop)
+    for f_rf, amplitude in zip(rf_frequencies, rf):
+        if abs(amplitude) < RF_FLOOR * emf:
+            raise DataError(f"no {f_rf / 1e6:g} MHz tone at rf_in ({abs(amplitude):.3g} V)")
+    if_frequencies = sorted({k * f_if for _, f_if in tones for k in (1, 2, 3)})
+    gains = {}
+    for path in PATHS:
+        output = data[f"v({path}_p)"] - data[f"v({path}_n)"]
+        baseband = dict(zip(if_frequencies, dft.tones(time, output, if_frequencies, start, stop)))
+        gains[path] = [baseband[f_if] / amplitude for (_, f_if), amplitude in zip(tones, rf)]
+    return gains
 
 
-def iq_figures(gains, outputs):
+def iq_figures(gains):
     """Q against I: phase (degrees, +90 for a tone above the LO) and gain difference (dB)."""
-    return wrap_deg(phase_deg(outputs["q"]) - phase_deg(outputs["i"])), db(gains["q"]) - db(gains["i"])
+    return wrap_deg(phase_deg(gains["q"]) - phase_deg(gains["i"])), db(gains["q"]) - db(gains["i"])
 
 
 def average_power(data, start):
@@ -71,38 +81,15 @@ def conv(folder):
         data = dft.read_wrdata(folder / f"conv_{name}.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
                                                               "v(sup)", "i(vsup)", "v(suplo)", "i(vsuplo)"])
         start = CONV["settle"]
-        stop = start + 1 / f_if
-        gains, outputs = {}, {}
-        for path in PATHS:
-            gains[path], outputs[path] = path_gain(data, path, f_rf, f_lo, f_if, start, stop)
+        found = tone_gains(data, [(f_rf, f_if)], f_lo, start, start + 1 / f_if, CONV["emf"])
+        gains = {path: found[path][0] for path in PATHS}
         label = "gain_db" if name == "low" else "edge_gain_db"
         figures += [(label, db(gains[path])) for path in PATHS]
-        phase, imbalance = iq_figures(gains, outputs)
+        phase, imbalance = iq_figures(gains)
         figures += [(f"{label[:-3]}_iq_phase_deg", phase), (f"{label[:-3]}_iq_imbalance_db", imbalance)]
         if name == "high":
             figures.append(("power_mw", average_power(data, start) * 1e3))
     return figures
-
-
-def tone_gains(data, tones, f_lo, start, stop):
-    """Complex IF output over complex RF amplitude at rf_in, {path: [gain of each (RF, IF) tone]}.
-
-    Every tone is fitted jointly with the LO's first five harmonics at rf_in, and every IF
-    with the IFs' first three harmonics at the outputs.
-    """
-    time = data["time"]
-    rf_frequencies = [f_rf for f_rf, _ in tones]
-    rf = dft.tones(time, data["v(rf_in)"], rf_frequencies + [k * f_lo for k in range(1, 6)], start, stop)
-    for f_rf, amplitude in zip(rf_frequencies, rf):
-        if abs(amplitude) < RF_FLOOR * HR["emf"]:
-            raise DataError(f"no {f_rf / 1e6:g} MHz tone at rf_in ({abs(amplitude):.3g} V)")
-    if_frequencies = sorted({k * f_if for _, f_if in tones for k in (1, 2, 3)})
-    gains = {}
-    for path in PATHS:
-        output = data[f"v({path}_p)"] - data[f"v({path}_n)"]
-        baseband = dict(zip(if_frequencies, dft.tones(time, output, if_frequencies, start, stop)))
-        gains[path] = [baseband[f_if] / amplitude for (_, f_if), amplitude in zip(tones, rf)]
-    return gains
 
 
 def hr3(folder):
@@ -110,7 +97,7 @@ def hr3(folder):
     start = HR["settle"]
     for run, tones in HR["runs"].items():
         data = dft.read_wrdata(folder / f"hr3_{run}.dat", ["time", "v(rf_in)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
-        found = tone_gains(data, list(tones.values()), HR["f_lo"], start, start + HR["window"])
+        found = tone_gains(data, list(tones.values()), HR["f_lo"], start, start + HR["window"], HR["emf"])
         for path in PATHS:
             for harmonic, gain in zip(tones, found[path]):
                 gains[run, harmonic, path] = gain

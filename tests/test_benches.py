@@ -42,6 +42,7 @@ def test_conv_deck_matches_post():
     low, high = deck_params("conv.sp")
     assert number(low["f_if"]) == post.CONV["f_if"]
     assert number(low["t_settle"]) == pytest.approx(post.CONV["settle"])
+    assert number(low["a_rf"]) == pytest.approx(post.CONV["emf"])
     assert (number(low["f_rf"]), number(low["f_lo"])) == post.CONV["runs"]["low"]
     assert (number(high["f_rf"]), number(high["f_lo"])) == post.CONV["runs"]["high"]
 

@@ -59,6 +59,74 @@ def test_swapped_q_sign_shows_in_the_quadrature_phase(tmp_path):
     assert found["gain_iq_phase_deg"] == pytest.approx([-90.0], abs=0.1)
 
 
+def test_tone_gains_of_a_known_mixer(tmp_path):
+    # two tones beside the LO and its first five harmonics at rf_in, and at the outputs each
+    # IF with its third harmonic and 8 MHz with its second (4 MHz's second is the 8 MHz bin)
+    time = np.arange(0, 320e-9, 2.5e-12)
+    tones = [(804e6, 4e6, 0.002, 0.4), (792e6, 8e6, 0.001, -1.1)]
+    gains = {"i": [15 * np.exp(0.7j), 6 * np.exp(-0.2j)], "q": [12 * np.exp(2.3j), 7 * np.exp(1.4j)]}
+    rf = sum(1e-3 / k * np.cos(2 * math.pi * k * 800e6 * time + k) for k in range(1, 6))
+    outputs = {"i": np.zeros_like(time), "q": np.zeros_like(time)}
+    for index, (f_rf, f_if, amplitude, phase) in enumerate(tones):
+        rf += amplitude * np.cos(2 * math.pi * f_rf * time + phase)
+        for path in outputs:
+            gain = gains[path][index]
+            outputs[path] += amplitude * abs(gain) * np.cos(2 * math.pi * f_if * time + phase + np.angle(gain))
+            outputs[path] += 0.05 * amplitude * np.cos(2 * math.pi * 3 * f_if * time)
+    for path in outputs:
+        outputs[path] += 2e-4 * np.cos(2 * math.pi * 16e6 * time)
+    columns = {"time": time, "v(rf_in)": rf}
+    for path in outputs:
+        columns[f"v({path}_p)"] = 0.6 + outputs[path] / 2
+        columns[f"v({path}_n)"] = 0.6 - outputs[path] / 2
+    data = post.dft.read_wrdata(write_wrdata(tmp_path / "run.dat", columns))
+    found = post.tone_gains(data, [(f_rf, f_if) for f_rf, f_if, _, _ in tones], 800e6, 60e-9, 310e-9, 6.325e-3)
+    for path in post.PATHS:
+        for measured, expected in zip(found[path], gains[path]):
+            assert abs(measured / expected - 1) < 1e-3
+
+
+def test_conv_and_hr3_share_one_fit(tmp_path, monkeypatch):
+    chain_run(tmp_path / "conv_low.dat", 1e9, 0.997e9, 3e6, 20.0, 10.0)
+    chain_run(tmp_path / "conv_high.dat", 1.7e9, 1.697e9, 3e6, 10.0, 20.0)
+    hr_runs(tmp_path, 50.0, 50.0, 40.0, 40.0)
+    calls = []
+    fit = post.tone_gains
+    monkeypatch.setattr(post, "tone_gains", lambda *args: calls.append(args[1]) or fit(*args))
+    post.conv(tmp_path)
+    post.hr3(tmp_path)
+    assert calls == [[(1e9, 3e6)], [(1.7e9, 3e6)], [(804e6, 4e6), (792e6, 8e6)], [(2404e6, 4e6), (3992e6, 8e6)]]
+
+
+def test_conv_fails_without_its_rf_tone(tmp_path):
+    chain_run(tmp_path / "conv_low.dat", 1e9, 0.997e9, 3e6, 20.0, 10.0, rf_amplitude=1e-6)
+    chain_run(tmp_path / "conv_high.dat", 1.7e9, 1.697e9, 3e6, 10.0, 20.0)
+    with pytest.raises(DataError, match="no 1000 MHz tone"):
+        post.conv(tmp_path)
+
+
+def test_conv_fails_on_a_garbled_record(tmp_path):
+    chain_run(tmp_path / "conv_low.dat", 1e9, 0.997e9, 3e6, 20.0, 10.0)
+    path = chain_run(tmp_path / "conv_high.dat", 1.7e9, 1.697e9, 3e6, 10.0, 20.0)
+    lines = path.read_text().splitlines()
+    lines[7000] = lines[7000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match="line 7001 holds something that is not a number"):
+        post.conv(tmp_path)
+
+
+def test_conv_fails_without_an_output_column(tmp_path):
+    chain_run(tmp_path / "conv_low.dat", 1e9, 0.997e9, 3e6, 20.0, 10.0)
+    path = chain_run(tmp_path / "conv_high.dat", 1.7e9, 1.697e9, 3e6, 10.0, 20.0)
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("v(q_n)")
+    path.write_text("\n".join(" ".join(word for index, word in enumerate(line.split()) if index != drop)
+                               for line in lines) + "\n")
+    with pytest.raises(DataError, match="no column v\\(q_n\\)"):
+        post.conv(tmp_path)
+
+
 def harmonic_run(path, tones, stop=320e-9, rf_amplitude=3e-3, garble=None):
     """A two-tone hr3 transient from a made-up receiver.
 

@@ -10,7 +10,9 @@
 * the window is one IF cycle after 40 ns of settling, 374 ns in all
 .param f_if=3e6 t_settle=40n
 * reltol 3e-3 and a 20 ps step ceiling, against the project's 1e-4 and 5 ps, take under
-* half the steps and move the gain by under 0.02 dB (design notes, Benches)
+* half the steps and move the gain by under 0.02 dB (design notes, Benches). Halving the
+* ceiling moves either gain by 0.013 dB or less at every corner (design notes, Step
+* ceiling of hr3's transients).
 * KLU, because Sparse's pivot order can fill the matrix in (design notes, Benches)
 .options reltol=3e-3 klu
 

@@ -33,7 +33,7 @@ set wr_vecnames
 save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 
 * The fundamentals give large IFs, which reltol 3e-3 and a 20 ps ceiling hold to 0.01 dB.
-* The harmonic run keeps 1e-4 and 5 ps: 2e-4 moved HR3 by 0.3 dB at tt, and reltol 1e-3
+* The harmonic run keeps reltol 1e-4: 2e-4 moved HR3 by 0.3 dB at tt, and reltol 1e-3
 * with 20 ps moved it by 3 dB at ss_cold (design notes, HR5 in hr3's transients).
 option reltol=3e-3
 tran 5p 311n 0 20p
@@ -47,12 +47,13 @@ rusage trantime tranpoints traniter
 alterparam f_rf3=2404e6
 alterparam f_rf5=3992e6
 reset
-* trtol 28 holds the step near the 5 ps ceiling. At the default trtol the sharper gate
-* edges of the two-stage buffers took 142 292 steps at tt, against 89 569. Halving the
-* ceiling moves HR by 0.05 dB at tt but 1.4 dB at ff_cold, where the edges are fastest
-* (design notes, Cost of the two-stage LO buffers in hr3).
+* trtol 28 with a 2.5 ps ceiling leaves the step cut only at the LO's breakpoints, the
+* same 135 355 steps at every corner. With 5 ps the error estimate still cut it at the
+* two-stage buffers' gate edges, and halving that ceiling moved HR3 by 1.41 dB at
+* ff_cold. From 2.5 ps, halving moves HR3 and HR5 by 0.033 dB or less at all four
+* corners (design notes, Step ceiling of hr3's transients).
 option reltol=1e-4 trtol=28
-tran 5p 311n 0 5p
+tran 5p 311n 0 2.5p
 wrdata hr3_harmonic.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 rusage trantime tranpoints traniter
 .endc

@@ -325,8 +325,9 @@ Cost of the two-stage LO buffers in hr3
   1.2 dB, and the same deck at the default trtol read 0.6 dB from the 2.5 ps
   run there. ss_cold and ss_hot were not checked. Every figure at ff_cold
   stays 20 dB clear of the 34 dB rows, and the 2.5 ps ceiling everywhere
-  would cost about half as many steps again, so the deck keeps 5 ps and the
-  miss stands in ``hr5_half_ceiling``.
+  would cost about half as many steps again, so the deck kept 5 ps and the
+  miss stood in ``hr5_half_ceiling``. It has since moved to 2.5 ps (Step
+  ceiling of hr3's transients).
 
 Operating point of hr3's harmonic run
   In the CI run at be9cbb6, signoff noted that one hr3 operating point was
@@ -372,6 +373,110 @@ Cost of conv, second pass
   37 721 and 51 011 at ss_cold against 46 332 and 80 214. The gains moved by
   0.016 dB or less and the power by 0.015 mW. The shorter settling, read from
   the 60 ns runs, moved no gain by more than 0.007 dB at tt, ss_cold or ss_hot.
+
+Step ceiling of hr3's transients
+  The half-ceiling check halves a transient's step ceiling with everything
+  else the same, and HR3 and HR5 of I and Q must move by 0.3 dB or less. Two
+  records disagreed on hr3's harmonic run at trtol 28 and a 5 ps ceiling. The
+  design review (Review of the HR5 landing, finding 26) found it within
+  0.18 dB of a 2.5 ps run at tt and ff_cold, but on commit 0a72cc9, with the
+  three-stage LO buffers, where trtol 28 left every step at the ceiling
+  (73 654 steps at tt). The runs behind ``hr5_half_ceiling`` (commit 9d989a3,
+  Cost of the two-stage LO buffers in hr3) had the two-stage buffers, whose
+  sharper gate edges still make the error estimate cut the step, and found
+  1.41 dB at ff_cold. Both were right for their own deck. The current deck
+  gives the second result again: at ff_cold it reads the HR figures of
+  9d989a3 to the last digit printed there, with 106 701 steps against
+  106 654, so the bench LO's new start (Operating point of hr3's harmonic
+  run) changed nothing here.
+
+  The harmonic run now has a 2.5 ps ceiling, still at trtol 28. It takes
+  135 355 steps at every corner, so the step is cut only at the LO sources'
+  breakpoints, and halving the ceiling moves HR3 and HR5 by 0.033 dB or less
+  at all four corners. Each row below is ``signoff sim build/half/half.toml
+  BENCH --corner C --samples 0 -j 1``, run while the tree went from commit
+  07e87d5 to 19a2f6d, which change only the Makefile, post-processing,
+  plots and tests, so the circuits and decks are those of 07e87d5. BENCH is
+  a scratch copy of benches/hr3.sp under build/ with only the harmonic run's
+  ``tran`` ceiling changed, listed in a scratch configuration that includes
+  signoff/felhr.toml. Up to three of these ran at once beside up to four
+  other simulations on the eight cores, so CPU times vary by 10 to 15 %.
+  HR figures are I / Q in dB, and the move is the largest of the four
+  against the row above.
+
+  =======  =======  ============  ============  =============  =============  ========
+  Corner   Ceiling  Steps, 2.4 G  CPU, 2.4 G s  HR3            HR5            Move, dB
+  =======  =======  ============  ============  =============  =============  ========
+  tt       5 ps     89 579        354.0         58.20 / 57.55  61.59 / 61.44
+  tt       2.5 ps   135 355       513.9         58.22 / 57.58  61.55 / 61.39  0.051
+  tt       1.25 ps  260 749       1 017.2       58.22 / 57.59  61.54 / 61.38  0.015
+  ss_cold  5 ps     81 616        357.4         54.88 / 53.85  65.25 / 62.17
+  ss_cold  2.5 ps   135 355       521.4         54.86 / 53.85  65.20 / 62.13  0.048
+  ss_cold  1.25 ps  260 749       1 049.3       54.85 / 53.84  65.18 / 62.12  0.023
+  ss_hot   5 ps     81 616        335.9         59.49 / 57.92  63.28 / 62.34
+  ss_hot   2.5 ps   135 355       529.9         59.48 / 57.92  63.25 / 62.30  0.035
+  ss_hot   1.25 ps  260 749       1 041.2       59.47 / 57.92  63.24 / 62.29  0.012
+  ff_cold  5 ps     106 701       445.6         57.39 / 57.33  59.41 / 59.48
+  ff_cold  2.5 ps   135 355       570.8         56.10 / 55.92  60.64 / 60.68  1.410
+  ff_cold  1.25 ps  260 749       996.6         56.11 / 55.93  60.61 / 60.65  0.033
+  =======  =======  ============  ============  =============  =============  ========
+
+  The 5 ps deck met the check at tt, ss_cold and ss_hot and missed it only at
+  ff_cold, where the buffers' edges are fastest. There the 2.5 ps run reads
+  HR3 1.3 to 1.4 dB lower and HR5 1.2 dB higher, and those are now the
+  figures of record. The worst nominal HR3 stays 53.85 dB (ss_cold, Q), and
+  the worst nominal HR5 is now 60.64 dB (ff_cold, I). The mismatch seeds at
+  ss_cold, ss_hot and ff_cold (Mismatch at three corners) were run at 5 ps
+  and not again, so the ff_cold seeds may read about as far off as the
+  nominal did. A ceiling between 2.5 and 5 ps was not tried.
+
+  hr3's whole deck before (5 ps) and after (2.5 ps), from the same runs. The
+  804 MHz run is the same in both, and its CPU shows the spread:
+
+  =======  ==============  ============  ============  ==========  ==========  =====
+  Corner   Steps, 804 M    Steps, 2.4 G  Steps, 2.4 G  CPU before  CPU after   Ratio
+                           before        after         s           s
+  =======  ==============  ============  ============  ==========  ==========  =====
+  tt       39 819          89 579        135 355       143 + 354   166 + 514   1.37
+  ss_cold  35 574          81 616        135 355       149 + 357   140 + 521   1.31
+  ss_hot   33 848          81 616        135 355       125 + 336   127 + 530   1.43
+  ff_cold  47 705          106 701       135 355       196 + 446   196 + 571   1.20
+  =======  ==============  ============  ============  ==========  ==========  =====
+
+  CI's run time with the new ceiling was not measured. Eleven of its fourteen
+  hr3 runs are at tt, where the harmonic transient now takes 1.5 times the
+  steps.
+
+  hr3's fundamental run and conv's two runs (reltol 3e-3, 20 ps) were checked
+  the same way, on the same tree, with scratch copies whose ``tran``
+  ceilings were 10 ps. The fundamental run's 10 ps record was read with the
+  2.5 ps harmonic record of the same corner, and compared with the 20 ps
+  record read with that same harmonic record. Moves are 10 ps minus 20 ps,
+  I / Q:
+
+  =======  ==============  ===========  ===============  ===============  ===============  ===============  =========
+  Corner   hr3 804 M       HR largest   conv 1 GHz       conv 1.7 GHz     Gain move        Edge gain move   Power
+           steps, 20/10    move, dB     steps, 20/10     steps, 20/10     dB               dB               move, mW
+  =======  ==============  ===========  ===============  ===============  ===============  ===============  =========
+  tt       39 819/43 798   0.003        50 723/56 687    60 941/71 094    +0.003/+0.003    +0.006/+0.006    +0.003
+  ss_cold  35 574/43 798   0.007        47 739/56 687    66 018/66 017    -0.012/-0.012    +0.003/+0.003    -0.006
+  ss_hot   33 848/43 798   0.009        47 739/56 687    66 017/76 171    -0.012/-0.011    +0.004/+0.005    -0.002
+  ff_cold  47 705/49 770   0.004        61 537/67 956    90 768/88 865    +0.003/+0.002    -0.000/-0.002    +0.011
+  =======  ==============  ===========  ===============  ===============  ===============  ===============  =========
+
+  Both meet the check with room to spare, so they keep their 20 ps. The
+  conv records are ``signoff sim`` of scratch copies of benches/conv.sp
+  (``conv_base`` unchanged, ``conv_c10`` at 10 ps), since the deck was not
+  to change while these ran.
+
+One tone fit for conv and hr3
+  conv, hr3 and the model bench's chain gain read their gains through one
+  function, ``tone_gains`` in felhr/post.py, which fits each tone at rf_in
+  jointly with the LO's first five harmonics and each IF with its first three.
+  conv's own fit had taken only three LO harmonics. Read by both, the eight
+  conv records above (both ceilings, four corners) give the same figures to
+  the six digits printed, and the model bench's chain record at tt gives the
+  same gains to 1e-6 dB.
 
 Corners
 -------

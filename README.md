@@ -44,9 +44,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 8fff7f4 wit
 | HR5 over mismatch, stretch row | at least 45 dB, not binding | | 48.76 dB, seed 7, met | hr3, extracted core |
 | IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.49 dBm, ss_cold, missed (also at ss_hot, -11.56 dBm) | model, fitted on the extracted core |
 
-HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The harmonic run steps at its 5 ps ceiling throughout (trtol 28). Halving that ceiling moves HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows, and that miss stands in signoff/pending (design notes, Cost of the two-stage LO buffers in hr3). The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
+HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). In that run the harmonic run had a 5 ps ceiling (trtol 28), and halving it moved HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows. The deck now has a 2.5 ps ceiling, from which halving moves them by 0.033 dB or less at all four corners; at ff_cold it reads HR3 1.3 to 1.4 dB lower and HR5 1.2 dB higher than that run, and at the other corners within 0.05 dB (design notes, Step ceiling of hr3's transients). The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 
-The two planted faults of felhr.toml are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.24 us at tt, and the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.87 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection), and the half-ceiling check of HR5.
+The two planted faults of felhr.toml are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.24 us at tt, and the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.87 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). At that run it also listed the half-ceiling check of HR5, which the 2.5 ps ceiling now meets.
 
 Outside CI, on the two-stage LO buffers and before the bench LO's start changed (which moved the nominal figures at tt and ss_cold by 0.01 dB or less), `make mismatch` gave a worst HR3 of 49.01 dB over the ten seeds at ss_cold, 48.29 dB at ss_hot and 50.09 dB at ff_cold, and a worst HR5 of 52.36, 49.33 and 48.57 dB, so the 45 dB stretch rows hold over the seeds at every corner; `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending). Two runs outside CI date from earlier circuits, before the LO buffers changed: the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 

@@ -47,13 +47,13 @@ rusage trantime tranpoints traniter
 alterparam f_rf3=2404e6
 alterparam f_rf5=3992e6
 reset
-* trtol 28 with a 2.5 ps ceiling leaves the step cut only at the LO's breakpoints, the
-* same 135 355 steps at every corner. With 5 ps the error estimate still cut it at the
-* two-stage buffers' gate edges, and halving that ceiling moved HR3 by 1.41 dB at
-* ff_cold. From 2.5 ps, halving moves HR3 and HR5 by 0.033 dB or less at all four
-* corners (design notes, Step ceiling of hr3's transients).
+* trtol 28 with a 3.5 ps ceiling: 101 518 steps at tt and ff_cold. With 5 ps the error
+* estimate still cut the step at the two-stage buffers' gate edges, and halving that
+* ceiling moved HR3 by 1.41 dB at ff_cold. From 3.5 ps halving moved HR3 and HR5 by
+* 0.035 dB or less at tt and ff_cold, for three quarters of the 2.5 ps run's steps
+* (design notes, Step ceiling of hr3's transients).
 option reltol=1e-4 trtol=28
-tran 5p 311n 0 2.5p
+tran 5p 311n 0 3.5p
 wrdata hr3_harmonic.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 rusage trantime tranpoints traniter
 .endc

@@ -34,6 +34,7 @@ save vdd vddlo clk ready i(vsup) i(vsuplo)
 * LO held, clk stopped
 option method=trap
 tran 0.5n 40n
+rusage trantime tranpoints
 meas tran ivdd avg i(vsup) from=20n to=40n
 meas tran ivddlo avg i(vsuplo) from=20n to=40n
 let pd = -1e6 * (ivdd + ivddlo)
@@ -46,6 +47,7 @@ alterparam f_clk=16e6
 reset
 option method=trap
 tran 0.5n 187.5n
+rusage trantime tranpoints
 meas tran ivdd avg i(vsup) from=62.5n to=187.5n
 meas tran ivddlo avg i(vsuplo) from=62.5n to=187.5n
 let pd = -1e6 * (ivdd + ivddlo)
@@ -57,6 +59,7 @@ alterparam f_clk=40e6
 reset
 option method=trap
 tran 0.5n 75n
+rusage trantime tranpoints
 meas tran ivdd avg i(vsup) from=25n to=75n
 meas tran ivddlo avg i(vsuplo) from=25n to=75n
 let pd = -1e6 * (ivdd + ivddlo)

@@ -34,6 +34,7 @@ save vdd vddlo clk ready i(vsup) i(vsuplo)
 * notes, Power-down current)
 option method=trap
 tran 1p 60n 0 20p
+rusage trantime tranpoints
 meas tran ivdd avg i(vsup) from=10n to=60n
 meas tran ivddlo avg i(vsuplo) from=10n to=60n
 let pd = -1e6 * (ivdd + ivddlo)

@@ -72,6 +72,7 @@ foreach clock 40 16
   * t_en, 107 clock cycles to ready and 2 us
   let stop = 0.5e-6 + 107 / {$clock}e6 + 2e-6
   tran 10n $&stop
+  rusage trantime tranpoints
   let ivdd = -i(vsup)
   let iref = v(xdut.xcore.xbias.ns)
   let ib_lna = v(xdut.xcore.ib_lna)

@@ -481,3 +481,148 @@ from DC weights and gate edges at vddlo/2, a memoryless front end with one pole
 fitted over 0.8 to 1.7 GHz, and TIA fits at 0.3 V (I) and 0.7 V (Q) of swing.
 Not checked: the transistors' own IIP3 (``make twotone``) and the planted model
 fault.
+
+Review of the power-down plan
+-----------------------------
+
+The power-down mode was reviewed before design by a reviewer who had no part in
+it, reading the specification, the plan, the kit notes and the netlists of the
+time, with hand estimates and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 30
+     - vdd ramps with en and rst_n already high, so the reset is never
+       asserted and the flops wake at random: READY with an enable low gates
+       the clock and reports a dead receiver as ready, and a random count skips
+       steps.
+     - blocking
+     - rst_n low while vdd ramps, as a port rule (README, Ports). Every
+       unused step code, and every step whose output flops or count disagree
+       with it, goes to OFF; ready and the clock gate need all three enables.
+     - ``logic``: 16 fixed seeds of random flops with en and rst_n high,
+       outputs known and ready only after a whole sequence. Outside CI,
+       ``top_ramp`` in ``make crossings`` ramps the whole top with rst_n low
+       until vdd is up.
+     - yes
+   * - 31
+     - A count sized for the worst corner at 40 MHz lasts 2.5 times as long at
+       16 MHz, and the LNA's gate network alone takes 3 to 4 us to settle, so
+       the steps would take 10 to 13 us at 16 MHz.
+     - major
+     - The LNA's gate is pre-charged through a transmission gate until
+       path_en rises, and the counts (64, 32 and 8 cycles) come from the
+       settling measured at four corners: 2.7 us at 40 MHz and 6.7 us at
+       16 MHz.
+     - ``wakeup`` at every corner at 16 and 40 MHz, with ``ready_margin_us``
+       (ready after the last node within 2 %) held at zero or more.
+     - yes
+   * - 32
+     - With en low and clk running at 40 MHz, 15 to 20 flops and the clock
+       tree toggle in reset, 3 to 6 uA, and a pd bench with clk held passes
+       wrongly.
+     - major
+     - The clock gate is closed while en or rst_n is low and in READY.
+     - ``pd`` at every corner with clk stopped and at 16 and 40 MHz, and
+       ``pd_lo`` at tt, averaged over whole clock cycles.
+     - yes
+   * - 33
+     - A disable from the vdd domain reads 0 when vdd is absent, so with
+       vddlo up the eight buffers run, and at vdd 1.08 V with vddlo 1.32 V a
+       vdd-level high leaves 0.24 V of VSG on a vddlo pmos.
+     - major
+     - The gating sits in every buffer's input stage, made inside vddlo from
+       lo_en by two inverters, the first with a weak pmos.
+     - Outside CI, ``pd_split`` in ``make crossings`` at tt and at ff 1.32 V
+       105 C with (vdd, vddlo) at (0, 1.32), (1.08, 1.32) and (1.32, 1.08) V,
+       LO held and running, ``top_ramp`` with vddlo ahead of vdd, and hr3 and
+       conv at ss_cold with vdd 1.32 V and vddlo 1.08 V.
+     - yes
+   * - 34
+     - In READY with clk stopped, an rst_n pulse or an en glitch turns
+       everything off, and a driver that runs clk only from en rising leaves
+       the receiver off with en high.
+     - minor
+     - The port table asks for clk whenever en and rst_n are high and ready
+       is low.
+     - ``logic``: an rst_n pulse and an en glitch in READY with clk stopped,
+       then resumed, and ready only after a whole sequence.
+     - yes
+
+Review of the power-down design
+-------------------------------
+
+The power-down devices, felhr_top, the sequencer and the pd and wakeup benches
+at commit 52c3aa5 were read against the specification and the plan by a
+reviewer who had no part in them, with pd, wakeup and scratch decks at tt and
+ss_cold and the sequencer in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 35
+     - wakeup on the whole top, sequencer at transistor level, stopped with
+       'timestep too small' at node vdd at tt and ss_cold, at both clocks, so
+       its rows had no value.
+     - blocking
+     - No setting short of a 0.1 ns ceiling ran through (design notes, The
+       sequencer at transistor level in ngspice). wakeup now raises the
+       enables on the sequencer's counts into the analog part; the whole top
+       wakes from a supply ramp in ``top_ramp`` outside CI.
+     - ``wakeup`` at every corner in CI; ``top_ramp`` in ``make crossings``.
+       The wake-up of the whole top from en at every corner is not run and
+       stands in ``signoff/pending`` as ``wakeup_top``.
+     - partly
+   * - 36
+     - pd's run with the LO at 1.7 GHz averaged five LO cycles right after
+       the LO started, under gear, and printed -4.03 uA at tt.
+     - blocking
+     - ``pd_lo``: 60 ns under trapezoidal integration, averaged over the last
+       two clock cycles, agreeing within 1 nA with the ceiling halved.
+     - ``pd_lo`` at tt, ``make pd_corners`` at the other corners.
+     - yes
+   * - 37
+     - No pd run had the LO at 1.7 GHz and clk at 40 MHz together, and a hand
+       sum put that case at about 1.33 uA at tt.
+     - major
+     - ``pd_lo`` runs the two together.
+     - ``pd_lo`` at tt.
+     - yes
+   * - 38
+     - Flops forced into the one consistent READY state (synchroniser 11,
+       step READY, enables and ready flop high, count 0) with en and rst_n
+       high give ready at 3 ns and keep it, with nothing settled.
+     - minor
+     - None in the logic. rst_n low while vdd ramps is a port rule, stated in
+       the README, which excludes the case; a power-on reset would remove it.
+     - Not in the logic bench; the random starts of ``logic`` do not reach
+       it.
+     - no
+
+Found sound by the same review: pd with the LO held (0.249, 0.471 and
+0.816 uA at tt with clk stopped, at 16 and at 40 MHz under gear), the supplies
+apart at tt with the LO held, where with vdd at 0 the switch gates sit near 0
+and the buffers' disable node at vddlo, the transistor netlist against the RTL,
+the clamps that hold the start-up branch off, the bias-line power-down of the
+LNA, balun and TIA with no current path left on, and the reset's assertion
+without a clock. Observed without a failure: the mixer strings, rf_p, rf_n and
+the balun's common-gate source hang on off switches and capacitors in
+power-down, held near vss by junctions alone, and the pre-charge gate sits on
+the LNA's input gate, an RF node, though it carries no RF when off. Not checked
+by that review: HR3, HR5, conv, S11, NF and bw with the new devices, the supply
+ramps, pd at ff 1.32 V 105 C, the logic and flow benches, and mismatch.

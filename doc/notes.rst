@@ -390,7 +390,7 @@ Step ceiling of hr3's transients
   106 654, so the bench LO's new start (Operating point of hr3's harmonic
   run) changed nothing here.
 
-  The harmonic run now has a 2.5 ps ceiling, still at trtol 28. It takes
+  The harmonic run had a 2.5 ps ceiling for a while, still at trtol 28. It takes
   135 355 steps at every corner, so the step is cut only at the LO sources'
   breakpoints, and halving the ceiling moves HR3 and HR5 by 0.033 dB or less
   at all four corners. Each row below is ``signoff sim build/half/half.toml
@@ -446,6 +446,27 @@ Step ceiling of hr3's transients
   CI's run time with the new ceiling was not measured. Eleven of its fourteen
   hr3 runs are at tt, where the harmonic transient now takes 1.5 times the
   steps.
+
+  The 2.5 ps ceiling cost too much for the power-down mode's budget, so a
+  3.5 ps ceiling was tried on the design with its power-down devices (commit
+  after 07e87d5 with felhr_top, at the same trtol 28), with scratch copies at
+  3.5 and 1.75 ps run four at once on eight cores:
+
+  =======  =======  ============  ============  =============  =============  ========
+  Corner   Ceiling  Steps, 2.4 G  CPU, 2.4 G s  HR3            HR5            Move, dB
+  =======  =======  ============  ============  =============  =============  ========
+  tt       3.5 ps   101 518       689.1         58.02 / 57.17  63.19 / 62.40
+  tt       1.75 ps  189 096       1 176.4       58.01 / 57.18  63.16 / 62.37  0.035
+  ff_cold  3.5 ps   101 519       683.7         56.18 / 56.51  62.12 / 62.46
+  ff_cold  1.75 ps  189 096       1 169.4       56.20 / 56.50  62.11 / 62.48  0.017
+  =======  =======  ============  ============  =============  =============  ========
+
+  The deck now has the 3.5 ps ceiling, which takes three quarters of the
+  2.5 ps steps and 1.13 times the 5 ps steps at tt. ss_cold and ss_hot were not
+  run at 3.5 and 1.75 ps. There the 5 ps runs already sat within 0.048 dB of
+  the 2.5 ps ones and those within 0.023 dB of 1.25 ps, so the check is
+  expected to pass there, but that is an inference from the table above, not
+  a run.
 
   hr3's fundamental run and conv's two runs (reltol 3e-3, 20 ps) were checked
   the same way, on the same tree, with scratch copies whose ``tran``
@@ -866,6 +887,68 @@ Inside the LO buffers
   the buffer with its 177 fF load), against 10 fF before, which the bench's
   100 ohm source turns into 7 ps of extra edge, the same on every phase. The
   LO generator outside felhr must drive it, about 0.17 mW a phase at 1.7 GHz.
+
+Power-down mode
+---------------
+
+Settling after each enable
+  Before the sequencer's counts were chosen, the receiver was woken with ideal
+  enables (bias_en at 0.5 us, path_en at 2.1 us, lo_en at 3.7 us) at the four
+  corners, in a scratch deck beside the wakeup bench. With the LNA's gate
+  pre-charged by an nmos alone, the gate at ss_cold was still 22 mV short of its
+  0.601 V at the end of 1.6 us of BIAS, and drifted on with a time constant near
+  1 us through the 19 kohm gate resistor, so od and the supply current settled
+  only about 0.85 us into PATH. The nmos had 0.48 V of VGS there, hardly above
+  its threshold at -40 C. A pmos beside it made the pre-charge a transmission
+  gate, after which the gate reached its 2 % band about 0.9 us after bias_en at
+  ss_cold, the balun and TIAs settled within about 0.5 us of path_en, and the
+  switch gates' kick on the balun outputs at lo_en died in about 30 ns. The
+  counts of 64, 32 and 8 cycles cover these at 40 MHz with the last step's
+  margin smallest (ready_margin_us 0.16 us at ss_hot in the wakeup bench).
+
+Operating point of s11 at ss_cold
+  With the power-down devices in, s11's operating point at ss_cold stalled in
+  gmin stepping under the default solver, then in source stepping, and ran for
+  over 14 minutes before it was stopped. Taking out any one block's new devices
+  let it converge, so no one device was at fault; nf, loops, bw and startup
+  converged at ss_cold unchanged. s11 now runs on KLU, which found the point at
+  once, and read S11 -10.77 dB at ss_cold against -10.82 dB before the change
+  (the pre-charge gate adds about 25 fF at the LNA's gate).
+
+The sequencer at transistor level in ngspice
+  felhr_ctrl as the kit's cells is 85 cells and about 1 700 PSP transistors. A
+  deck of the sequencer alone at 16 MHz took 10 to 45 ms a step, against about
+  3 ms for the whole analog chain, and stopped with 'timestep too small' at
+  node vdd in most settings tried: tran steps of 2 and 10 ns, KLU and the
+  default solver, gear and trapezoidal integration, gear of order 1, reltol
+  1e-3, trtol 28 and 100, gmin 1e-10, rshunt 1e9 to 1e12, cshunt 1 and 10 fF,
+  chgtol 1e-16, a 2 pF to 100 nF decoupling capacitor on vdd, 250 fF on each
+  input pin and a start from a supply ramp rather than an operating point. It
+  ran through with a 0.1 ns ceiling (0.6 us tried), with a 50 ps ceiling and
+  100 ps clock edges (4.6 us), with trapezoidal integration and a 2 ns ceiling
+  on the sequencer alone (6 us, 236 CPU s), and with the supply's 1 ohm replaced
+  by 1 mohm (6 us at a 2 ns ceiling, 321 s, but not at 10 ns). Single cells
+  (three inverters, one flip-flop, the clock gate) ran cleanly at 10 ns, at
+  about 0.15 to 0.6 ms a step. The stops came at clock edges, after a step of
+  several ns, with a floating stack node of the clock gate near -0.12 V. So the
+  wakeup bench raises the enables on the sequencer's counts into the analog
+  part, and the sequencer runs at transistor level only in pd and pd_lo, whose
+  runs are a few clock cycles at a 0.5 ns or 20 ps ceiling, and in make
+  crossings' top_ramp at a 0.1 ns ceiling.
+
+Power-down current with the LO running
+  The first pd deck averaged the vddlo current over five LO cycles at 1.7 GHz
+  right after the LO started, under gear, and printed -4.03 uA at tt (review of
+  the power-down design). Gear's integration of these capacitive currents was
+  off by several uA either way, and the LO's coupling into the disabled buffers
+  took about ten cycles to settle. pd_lo now runs the LO at 1.7 GHz with clk at
+  40 MHz for 60 ns under trapezoidal integration and averages over the last
+  50 ns, two clock cycles and 85 LO cycles: 0.874 uA at tt with a 20 ps ceiling
+  and 0.874 uA with 10 ps, of which 0.12 uA from vddlo (0.06 uA over the last
+  25 ns). The held-LO runs of pd read 0.270, 0.489 and 0.865 uA at tt with clk
+  stopped, at 16 MHz and at 40 MHz under trapezoidal integration, against
+  0.249, 0.471 and 0.816 uA under gear. Nearly all of the clock's share is the
+  clock gate's own clock inverters, which toggle with en low.
 
 Runs outside CI
 ---------------

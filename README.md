@@ -12,6 +12,8 @@ The architecture follows the broadband inductorless multi-standard receiver fron
   250 fF pad)  [bias_gen] -> currents to lna, balun, tia
  lo_000 ... lo_315 --> 8 x [lo_buffer] --> switch gates, equal load on every phase
                       (two inverters, each drives its own phase's gates)
+ en, rst_n, clk --> [felhr_ctrl] --> bias_en (bias_gen), path_en (lna, balun, tia),
+                     (kit cells)     lo_en (lo_buffer), ready
 ```
 
 ## Results
@@ -44,9 +46,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 8fff7f4 wit
 | HR5 over mismatch, stretch row | at least 45 dB, not binding | | 48.76 dB, seed 7, met | hr3, extracted core |
 | IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.49 dBm, ss_cold, missed (also at ss_hot, -11.56 dBm) | model, fitted on the extracted core |
 
-HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). In that run the harmonic run had a 5 ps ceiling (trtol 28), and halving it moved HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows. The deck now has a 2.5 ps ceiling, from which halving moves them by 0.033 dB or less at all four corners; at ff_cold it reads HR3 1.3 to 1.4 dB lower and HR5 1.2 dB higher than that run, and at the other corners within 0.05 dB (design notes, Step ceiling of hr3's transients). The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
+HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in this one); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). In that run the harmonic run had a 5 ps ceiling (trtol 28), and halving it moved HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows. The deck now has a 3.5 ps ceiling, from which halving moves them by 0.035 dB or less at tt and ff_cold (ss_cold and ss_hot were not run at it); at ff_cold it reads HR3 about 1 dB lower and HR5 about 0.8 dB higher than the 5 ps deck (design notes, Step ceiling of hr3's transients). The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 
-The two planted faults of felhr.toml are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.24 us at tt, and the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.87 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). At that run it also listed the half-ceiling check of HR5, which the 2.5 ps ceiling now meets.
+The two planted faults of felhr.toml are caught in that run: the open start-up branch leaves the startup row without a figure at ss_cold and ff_cold and at 11.24 us at tt, and the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.87 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). At that run it also listed the half-ceiling check of HR5, which the 3.5 ps ceiling now meets at tt and ff_cold.
 
 Outside CI, on the two-stage LO buffers and before the bench LO's start changed (which moved the nominal figures at tt and ss_cold by 0.01 dB or less), `make mismatch` gave a worst HR3 of 49.01 dB over the ten seeds at ss_cold, 48.29 dB at ss_hot and 50.09 dB at ff_cold, and a worst HR5 of 52.36, 49.33 and 48.57 dB, so the 45 dB stretch rows hold over the seeds at every corner; `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending). Two runs outside CI date from earlier circuits, before the LO buffers changed: the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
@@ -59,8 +61,12 @@ In that CI run `make test` took 2 344 s of wall time on 8 cores with nothing els
 | rf_in | input | Single-ended RF, 50 ohm, AC-coupled inside the LNA |
 | lo_000 ... lo_315 | input | Eight LO phases 45 degrees apart, 50 % duty, 0 to vddlo, each loading its source with about 70 fF |
 | i_p, i_n, q_p, q_n | output | Differential I and Q baseband, common mode vdd/2 |
-| vdd | supply | 1.08 to 1.32 V for bias, LNA, balun and TIA |
-| vddlo | supply | 1.08 to 1.32 V for the LO buffers |
+| en | input | Receive enable, 0 to vdd CMOS, asynchronous. Low turns every block off at once and needs no clock |
+| clk | input | Reference clock of 16 to 40 MHz, 0 to vdd CMOS. It must run whenever en and rst_n are high and ready is low, and may stop otherwise |
+| rst_n | input | Asynchronous reset, active low. It must be low while vdd ramps |
+| ready | output | High once every bias and common mode has settled, 0 to vdd CMOS |
+| vdd | supply | 1.08 to 1.32 V for bias, LNA, balun, TIA and felhr_ctrl |
+| vddlo | supply | 1.08 to 1.32 V for the LO buffers, in any order against vdd |
 | vss | ground | Ground and substrate |
 
 Each baseband output may be loaded with at most 5 pF to vss, and each pair with no less than 10 kohm between its two outputs. Every bench places this load, and the TIA's loop margins are taken with it and again without its capacitance.
@@ -71,28 +77,42 @@ The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into bu
 
 ![Mixer core layout](doc/mixer_core_layout.png)
 
-## Power-down sequencer
+## Power-down mode
+
+With en or rst_n low every block is off and felhr draws leakage alone. Each block is turned off through its bias line, so no switch sits in the RF or baseband signal path:
+
+| Block | In power-down | Enable |
+|---|---|---|
+| bias_gen | vbp clamped to vdd and vbn to vss; the start-up branch's sense node held low with its pull-up off, so it can't restart the core | bias_en |
+| lna | No reference current, so every branch is off. Until path_en rises a transmission gate ties the input gate to its bias line, so the 15 pF input capacitor charges as fast as the line does | bias_en (its current), path_en (the pre-charge) |
+| balun | Mirror gate clamped to vss | path_en |
+| tia | Mirror gate clamped to vdd, vdd/4 divider opened at its foot; outputs rest at vss through the sense divider | path_en |
+| lo_buffer | Input stage is a NAND, so every switch gate is held low whatever the LO does. The enable is made inside vddlo by two inverters from lo_en, so that vdd absent reads as disabled | lo_en |
+| mixer_core | Unchanged, it draws no current | |
 
 felhr_ctrl (rtl/felhr_ctrl.sv) turns the receiver on in steps after en rises. Its reset is en and rst_n together: either one low clears every flop at once with no clock, and the release passes through a two-flop synchroniser on the gated clock, so power-up starts on clean edges. After release it raises bias_en, then path_en, then lo_en, each after its own count of clk cycles, and then ready. In READY the kit's clock gate (sg13g2_lgcp_1) stops the clock, as it does whenever en or rst_n is low, so no flop toggles while the receiver runs or sleeps.
-
-| Port | Direction | Description |
-|---|---|---|
-| en | input | Receive enable, asynchronous. Low turns every block off at once and needs no clock |
-| clk | input | Reference clock of 16 to 40 MHz. It must run whenever en and rst_n are high and ready is low, and may stop otherwise |
-| rst_n | input | Asynchronous reset, active low. It must be low while vdd ramps |
-| ready | output | High once the three steps have run their counts |
 
 | Parameter | Default | Step that it ends |
 |---|---|---|
 | BIAS_CYCLES | 64 | BIAS (bias_en alone) |
-| PATH_CYCLES | 64 | PATH (bias_en and path_en) |
-| LO_CYCLES | 16 | LO (all three enables), after which ready rises |
+| PATH_CYCLES | 32 | PATH (bias_en and path_en) |
+| LO_CYCLES | 8 | LO (all three enables), after which ready rises |
 
-The enables come straight from flip-flops. The step is kept one-hot beside the output flops, and a step whose code is unused, whose output flops disagree with it or whose count is out of range goes to OFF on the next edge. ready needs the READY code and all three enables, so a flop that wakes high alone never reports ready. Flops that wake at random in a step the sequence can reach would still finish that step, and no synchronous design can rule that out, so rst_n must be low while vdd ramps.
+The counts come from the settling after each enable, measured with ideal enables at the four corners: the reference and the LNA's gate take up to about 1 us after bias_en at ss_cold, the balun and TIAs up to about 0.5 us after path_en, and the switch gates' kick on the balun outputs about 30 ns after lo_en. At 40 MHz the sequence takes 107 cycles, 2.7 us, and at 16 MHz 6.7 us.
 
-The logic bench (`make logic`, or `signoff sim signoff/felhr.toml logic`) runs two self-checking testbenches in Icarus. rtl/felhr_ctrl_tb.sv drives the RTL with the kit's Verilog model of the clock gate, read from `$PDK_ROOT`, at 40 and 16 MHz: reset from unknown flops by en and by rst_n, en and rst_n low in each step, glitches of 4 ns on both, clk stopped high and low in READY, en falling and rst_n pulsed with clk stopped and clk resumed later, and 16 fixed seeds of flops started at random with en and rst_n high. It fails on any unknown output, on ready with an enable low, on an output that stays high in power-down, on a clock edge that reaches the flops in power-down or in READY, and on ready without a whole sequence. model/felhr_rx_ready_tb.sv puts felhr_ctrl in front of the real-number model, whose parameters here are made up, and checks that the baseband is zero until ready and live after it. The bench prints the sum of both testbenches' failures, and signoff/felhr.toml holds it at zero in a row of the project's own.
+The enables come straight from flip-flops. The step is kept one-hot beside the output flops, and a step whose code is unused, whose output flops disagree with it or whose count is out of range goes to OFF on the next edge. ready needs the READY code and all three enables, so a flop that wakes high alone never reports ready. Flops that wake at random in a step the sequence can reach would still finish that step, and one state (READY with every flop consistent) would report ready at once with nothing settled; no synchronous design can rule that out, so rst_n must be low while vdd ramps.
 
-At commit 6f11c98 the bench gave failures = 0 over 61 cases, with ready 3.66 us after en at 40 MHz and 9.15 us at 16 MHz. Of the 16 random starts, 8 were cleared by the synchroniser at once, 8 went to OFF on the first edge, and none started in a reachable step. The planted fault tests/faults/ctrl_sync_clear.patch, which clears the sequence flops on a clock edge, gave failures = 724 under `signoff sim` on a patched copy, with the enables left high in power-down. CI has not run the logic row or its fault yet. felhr_ctrl is not yet wired to the analog blocks, and the pd and wakeup benches do not exist yet.
+The logic bench (`make logic`, or `signoff sim signoff/felhr.toml logic`) runs two self-checking testbenches in Icarus. rtl/felhr_ctrl_tb.sv drives the RTL with the kit's Verilog model of the clock gate, read from `$PDK_ROOT`, at 40 and 16 MHz: reset from unknown flops by en and by rst_n, en and rst_n low in each step, glitches of 4 ns on both, clk stopped high and low in READY, en falling and rst_n pulsed with clk stopped and clk resumed later, and 16 fixed seeds of flops started at random with en and rst_n high. It fails on any unknown output, on ready with an enable low, on an output that stays high in power-down, on a clock edge that reaches the flops in power-down or in READY, and on ready without a whole sequence. model/felhr_rx_ready_tb.sv puts felhr_ctrl in front of the real-number model, whose parameters here are made up, and checks that the baseband is zero until ready and live after it. The bench prints the sum of both testbenches' failures, and signoff/felhr.toml holds it at zero in a row of the project's own. The planted fault tests/faults/ctrl_sync_clear.patch clears the sequence flops on a clock edge rather than at once.
+
+The analog benches of the mode are these. design/felhr_top.spice joins felhr and felhr_ctrl, the latter as the kit's cells at transistor level from `make ctrl`.
+
+| Bench | What it measures |
+|---|---|
+| pd | Supply current of felhr_top with en low and the LO held, clk stopped and at 16 and 40 MHz, averaged over whole clock cycles, at every corner |
+| pd_lo | The same with the LO at 1.7 GHz and clk at 40 MHz, over two clock cycles (85 LO cycles), at tt; `make pd_corners` runs the other corners |
+| wakeup | felhr with the enables raised on the sequencer's counts at 40 and 16 MHz: time from en to ready, and from the last bias, current or common mode within 2 % of its live value to ready |
+
+The sequencer runs at transistor level in pd and pd_lo, but not in wakeup. Over microseconds of running clock its 85 cells cost about ten times the chain's own transistors a step, and ngspice often stopped with 'timestep too small' in them unless the step was held under about 0.1 ns, which would take hours a corner. The whole top's wake-up from a supply ramp, sequencer included, is a run of `make crossings` instead (design notes, Power-down mode).
 
 ## Sequencer flow
 
@@ -119,11 +139,10 @@ Stock settings that had to change on this kit:
 
 | Folder | Contents |
 |---|---|
-| design/ | One hand-written SPICE subcircuit a block, and felhr.spice, the top level with its estimated wire loads |
+| design/ | One hand-written SPICE subcircuit a block, felhr.spice, the receiver with its estimated wire loads, and felhr_top.spice, the receiver with its sequencer |
 | layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
 | rtl/ | felhr_ctrl.sv, the power-up sequencer, and its testbench |
-| flow/ | felhr_ctrl's settings for the stock OpenROAD flow and its Yosys netlist script |
 | model/ | felhr_rx.sv, the real-number SystemVerilog model, its testbench, and the testbench behind felhr_ctrl |
 | felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench, the model bench, the logic bench and the flow script |
 | signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
@@ -146,7 +165,8 @@ make
 | Target | What it runs |
 |---|---|
 | `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each; ff_cold alone took 25 minutes on 8 cores of the faster machine |
-| `make crossings` | the shortest benches at the four crossing corners |
+| `make crossings` | the shortest benches at the four crossing corners, then sweeps/split.toml: power-down current with vdd and vddlo apart at tt and at ff 1.32 V 105 C, the whole top from a supply ramp with vddlo together and 2 us ahead, and hr3 and conv at ss_cold with vdd 1.32 V and vddlo 1.08 V |
+| `make pd_corners` | pd_lo at ss_cold, ss_hot and ff_cold |
 | `make twotone` | two tones 10 dB apart on the transistor chain at tt and ss_cold, and the 3 dB/dB check of the products |
 | `make bwcheck` | the baseband fall from 3 to 12 MHz IF with the LO running at ss_hot, against bw's .ac |
 

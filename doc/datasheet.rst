@@ -24,6 +24,8 @@ Block diagram
 
    bias_gen: 62.5 uA to the LNA, 50 uA to the balun and to each TIA
 
+   en, rst_n, clk -- felhr_ctrl -- bias_en, path_en, lo_en to the blocks, ready
+
 The mixer core (both mixers, 24 switches, 8 dummy gate devices and the unit
 strings) is drawn by ``layout/mixer_core.py`` and simulated from its extraction
 in every chain bench. The other blocks are schematics with estimated wire loads.
@@ -39,19 +41,21 @@ lo_000 .. lo_315   in         eight LO phases, 0 to vddlo, 45 degrees apart, 50 
                               about 70 fF of input each
 i_p, i_n           out        I baseband, differential, loads up to 10 kohm and 5 pF
 q_p, q_n           out        Q baseband, differential, same load
-vdd                supply     1.2 V, LNA, balun, TIAs and bias
-vddlo              supply     1.2 V, LO buffers
+en                 in         receive enable, 0 to vdd, asynchronous; low turns felhr off
+clk                in         16 to 40 MHz, 0 to vdd; must run while en and rst_n are
+                              high and ready is low
+rst_n              in         reset, active low, asynchronous; low while vdd ramps
+ready              out        high once every bias and common mode has settled
+vdd                supply     1.2 V, LNA, balun, TIAs, bias and felhr_ctrl
+vddlo              supply     1.2 V, LO buffers, in either order against vdd
 vss                ground
 =================  =========  ==========================================================
-
-felhr has no enable, register or calibration, so it contains no logic and has no
-OpenROAD flow.
 
 Operating conditions
 --------------------
 
 ==================  ==============================================
-Supply              1.08 to 1.32 V on vdd and vddlo together
+Supply              1.08 to 1.32 V on vdd and vddlo, in either order
 Temperature         -40 to 105 C
 LO                  0.8 to 1.7 GHz, eight phases with 30 ps edges
                     behind 100 ohm in the benches
@@ -79,6 +83,30 @@ two transients of ``hr3``, HR3 on a 4 MHz IF and HR5 on 8 MHz. HR3 and HR5 over
 mismatch at ss_cold, ss_hot and ff_cold come from ``make mismatch`` (design
 notes, Runs outside CI, Mismatch at three corners) and are plotted below; no
 CI row judges them.
+
+Power-down
+----------
+
+With en or rst_n low, every block is off through its bias line and the LO
+buffers hold every switch gate low, so felhr draws leakage and the clock gate's
+own clock inverters alone. When en rises, felhr_ctrl raises bias_en, path_en and
+lo_en after 64, 32 and 8 cycles of clk, following a synchroniser of two or three
+cycles, and then ready: 2.7 us at 40 MHz and 6.7 us at 16 MHz. The table gives
+every value that the run printed for the mode's rows. pd is the supply current
+with the LO held and clk stopped, at 16 MHz and at 40 MHz; pd_lo has the LO at
+1.7 GHz and clk at 40 MHz. wakeup gives the time from en to ready at 40 and
+16 MHz, and wakeup_order the time from the last bias or common mode within 2 %
+of its live value to ready. The ctrl rows are felhr_ctrl's slack in ns after the
+stock OpenROAD flow at 40 MHz with a 5 % derate, and its DRC violations and
+unrouted nets.
+
+.. include:: datasheet_power_down.rst
+
+The plot shows one wakeup run. The enables there rise on the sequencer's counts
+into the transistor chain; clk and the sequencer's cells are not simulated in
+that bench (they are in pd and pd_lo).
+
+.. image:: wakeup.png
 
 Open items
 ----------

@@ -953,6 +953,38 @@ Power-down current with the LO running
 Runs outside CI
 ---------------
 
+Supplies apart and the whole top from a ramp
+  ``signoff run sweeps/split.toml -j 4`` on commit 7c90e61 (the first three
+  jobs beside the quick corner runs, the rest beside the CI run at 7a98be6 at
+  the lowest priority). pd_split holds en low and clk stopped and gives the
+  supply current of vdd and vddlo together, with the LO held and then at
+  1.7 GHz, in uA, and the largest level on a switch gate net with the LO
+  running:
+
+  ===========  ================  ======  ======  ===========
+  Corner       vdd, vddlo (V)    Held    LO on   Gate, mV
+  ===========  ================  ======  ======  ===========
+  tt           0, 1.32           0.080   0.342   5.6
+  tt           1.08, 1.32        0.236   0.508   5.6
+  tt           1.32, 1.08        0.332   0.604   5.9
+  ff 105 C     0, 1.32           4.408   4.459   6.2
+  ff 105 C     1.08, 1.32        17.29   17.35   6.2
+  ff 105 C     1.32, 1.08        18.76   18.69   6.4
+  ===========  ================  ======  ======  ===========
+
+  With vdd at 0 the buffers stay disabled and every switch gate stays within
+  7 mV of vss, so no buffer runs from vddlo alone and no device is partly on.
+  The LO adds about 0.27 uA at tt, the buffers' input stages charged and
+  discharged through their own gate capacitance. At ff and 105 C the
+  current is leakage, about 4.4 uA of it in the eight buffers from vddlo; the
+  plan records these corners and sets no limit there. With vdd at 1.32 V and
+  vddlo at 1.08 V at ss_cold, conv read gain_db 25.59/25.61 dB and edge_gain_db
+  24.02/24.04 dB, and hr3 read HR3 51.05/49.93 dB and HR5 58.56/56.58 dB
+  (I/Q), against 52.13/53.20 and 59.56/61.97 dB with both supplies at 1.08 V
+  in the quick runs on the same design (5 ps ceiling there, 3.5 ps here), so
+  the buffers' slower edges at the lower vddlo cost about 2 dB of HR3 and
+  every row still holds.
+
 Mismatch at three corners
   ``make mismatch`` ran on the two-stage LO buffers with the harmonic run at
   trtol 28 (a clone of commit 9d989a3, whose circuits and decks equal those of

@@ -15,9 +15,10 @@
 xmn1 s1 in stack vss sg13_lv_nmos w=12u l=0.13u ng=4
 xmp1 s1 in vddlo vddlo sg13_lv_pmos w=30u l=0.13u ng=8
 * The enable makes the input stage a NAND, so a disabled buffer holds its gate net
-* low whatever the LO does and draws no current from vddlo. The series device is
-* four times xmn1, so it adds about a fifth to the pull-down's resistance and little
-* of its own mismatch to the edge.
+* low whatever the LO does, and vddlo then carries leakage and the LO's coupling into
+* s1 alone. The series device is four times as wide as xmn1, so by width it adds
+* about a quarter to the pull-down's resistance and little of its own mismatch to
+* the edge.
 xmstack stack on vss vss sg13_lv_nmos w=48u l=0.13u ng=16
 xmhold s1 on vddlo vddlo sg13_lv_pmos w=1u l=0.13u ng=1
 

@@ -985,6 +985,19 @@ Supplies apart and the whole top from a ramp
   the buffers' slower edges at the lower vddlo cost about 2 dB of HR3 and
   every row still holds.
 
+  top_ramp woke the whole top, felhr_ctrl as the kit's cells at transistor
+  level, from a 1 us supply ramp at tt with en high and rst_n held low until
+  1 us after vdd was up, at a 0.1 ns ceiling, in 4 753 s of the sweep's wall
+  time at the lowest priority. With vddlo and vdd together, ready rose
+  2.676 us after rst_n and 0.180 us after the last node (the mixer strings'
+  common mode) had settled within 2 %; with vddlo 2 us ahead, the same, and
+  vddlo drew 0.18 uA while vdd was still at 0. Neither run stopped with
+  'timestep too small'. The 10 us lead of the plan was shortened to 2 us,
+  because the longer lead only adds time in the state that pd_split holds
+  with vdd at 0, and at a 0.1 ns ceiling every microsecond costs about ten CPU
+  minutes. ``make crossings``' first configuration, sweeps/crossings.toml, was
+  not run again on the design with the power-down devices.
+
 Mismatch at three corners
   ``make mismatch`` ran on the two-stage LO buffers with the harmonic run at
   trtol 28 (a clone of commit 9d989a3, whose circuits and decks equal those of

@@ -110,7 +110,7 @@ The analog benches of the mode are these. design/felhr_top.spice joins felhr and
 |---|---|
 | pd | Supply current of felhr_top with en low and the LO held, clk stopped and at 16 and 40 MHz, averaged over whole clock cycles, at every corner |
 | pd_lo | The same with the LO at 1.7 GHz and clk at 40 MHz, over two clock cycles (85 LO cycles), at tt; `make pd_corners` runs the other corners |
-| wakeup | felhr with the enables raised on the sequencer's counts at 40 and 16 MHz: time from en to ready, and from the last bias, current or common mode within 2 % of its live value to ready |
+| wakeup | felhr with the enables, and a ready mark, raised on the sequencer's counts at 40 and 16 MHz (three cycles of synchroniser, the most it takes, then 64, 32 and 8). Time from en to ready follows from the counts, so the bench's own measure is the time from the last bias, current or common mode within 2 % of its live value to ready |
 
 The sequencer runs at transistor level in pd and pd_lo, but not in wakeup. Over microseconds of running clock its 85 cells cost about ten times the chain's own transistors a step, and ngspice often stopped with 'timestep too small' in them unless the step was held under about 0.1 ns, which would take hours a corner. The whole top's wake-up from a supply ramp, sequencer included, is a run of `make crossings` instead (design notes, Power-down mode).
 

@@ -936,6 +936,13 @@ The sequencer at transistor level in ngspice
   runs are a few clock cycles at a 0.5 ns or 20 ps ceiling, and in make
   crossings' top_ramp at a 0.1 ns ceiling.
 
+Operating point of startup after the power-down devices
+  In the CI run at 625dd07 signoff noted that startup's operating point (the
+  live values, at full supply) converged only by ngspice's transient fallback
+  at one corner. The startup row was met everywhere (4.93 us at ss_cold), but
+  a live value from such a point may be unsettled. Not mended yet: the
+  operating point needs the same look that s11's got.
+
 Power-down current with the LO running
   The first pd deck averaged the vddlo current over five LO cycles at 1.7 GHz
   right after the LO started, under gear, and printed -4.03 uA at tt (review of
@@ -1199,6 +1206,28 @@ nf with the extracted core
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit 625dd07 (the power-down mode) with an
+empty HOME exited 0 with SIGNOFF PASS for felhr.toml (spec 2 102 s, faults
+1 803 s) and for mixer_core.toml, and ``make test`` took 4 054 s of wall time
+on eight cores with nothing else running. hr3's 2.404 GHz transient at tt took
+457.7 CPU seconds for 101 518 steps at its 3.5 ps ceiling, 4.51 ms a step. The
+benches' transients took 12 111 CPU seconds (hr3 9 338, conv 2 182, pd 86,
+pd_lo 464, wakeup 41), and the flow bench 62 s of OpenROAD. The new benches
+and the flow come to about 5 % of the 12 750 transient seconds of the run at
+8fff7f4, but the two runs were not started together, so the ratio is not the
+measured one that the project asks for. The wall time grew by 73 %, most of it
+in the faults: lna_feedback_rhigh's model bench runs spread over 2 843 s and
+startup_open's five startup runs over 1 802 s, against 298 s for all the
+faults at 8fff7f4. Why was not measured. Scaled by hr3's step time on the
+slower machine (14.6 ms), the run would be far over CI's 120 minutes there if
+every run slowed alike; it was not run there.
+
+An earlier ``.ci/run`` of this landing, on a clone at the same path as a run
+that had been stopped, failed at once with "build/signoff/felhr holds files
+that signoff did not write": a fault process of the stopped run was still
+writing into the new clone's build folder. The clone was made afresh in
+another folder.
 
 The ``.ci/run`` on a clean clone of commit 8fff7f4 (the bench LO starting
 phases 180 to 315 high) with an empty HOME exited 0 with SIGNOFF PASS for

@@ -6,6 +6,13 @@
 .include include/rf_source.spice
 .include include/baseband_load.spice
 
+* KLU: under ngspice's default solver the operating point failed gmin stepping at tt
+* (source stepping, then the transient fallback, in the CI run at 625dd07) and, with
+* the start-up branch open, ran into the time-out at ss_cold; KLU converges at once
+* to the same point (the operating point at ss_cold with the branch open: vbn
+* 407.7 mV, vbp 545.5 mV under both solvers' runs that converged).
+.options klu
+
 .param vdd=1.2 vddlo=1.2 ramp_from=1
 .param a_rf=0 ac_rf=0 f_rf=1e9
 

@@ -12,15 +12,16 @@
 .subckt felhr_baseband rf_p rf_n lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 + i_p i_n q_p q_n fbi_p fbi_n fbq_p fbq_n vdd vddlo vss ib_tia_i ib_tia_q path_en lo_en
 
-* LO buffers, each driving its own phase's gate net
-xbuf000 lo_000 g000 lo_en vddlo vss lo_buffer
-xbuf045 lo_045 g045 lo_en vddlo vss lo_buffer
-xbuf090 lo_090 g090 lo_en vddlo vss lo_buffer
-xbuf135 lo_135 g135 lo_en vddlo vss lo_buffer
-xbuf180 lo_180 g180 lo_en vddlo vss lo_buffer
-xbuf225 lo_225 g225 lo_en vddlo vss lo_buffer
-xbuf270 lo_270 g270 lo_en vddlo vss lo_buffer
-xbuf315 lo_315 g315 lo_en vddlo vss lo_buffer
+* LO buffers, each driving its own phase's gate net, and their shared enable
+xloen lo_en lo_on vddlo vss lo_enable
+xbuf000 lo_000 g000 lo_on vddlo vss lo_buffer
+xbuf045 lo_045 g045 lo_on vddlo vss lo_buffer
+xbuf090 lo_090 g090 lo_on vddlo vss lo_buffer
+xbuf135 lo_135 g135 lo_on vddlo vss lo_buffer
+xbuf180 lo_180 g180 lo_on vddlo vss lo_buffer
+xbuf225 lo_225 g225 lo_on vddlo vss lo_buffer
+xbuf270 lo_270 g270 lo_on vddlo vss lo_buffer
+xbuf315 lo_315 g315 lo_on vddlo vss lo_buffer
 
 xmix rf_p rf_n g000 g045 g090 g135 g180 g225 g270 g315 ii_p ii_n iq_p iq_n vss mixer_core
 
@@ -39,6 +40,8 @@ xwg180 g180 vss cparasitic c=15f
 xwg225 g225 vss cparasitic c=15f
 xwg270 g270 vss cparasitic c=15f
 xwg315 g315 vss cparasitic c=15f
+* LO enable along the buffer row, 100 um of Metal2
+xwlo_on lo_on vss cparasitic c=10f
 * mixer outputs to TIA inputs, 150 um each
 xwii_p ii_p vss cparasitic c=20f
 xwii_n ii_n vss cparasitic c=20f

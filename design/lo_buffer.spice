@@ -1,6 +1,6 @@
 * felhr lo_buffer: two inverters for one LO phase, so the gate follows its own phase
 
-.subckt lo_buffer in out en vddlo vss
+.subckt lo_buffer in out on vddlo vss
 
 * Every L = 0.13 u device draws its own 2 nm of L whatever its width, which moves its
 * current by about 1.5 % and its threshold by about 2 mV (VGS at gm/ID 10 rises 76 mV
@@ -22,18 +22,23 @@ xmp1 s1 in vddlo vddlo sg13_lv_pmos w=30u l=0.13u ng=8
 xmstack stack on vss vss sg13_lv_nmos w=48u l=0.13u ng=16
 xmhold s1 on vddlo vddlo sg13_lv_pmos w=1u l=0.13u ng=1
 
-* enable, in vddlo
-* en comes from the vdd domain. The first inverter's pmos is weak, so with vdd at
-* 1.08 V and vddlo at 1.32 V its 0.24 V of VSG draws only leakage against the nmos,
-* and with vdd absent en reads low, which disables the buffer.
-xmoffn off en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmoffp off en vddlo vddlo sg13_lv_pmos w=0.3u l=1u ng=1
-xmonn on off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmonp on off vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-
 * output stage
 * 8.4 mA peak into a gate net of 177 fF (162 fF of switch and dummy gates, 15 fF of wire).
 * ID/W at VGS 1.2 V is 352 uA/um (nmos) and 173 uA/um (pmos) in the tt tables at L 0.13 u.
 xmn2 out s1 vss vss sg13_lv_nmos w=24u l=0.13u ng=8
 xmp2 out s1 vddlo vddlo sg13_lv_pmos w=60u l=0.13u ng=16
 .ends lo_buffer
+
+* enable for the row of eight buffers, in vddlo
+* en comes from the vdd domain. The first inverter's pmos is weak, so with vdd at
+* 1.08 V and vddlo at 1.32 V its 0.24 V of VSG draws only leakage against the nmos,
+* and with vdd absent en reads low, which disables the buffers. One pair serves all
+* eight, because every device here is evaluated at every step of the chain benches.
+* The second inverter drives eight series and hold gates, about 0.9 pF, and is sized
+* eight times the 1u/2u that served one buffer.
+.subckt lo_enable en on vddlo vss
+xmoffn off en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmoffp off en vddlo vddlo sg13_lv_pmos w=0.3u l=1u ng=1
+xmonn on off vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmonp on off vddlo vddlo sg13_lv_pmos w=16u l=0.13u ng=4
+.ends lo_enable

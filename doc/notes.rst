@@ -937,11 +937,70 @@ The sequencer at transistor level in ngspice
   crossings' top_ramp at a 0.1 ns ceiling.
 
 Operating point of startup after the power-down devices
-  In the CI run at 625dd07 signoff noted that startup's operating point (the
-  live values, at full supply) converged only by ngspice's transient fallback
-  at one corner. The startup row was met everywhere (4.93 us at ss_cold), but
-  a live value from such a point may be unsettled. Not mended yet: the
-  operating point needs the same look that s11's got.
+  In the CI run at 625dd07 startup's operating point (the live values, at full
+  supply) needed source stepping and then ngspice's transient fallback at tt
+  under the default solver. With the start-up branch open by the planted fault
+  the same operating point at ss_cold failed gmin and source stepping and sat in
+  the transient fallback until signoff's 1 800 s time-out, which set the faults'
+  wall time of that run (298 s at 8fff7f4). The singular-matrix warnings named
+  floating nets of the extracted mixer core. With KLU in the deck, as in s11,
+  the operating point converges in gmin stepping in about a second at every
+  corner, with and without the fault, and the live values and ready_us are the
+  same to the printed digits (2.8665, 4.9284, 3.3485 and 2.1695 us at tt,
+  ss_cold, ss_hot and ff_cold on 5c09579). The fault is still caught: ready at
+  11.26 us at tt and 5.32 us at ss_hot, never at ss_cold and ff_cold. The
+  planted faults' patches were remade on today's bias_gen and lna, since they
+  had applied with fuzz.
+
+Cost of the power-down mode
+  Runs started together on one machine, each ngspice run's CPU read by
+  /usr/bin/time (user and system) around it, ``--samples 0``:
+
+  ================================  ==========  ==========  ======
+  Benches, corners                  07e87d5     5c09579     Ratio
+  ================================  ==========  ==========  ======
+  conv, four corners                2 648       3 234       1.22
+  hr3, four corners                 2 776       3 695       1.33
+  model, four corners               845         1 047       1.24
+  s11, bw, nf, loops, startup       678         564         0.83
+  pd, pd_lo, wakeup at tt           none        935
+  Every ngspice run                 6 947       9 475       1.36
+  The whole, flow and Python too    7 293       10 019      1.37
+  ================================  ==========  ==========  ======
+
+  07e87d5 is the design before the mode and 5c09579 the mode with a
+  two-inverter enable in each LO buffer. The flow bench printed 92 CPU s of
+  OpenROAD. pd_lo ran last, when three more runs had been started beside it, so
+  its 650 s is high against the 464 s of the CI run at 625dd07. Most of the
+  growth is in the steps. The power-down devices took the chain from 129 to 193
+  MOS, and hr3's harmonic run went from 89 579 steps at a 5 ps ceiling to
+  101 518 at 3.5 ps (Step ceiling of hr3's transients). s11 and startup got
+  cheaper on KLU.
+
+  The enables that sit still in the chain benches cost little, because their
+  nodes do not move. The devices that the LO drives do, namely each buffer's
+  series nmos and hold pmos. Three levers were tried:
+
+  - One enable for the eight buffers (f16934d) in place of eight, 28 fewer MOS.
+    In an 80 ns cut of conv at tt started together with both designs it took
+    8.14 ms a step against 8.52 ms with eight enables and 7.20 ms before the
+    mode. HR3, HR5, gain, power, pd and wake-up at tt moved by 0.03 or less.
+  - Grounding the extracted core's coupling capacitors under 0.05 fF at both of
+    their nets (983 of 2 124, 18 fF in all, each net's total kept). It moved the
+    core bench's weight error from 0.1717 to 0.1856 % on I at ss_cold and the
+    skew from 0.56 to 0.33 ps, so these couplings matter at the level of the
+    weight's 0.2 % limit. It was not kept.
+  - KLU in startup, which also ended the fault's time-out (Operating point of
+    startup after the power-down devices).
+
+  Runs of conv and hr3 at tt started together on 07e87d5 and f16934d took 572
+  and 677 CPU s for conv (1.18) and 634 and 814 s for hr3 (1.28). hr3's
+  harmonic run took 5.34 and 5.93 ms a step, and its fundamental run 6.67 and
+  7.96 ms. The whole run with the single enable was not repeated against
+  07e87d5. Scaling the table's conv and hr3 by these two ratios, with the model
+  at 1.24 and the ten mismatch seeds as hr3 at tt, puts the whole near 1.28
+  (about 17 400 against 13 600 CPU s), against the 15 % allowed, so it stays in
+  signoff/pending as ``ci_cost``.
 
 Power-down current with the LO running
   The first pd deck averaged the vddlo current over five LO cycles at 1.7 GHz

@@ -94,7 +94,7 @@ With en or rst_n low every block is off and felhr draws leakage alone. Each bloc
 | lna | No reference current, so every branch is off. Until path_en rises a transmission gate ties the input gate to its bias line, so the 15 pF input capacitor charges as fast as the line does | bias_en (its current), path_en (the pre-charge) |
 | balun | Mirror gate clamped to vss | path_en |
 | tia | Mirror gate clamped to vdd, vdd/4 divider opened at its foot; outputs rest at vss through the sense divider | path_en |
-| lo_buffer | Input stage is a NAND, so every switch gate is held low whatever the LO does. The enable is made inside vddlo by two inverters from lo_en, so that vdd absent reads as disabled | lo_en |
+| lo_buffer | Input stage is a NAND, so every switch gate is held low whatever the LO does. One enable for the row of eight, two inverters inside vddlo from lo_en (lo_enable), so that vdd absent reads as disabled | lo_en |
 | mixer_core | Unchanged, it draws no current | |
 
 felhr_ctrl (rtl/felhr_ctrl.sv) turns the receiver on in steps after en rises. Its reset is en and rst_n together: either one low clears every flop at once with no clock, and the release passes through a two-flop synchroniser on the gated clock, so power-up starts on clean edges. After release it raises bias_en, then path_en, then lo_en, each after its own count of clk cycles, and then ready. In READY the kit's clock gate (sg13g2_lgcp_1) stops the clock, as it does whenever en or rst_n is low, so no flop toggles while the receiver runs or sleeps.

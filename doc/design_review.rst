@@ -539,8 +539,9 @@ time, with hand estimates and no simulation.
        vddlo up the eight buffers run, and at vdd 1.08 V with vddlo 1.32 V a
        vdd-level high leaves 0.24 V of VSG on a vddlo pmos.
      - major
-     - The gating sits in every buffer's input stage, made inside vddlo from
-       lo_en by two inverters, the first with a weak pmos.
+     - The gating sits in every buffer's input stage, driven from inside
+       vddlo by two inverters from lo_en, the first with a weak pmos, one pair
+       for the row of eight since f16934d.
      - Outside CI, ``pd_split`` in ``make crossings`` at tt and at ff 1.32 V
        105 C with (vdd, vddlo) at (0, 1.32), (1.08, 1.32) and (1.32, 1.08) V,
        LO held and running, ``top_ramp`` with vddlo ahead of vdd, and hr3 and
@@ -626,3 +627,48 @@ power-down, held near vss by junctions alone, and the pre-charge gate sits on
 the LNA's input gate, an RF node, though it carries no RF when off. Not checked
 by that review: HR3, HR5, conv, S11, NF and bw with the new devices, the supply
 ramps, pd at ff 1.32 V 105 C, the logic and flow benches, and mismatch.
+
+Review of the shared LO enable
+------------------------------
+
+The change at f16934d, one two-inverter enable (lo_enable) for the eight LO
+buffers in place of one in each, was read against the specification, the
+power-down plan and the diff by a reviewer who had no part in it, with hr3 at
+tt, hr3 at ss_cold with vdd 1.32 V and vddlo 1.08 V, pd_split, pd and pd_lo at
+tt, pd at ss_hot, wakeup at ss_cold and decks of its own for the load and
+ripple on lo_on and the edges of the eight phases, each against a clone of the
+design before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 39
+     - The comment in lo_enable gave about 0.9 pF on lo_on. An AC run of the
+       eight buffers' enable pins at tt reads 0.63 pF at 1.2 V, 0.56 pF at
+       0.6 V and 0.28 pF at 0 V.
+     - minor
+     - The comment says about 0.65 pF.
+     - The reviewer's AC deck; no CI row judges a comment.
+     - yes
+
+Found sound by the same review: HR3 and HR5 at tt (57.16 and 62.42 dB, same
+steps as before), at ss_cold with the supplies apart (HR3 49.90 dB, HR5
+56.54 dB, within 0.04 dB of the design before), the ripple on lo_on with the LO
+at 1.7 GHz (2.8 mV peak to peak at tt against 28.5 mV on each buffer's own
+node before), the eight phases' edges (the same to 0.1 ps), pd_split at tt
+within 15 nA of before, pd at tt and ss_hot and pd_lo at tt within 8 nA, and
+wake-up at ss_cold (the same times, margin 0.174 us). Observed without a
+failure: the disable edge is slower (lo_on falls in 4.0 ns at tt against
+1.1 ns), because the weak first pmos now charges the larger second inverter,
+and each power-down entry draws about 22 pJ more from vddlo; and lo_enable is
+simulated as part of felhr.spice rather than as a cell of its own, so it must
+join a cell or the drawn buffer row before the LO buffers are drawn. Not
+checked by that review: conv, the mismatch seeds, hr3 at ss_hot and ff_cold,
+pd_split at ff 1.32 V 105 C and top_ramp.

@@ -6,7 +6,7 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted ctrl chain chain-table logic test pytest signoff mismatch crossings pd_corners bwcheck twotone clean
+.PHONY: all gmid gds extracted ctrl chain chain-table logic test pytest signoff mismatch crossings pd_corners wakeup_top bwcheck twotone clean
 
 all: gmid extracted ctrl chain
 
@@ -105,6 +105,11 @@ crossings: extracted ctrl
 # pd_lo at the corners that CI leaves to the row pd_corners' cheaper runs, about 10 CPU minutes each
 pd_corners: extracted ctrl
 	$(SIGNOFF) sim signoff/felhr.toml pd_lo --corner ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/pd_corners
+
+# wake-up of the whole top, felhr_ctrl at transistor level, at every corner and both clocks; a bench
+# with no row, outside CI (design notes, Wake-up of the whole top)
+wakeup_top: extracted ctrl
+	$(SIGNOFF) sim signoff/felhr.toml wakeup_top --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/wakeup_top
 
 # bw's roll-off cross-checked from RF with the LO running, at ss_hot, where bw is least
 bwcheck: extracted

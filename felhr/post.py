@@ -416,7 +416,9 @@ def last_settled(time, nodes, start, label):
     return settled, last
 
 
-def wakeup(folder):
+def wakeup(folder, top=False):
+    """wakeup, and with top wakeup_top: the whole top, whose vdd current also feeds the
+    sequencer's clock edges and is averaged over one clock cycle."""
     figures = []
     for clock in WAKEUP["clocks"]:
         name = f"{clock / 1e6:g}"
@@ -431,6 +433,8 @@ def wakeup(folder):
         if ready is None:
             raise DataError(f"{label}: ready never rises")
         nodes = {key: value for key, value in data.items() if key not in ("time", *WAKEUP["marks"])}
+        if top:
+            nodes["ivdd"] = running_mean(time, nodes["ivdd"], 1 / clock)
         settled, last = last_settled(time, nodes, en, label)
         figures += [("wake_us", (ready - en) * 1e6), ("settle_us", (settled - en) * 1e6),
                     ("ready_margin_us", (ready - settled) * 1e6),
@@ -438,6 +442,10 @@ def wakeup(folder):
         if last:
             print(f"{label}: {last} settles last", file=sys.stderr)
     return figures
+
+
+def wakeup_top(folder):
+    return wakeup(folder, top=True)
 
 
 def top_ramp(folder):
@@ -474,7 +482,7 @@ def top_ramp(folder):
     return figures
 
 
-BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup, "wakeup": wakeup, "top_ramp": top_ramp,
+BENCHES = {"conv": conv, "hr3": hr3, "s11": s11, "bw": bw, "loops": loops, "nf": nf, "startup": startup, "wakeup": wakeup, "wakeup_top": wakeup_top, "top_ramp": top_ramp,
            "bw_tran": bw_tran, "twotone": twotone}
 
 

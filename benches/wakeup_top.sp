@@ -14,7 +14,7 @@
 * step under 0.1 ns across each clock edge and the cells' switching after it. Without them
 * the step grows along the edge's linear ramp, meets the cells' switching at several hundred
 * ps and Newton fails and never recovers (design notes, Wake-up of the whole top). About
-* 13 CPU minutes a clock at tt.
+* 14 CPU minutes a clock at tt, about the same at ss_cold and ss_hot.
 .include ../design/felhr_top.spice
 .include include/supplies.spice
 .include include/rf_source.spice

@@ -934,7 +934,9 @@ The sequencer at transistor level in ngspice
   wakeup bench raises the enables on the sequencer's counts into the analog
   part, and the sequencer runs at transistor level only in pd and pd_lo, whose
   runs are a few clock cycles at a 0.5 ns or 20 ps ceiling, and in make
-  crossings' top_ramp at a 0.1 ns ceiling.
+  crossings' top_ramp at a 0.1 ns ceiling. The whole top's wake-up from en
+  now runs outside CI with step markers (Runs outside CI, Wake-up of the
+  whole top), where the cause of the stops is also taken up.
 
 Operating point of startup after the power-down devices
   In the CI run at 625dd07 signoff noted that startup's operating point (the
@@ -1004,6 +1006,97 @@ Supplies apart and the whole top from a ramp
   with vdd at 0, and at a 0.1 ns ceiling every microsecond costs about ten CPU
   minutes. ``make crossings``' first configuration, sweeps/crossings.toml, was
   not run again on the design with the power-down devices.
+
+Wake-up of the whole top
+  benches/wakeup_top.sp is wakeup on felhr_top, felhr_ctrl as the kit's cells
+  at transistor level, with wakeup's node list and figures (felhr.post
+  wakeup_top, which averages the vdd current over one clock cycle, since that
+  current now also feeds the cells' clock edges and reads up to 12 ns after
+  ready otherwise). It starts in power-down at its operating point with en low,
+  rst_n high and clk stopped low; clk starts with en, its first rising edge a
+  quarter cycle later, runs 112 cycles (five more than the sequence needs) and
+  stops low, as the port table allows once ready is high. It is a bench with
+  no row (``make wakeup_top``, outside CI), and wakeup_top stays in
+  signoff/pending.
+
+  Attempts, tt, clk at 40 MHz unless named, by hand on a copy of the signoff
+  run folder with the machine loaded (eight other ngspice until 17:15 UTC).
+  CPU is ngspice's rusage trantime; on a run that stops it counts the
+  analysis time twice (A rerun with all nodes saved: 124 s of trantime, 68 s
+  of process CPU), so the process CPU is given beside it. Each run but A and
+  the corner runs stopped at 1.5 us, 1 us after en and 40 clock cycles:
+
+  ====  ==========================================  ===========  ============  ===========================
+  Run   Setting                                     Reached, us  CPU, s        Outcome
+  ====  ==========================================  ===========  ============  ===========================
+  A     trap, 2 ns ceiling, 40 MHz (signoff sim)    0.944        166.9         timestep too small, vdd
+  A     the same at 16 MHz                          0.641        49.3          timestep too small, vdd
+  E1    trap, 2 ns, itl4 100                        0.944        134.3 (74)    the same step, same place
+  E7    trap, 2 ns, trtol 1, reltol 1e-3            0.832        118.3 (66)    timestep too small, vdd
+  E8    trap, 1 ns ceiling                          1.344        302.1 (157)   timestep too small, vdd
+  E2    trap, 2 ns, trtol 1                         1.5          280.5         ran through
+  E5    gear, 2 ns, trtol 1                         1.5          400.7         ran through
+  E3    trap, 2 ns, step markers                    1.5          265.9         ran through
+  E4    trap, 10 ns, step markers                   1.5          268.5         ran through
+  E6    trap, 2 ns, step markers, reltol 1e-3       1.5          237.6         ran through
+  E9    gear, 2 ns, step markers                    1.5          325.7         ran through
+  ====  ==========================================  ===========  ============  ===========================
+
+  The step markers are five pulse sources that drive nothing and stop with the
+  clock; their corners are breakpoints every 0.1 ns across each 1 ns clock
+  edge and every 0.25 and 0.5 ns for 3 ns after it. After a breakpoint ngspice
+  takes a tenth of the gap to the next one, so the step stays under 0.1 ns
+  where the cells switch and grows back to the 2 ns ceiling between edges:
+  the ceiling only during clock edges. Each run that went through spent
+  about 200 accepted steps a clock cycle, most of them in the 2.5 ns after
+  each edge, so a 112-cycle wake-up costs about 850 CPU s whatever the
+  clock; E3's setting went into the deck at the project's reltol 1e-4,
+  as E6's 11 % did not seem worth a looser tolerance beside E7's stop.
+
+  Cause of the stops. In A the step after the breakpoint at the start of
+  clk's falling edge was 62 ps and doubled to 125 and 250 ps along the edge's
+  straight ramp, which has no curvature for the truncation error to see; the
+  next step of 250 ps met the clock gate's and the flops' switching, Newton
+  failed, and ngspice cut the step by eight at a time to 2.5e-21 s, with
+  'singular matrix' at a flop's internal node (x77.db) on the way, and
+  stopped. That it fails at steps where every node's capacitance pins it, and
+  equally with 100 Newton iterations (E1), points at the restart rather than
+  the step: ngspice (dctran.c, built without PREDICTOR) retries a failed step
+  from the last Newton iterate, not from the last accepted point, and the
+  built-in MOS models then take their terminal voltages from their own state
+  vectors (MODEINITPRED), but an OSDI device such as PSP 103 is evaluated at
+  that iterate as it stands (osdiload.c), so each retry starts where the
+  diverged one left off. 'trouble with node vdd' names only the first node
+  in order that has not converged. The floating stack nodes of the notes are
+  real, but not the cause: at the stop one o21ai's stack node was at
+  -0.123 V, another at -0.164 V and a flop's at 1.331 V against 1.192 V on
+  vdd, charge-pumped by the clock edges and held only by junctions and
+  leakage, and the runs that went through pass through the same levels. So
+  whatever keeps the step small where the cells switch (a ceiling of 0.1 ns,
+  trtol 1, or the markers) runs through, and anything that lets it grow there
+  (a looser reltol, E7) stops.
+
+  Corners, deck of commit 52c880a, ``signoff sim signoff/felhr.toml wakeup_top
+  --corner tt,ss_cold,ss_hot,ff_cold -j 3``:
+
+  ========  =====  =======  =========  =========  ======
+  Corner    Clock  wake_us  settle_us  margin_us  CPU, s
+  ========  =====  =======  =========  =========  ======
+  tt        40     2.657    2.481      0.177      821.0
+  tt        16     6.642    6.163      0.479      827.4
+  ss_cold   40     2.658    2.484      0.174      886.5
+  ss_cold   16     6.642    6.168      0.474      854.2
+  ss_hot    40     2.658    2.492      0.166      852.1
+  ss_hot    16     6.642    6.174      0.468      825.7
+  ff_cold   40     2.657    2.471      0.186      804.7
+  ff_cold   16     6.641    6.155      0.486      752.4
+  ========  =====  =======  =========  =========  ======
+
+  rf_cm settles last everywhere. The figures agree with wakeup's on the
+  analog part (0.177 us at tt and 0.162 us at ss_hot at 40 MHz in the CI run
+  at 625dd07); wake_us is a quarter cycle shorter, as clk's first edge comes
+  a quarter cycle after en. The three corners ran side by side with other
+  jobs on the machine, about 29 minutes of wall time for both clocks.
 
 Mismatch at three corners
   ``make mismatch`` ran on the two-stage LO buffers with the harmonic run at

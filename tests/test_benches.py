@@ -103,3 +103,15 @@ def test_wakeup_deck_follows_the_sequencer():
     loop = re.search(r"^foreach clock ([\d ]+)$", (BENCHES / "wakeup.sp").read_text(), re.M)
     assert loop, "wakeup.sp has no foreach over its clocks"
     assert sorted(float(word) * 1e6 for word in loop.group(1).split()) == sorted(post.WAKEUP["clocks"])
+
+
+def test_wakeup_top_clock_outlasts_the_sequence():
+    """wakeup_top stops clk only after felhr_ctrl's whole count, and runs wakeup's two clocks."""
+    rtl = (BENCHES.parent / "rtl" / "felhr_ctrl.sv").read_text()
+    counts = dict(re.findall(r"(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)", rtl))
+    params = deck_params("wakeup_top.sp")[0]
+    # three synchroniser cycles at most, then the three counts
+    assert int(params["run_cycles"]) > 3 + sum(int(value) for value in counts.values())
+    loop = re.search(r"^foreach clock ([\d ]+)$", (BENCHES / "wakeup_top.sp").read_text(), re.M)
+    assert loop, "wakeup_top.sp has no foreach over its clocks"
+    assert sorted(float(word) * 1e6 for word in loop.group(1).split()) == sorted(post.WAKEUP["clocks"])

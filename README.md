@@ -119,7 +119,7 @@ The analog benches of the mode are these. design/felhr_top.spice joins felhr and
 | pd_lo | The same with the LO at 1.7 GHz and clk at 40 MHz, over two clock cycles (85 LO cycles), at tt; `make pd_corners` runs the other corners |
 | wakeup | felhr with the enables, and a ready mark, raised on the sequencer's counts at 40 and 16 MHz (three cycles of synchroniser, the most it takes, then 64, 32 and 8). Time from en to ready follows from the counts, so the bench's own measure is the time from the last bias, current or common mode within 2 % of its live value to ready |
 
-The sequencer runs at transistor level in pd and pd_lo, but not in wakeup. Over microseconds of running clock its 85 cells cost about ten times the chain's own transistors a step, and ngspice often stopped with 'timestep too small' in them unless the step was held under about 0.1 ns, which would take hours a corner. The whole top's wake-up from a supply ramp, sequencer included, is a run of `make crossings` instead (design notes, Power-down mode).
+The sequencer runs at transistor level in pd and pd_lo, but not in wakeup. Over microseconds of running clock its 85 cells cost about ten times the chain's own transistors a step, and ngspice stopped with 'timestep too small' in them wherever the step grew past about 0.1 ns across a clock edge. The whole top's wake-up from en, sequencer included, is the bench wakeup_top, with no row and outside CI (`make wakeup_top`): wakeup's node list and figures on felhr_top, with step markers that hold the step under 0.1 ns across each clock edge and let it grow to 2 ns between edges, about 14 CPU minutes a clock and corner. The whole top's wake-up from a supply ramp is a run of `make crossings` (design notes, Power-down mode; Wake-up of the whole top).
 
 ## Sequencer flow
 
@@ -167,13 +167,14 @@ python3 -m pip install numpy pytest gdstk matplotlib
 make
 ```
 
-`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, runs every chain bench once at tt without the mismatch samples (`--samples 0`, into build/chain), and ends with one table of the rows' figures against their limits. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench and the logic bench also need Icarus Verilog (`iverilog -g2012`). Four longer runs stay outside CI, and their figures are in the design notes:
+`make` builds the gm/ID tables into build/gmid, draws and extracts the mixer core, runs every chain bench once at tt without the mismatch samples (`--samples 0`, into build/chain), and ends with one table of the rows' figures against their limits. `make test` is what CI runs: pytest, then `signoff run` on every configuration in signoff/. `signoff sim signoff/felhr.toml BENCH --corner tt` runs one bench at one corner. The model bench and the logic bench also need Icarus Verilog (`iverilog -g2012`). The longer runs below stay outside CI, and their figures are in the design notes:
 
 | Target | What it runs |
 |---|---|
 | `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each; ff_cold alone took 25 minutes on 8 cores of the faster machine |
 | `make crossings` | the shortest benches at the four crossing corners, then sweeps/split.toml: power-down current with vdd and vddlo apart at tt and at ff 1.32 V 105 C, the whole top from a supply ramp with vddlo together and 2 us ahead, and hr3 and conv at ss_cold with vdd 1.32 V and vddlo 1.08 V |
 | `make pd_corners` | pd_lo at ss_cold, ss_hot and ff_cold |
+| `make wakeup_top` | wakeup on the whole top, felhr_ctrl at transistor level, from power-down at tt, ss_cold, ss_hot and ff_cold and at 40 and 16 MHz, about 28 CPU minutes a corner |
 | `make twotone` | two tones 10 dB apart on the transistor chain at tt and ss_cold, and the 3 dB/dB check of the products |
 | `make bwcheck` | the baseband fall from 3 to 12 MHz IF with the LO running at ss_hot, against bw's .ac |
 

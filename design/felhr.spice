@@ -3,6 +3,7 @@
 .include lna.spice
 .include balun.spice
 .include lo_buffer.spice
+.include lo_enable.spice
 .include mixer_core.spice
 .include tia.spice
 

@@ -667,8 +667,13 @@ within 15 nA of before, pd at tt and ss_hot and pd_lo at tt within 8 nA, and
 wake-up at ss_cold (the same times, margin 0.174 us). Observed without a
 failure: the disable edge is slower (lo_on falls in 4.0 ns at tt against
 1.1 ns), because the weak first pmos now charges the larger second inverter,
-and each power-down entry draws about 22 pJ more from vddlo; and lo_enable is
-simulated as part of felhr.spice rather than as a cell of its own, so it must
-join a cell or the drawn buffer row before the LO buffers are drawn. Not
+and each power-down entry draws about 22 pJ more from vddlo. The review also
+noted that signoff's cell netlist held lo_buffer but not lo_enable, which sat
+in the same file. The CI run at cc4ff36 showed the failing case: the model
+bench builds its decks from that cell netlist, its front-end deck stopped on
+the unknown subcircuit lo_enable at every corner, so iip3 and model_gain had
+no value and the lna_feedback_rhigh fault could catch nothing. lo_enable is
+now a cell of its own in design/lo_enable.spice, and the model bench ran
+again at tt (iip3 -9.94 dBm, gain error 0.19 dB). Not
 checked by that review: conv, the mismatch seeds, hr3 at ss_hot and ff_cold,
 pd_split at ff 1.32 V 105 C and top_ramp.

@@ -1004,6 +1004,14 @@ Cost of the power-down mode
   (about 17 400 against 13 600 CPU s), against the 15 % allowed, so it stays in
   signoff/pending as ``ci_cost``.
 
+The shared LO enable and the model bench
+  The first CI run with one LO enable (cc4ff36) ended SIGNOFF FAIL: iip3 and
+  model_gain had no value at any corner. lo_enable sat in lo_buffer.spice
+  beside lo_buffer, signoff's cell netlist takes only the subcircuit that names
+  each cell, and the model bench builds its decks from that netlist, so its
+  front-end deck stopped on an unknown subcircuit. The chain benches include
+  design/felhr.spice whole and had run. lo_enable now has its own file and cell.
+
 Power-down current with the LO running
   The first pd deck averaged the vddlo current over five LO cycles at 1.7 GHz
   right after the LO started, under gear, and printed -4.03 uA at tt (review of
@@ -1208,6 +1216,33 @@ Mismatch at three corners
   ss_hot   56.09    43.67    44.21    46.50    52.60    40.49    46.52    50.47    46.37    47.13    50.72
   ff_cold  55.79    44.71    46.19    48.46    53.64    43.27    48.87    51.71    48.67    49.12    55.85
   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+Crossings on the power-down design
+  ``signoff run sweeps/crossings.toml -j 3`` on a clone of commit 5958d17 (the
+  power-down devices and one LO enable) ended SIGNOFF PASS, 1 479 s in the spec
+  check, beside two other jobs. Every row holds at all four crossing corners.
+  The worst of I and Q at each:
+
+  ==============================  ==========  ===========  ==========  ===========
+  Figure                          ff_hot_low  ss_cold_bcs  ss_hot_bcs  ff_cold_wcs
+  ==============================  ==========  ===========  ==========  ===========
+  gain at 1 GHz, dB               24.37       20.90        23.59       25.85
+  gain at 1.7 GHz, dB             23.55       19.80        22.70       24.65
+  S11, dB                         -12.30      -15.03       -13.52      -14.77
+  bandwidth, MHz                  20.25       45.10        26.18       25.66
+  LNA loop margin, deg            167.9       156.4        161.7       158.8
+  TIA margin, deg                 53.4        49.8         60.7        55.3
+  CMFB margin, deg                72.3        58.9         65.9        66.0
+  start-up, us                    2.29        2.82         2.02        3.93
+  power at 1.7 GHz, mW            31.81       19.99        29.76       31.39
+  balun imbalance, dB             0.89        0.86         0.51        0.08
+  LNA VDS - VDSAT, mV             +38.7       +91.4        +29.0       +145.3
+  xmcref VDS - VDSAT, mV          -165.1      -36.5        -145.9      -60.9
+  ==============================  ==========  ===========  ==========  ===========
+
+  Against the run at 6d1a199 below, no figure moved by more than 0.13 dB,
+  0.2 degrees or 0.01 us. The LNA's input pre-charge and the other power-down
+  devices change neither the match nor the loops.
 
 Crossings
   ``make crossings`` ran on a clean clone of commit 6d1a199 (two-stage LO

@@ -459,14 +459,18 @@ Step ceiling of hr3's transients
   tt       1.75 ps  189 096       1 176.4       58.01 / 57.18  63.16 / 62.37  0.035
   ff_cold  3.5 ps   101 519       683.7         56.18 / 56.51  62.12 / 62.46
   ff_cold  1.75 ps  189 096       1 169.4       56.20 / 56.50  62.11 / 62.48  0.017
+  ss_cold  3.5 ps   101 518       564.3         53.16 / 52.09  61.87 / 59.48
+  ss_cold  1.75 ps  189 096       1 128.4       53.14 / 52.08  61.82 / 59.45  0.048
+  ss_hot   3.5 ps   101 518       553.1         58.17 / 56.50  64.63 / 62.40
+  ss_hot   1.75 ps  189 096       1 118.7       58.15 / 56.49  64.61 / 62.37  0.026
   =======  =======  ============  ============  =============  =============  ========
 
   The deck now has the 3.5 ps ceiling, which takes three quarters of the
-  2.5 ps steps and 1.13 times the 5 ps steps at tt. ss_cold and ss_hot were not
-  run at 3.5 and 1.75 ps. There the 5 ps runs already sat within 0.048 dB of
-  the 2.5 ps ones and those within 0.023 dB of 1.25 ps, so the check is
-  expected to pass there, but that is an inference from the table above, not
-  a run.
+  2.5 ps steps and 1.13 times the 5 ps steps at tt. The ss_cold and ss_hot
+  rows are on the design with one LO enable: the 3.5 ps runs are those of the
+  CI run at 0ea949c, and the 1.75 ps runs a scratch copy of the deck on
+  f16934d, whose circuit is the same, run beside other jobs, so their CPU is
+  high. The check passes at all four corners.
 
   hr3's fundamental run and conv's two runs (reltol 3e-3, 20 ps) were checked
   the same way, on the same tree, with scratch copies whose ``tran``
@@ -1393,6 +1397,23 @@ nf with the extracted core
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit 0ea949c (one LO enable, lo_enable a
+cell of its own, startup on KLU) with an empty HOME exited 0 with SIGNOFF PASS
+for felhr.toml (spec 2 380 s, faults 568 s) and for mixer_core.toml, and
+``make test`` took 3 122 s of wall time on eight cores with nothing else
+running. hr3's 2.404 GHz transient at tt took 561.2 CPU seconds for 101 518
+steps, 5.53 ms a step, against 4.51 ms in the run at 625dd07 on a design with
+28 more MOS, so this machine's step time moved by a quarter between unshared
+runs again; the runs started together (Cost of the power-down mode) are the
+measure of growth. The transients took 14 640 CPU seconds (hr3 11 283, conv
+2 690, pd 85, pd_lo 540, wakeup 42) and the flow bench 79 s of OpenROAD.
+startup's operating point no longer needed the transient fallback, and the
+faults took 568 s, set by lna_feedback_rhigh's model runs on two cores. Scaled
+by hr3's step time on the slower machine (14.6 ms) the whole would take about
+137 minutes there if every run slowed alike, over CI's 120; it was not run
+there. The CI run just before, at cc4ff36, failed on the model bench (The
+shared LO enable and the model bench).
 
 The ``.ci/run`` on a clean clone of commit 625dd07 (the power-down mode) with an
 empty HOME exited 0 with SIGNOFF PASS for felhr.toml (spec 2 102 s, faults

@@ -32,11 +32,13 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 
-* The fundamentals give large IFs, which reltol 3e-3 and a 20 ps ceiling hold to 0.01 dB.
+* Each run's step ceiling divides the phase spacing T/8 (156.25 ps), so every section sees
+* the same discretisation of its edges, and trtol 28 holds the step at the ceiling.
+* The fundamentals give large IFs, held to 0.01 dB by reltol 3e-3 and T/8 over 8.
 * The harmonic run keeps reltol 1e-4: 2e-4 moved HR3 by 0.3 dB at tt, and reltol 1e-3
 * with 20 ps moved it by 3 dB at ss_cold (design notes, HR5 in hr3's transients).
-option reltol=3e-3
-tran 5p 311n 0 20p
+option reltol=3e-3 trtol=28
+tran 5p 311n 0 19.53125p
 wrdata hr3_fund.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 rusage trantime tranpoints traniter
 
@@ -47,13 +49,10 @@ rusage trantime tranpoints traniter
 alterparam f_rf3=2404e6
 alterparam f_rf5=3992e6
 reset
-* trtol 28 with a 3.5 ps ceiling: 101 518 steps at tt and ff_cold. With 5 ps the error
-* estimate still cut the step at the two-stage buffers' gate edges, and halving that
-* ceiling moved HR3 by 1.41 dB at ff_cold. From 3.5 ps halving moved HR3 and HR5 by
-* 0.035 dB or less at tt and ff_cold, for three quarters of the 2.5 ps run's steps
-* (design notes, Step ceiling of hr3's transients).
+* T/8 over 45, 3.472 ps. The 5 ps ceiling moved HR3 by 1.41 dB against half of it at
+* ff_cold, where the gate edges are fastest (design notes, Step ceiling of hr3's transients).
 option reltol=1e-4 trtol=28
-tran 5p 311n 0 3.5p
+tran 5p 311n 0 3.47222p
 wrdata hr3_harmonic.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 rusage trantime tranpoints traniter
 .endc

@@ -4,7 +4,7 @@
 * it starts in (180 to 315 high). pd_lo adds the LO at 1.7 GHz.
 .include ../design/felhr_top.spice
 .include include/supplies.spice
-.include include/lo_running.spice
+.include include/lo_pulse.spice
 .include include/rf_source.spice
 .include include/baseband_load.spice
 

@@ -3,7 +3,7 @@
 * coupling into the disabled buffers settles.
 .include ../design/felhr_top.spice
 .include include/supplies.spice
-.include include/lo_running.spice
+.include include/lo_pulse.spice
 .include include/rf_source.spice
 .include include/baseband_load.spice
 

@@ -4,7 +4,7 @@
 * are at 0 as well, since the microcontroller's pins follow its own supply.
 .include ../design/felhr_top.spice
 .include include/supplies.spice
-.include include/lo_running.spice
+.include include/lo_pulse.spice
 .include include/rf_source.spice
 .include include/baseband_load.spice
 

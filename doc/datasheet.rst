@@ -57,8 +57,8 @@ Operating conditions
 ==================  ==============================================
 Supply              1.08 to 1.32 V on vdd and vddlo, in either order
 Temperature         -40 to 105 C
-LO                  0.8 to 1.7 GHz, eight phases with 30 ps edges
-                    behind 100 ohm in the benches
+LO                  0.8 to 1.7 GHz, eight phases with 24 ps edges
+                    from 10 to 90 % behind 100 ohm in the benches
 Corners judged      tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs
                     passives), ss_hot (1.08 V, 105 C, wcs), ff_cold
                     (1.32 V, -40 C, bcs)

@@ -677,3 +677,83 @@ now a cell of its own in design/lo_enable.spice, and the model bench ran
 again at tt (iip3 -9.94 dBm, gain error 0.19 dB). Not
 checked by that review: conv, the mismatch seeds, hr3 at ss_hot and ff_cold,
 pd_split at ff 1.32 V 105 C and top_ramp.
+
+Review of the sign-off cost and drawn-block plan
+------------------------------------------------
+
+The plan for a sign-off that lands on two cores and for the drawn blocks after
+the core was reviewed before design by a reviewer who had no part in it,
+reading the specification, the plan, the netlists, decks and layout script and
+the records of the CI run at 0ea949c, with hand estimates. Finding 42 was then
+checked by simulation. The numbers follow the project's own table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 40
+     - A step-count lever alone reaches about 0.7 of the CPU, because hr3's
+       harmonic run would still take 88 857 steps at its 3.5 ps ceiling
+       against 101 518, and a step is mostly device evaluation (28.5 of 39.0 s
+       in a 20 ns cut at tt, 3.41 Newton iterations a step).
+     - blocking
+     - Every lever measured on 30 ns cuts at tt and ff_cold, per-step ones
+       too, and the budget set from them.
+     - Design notes, Sign-off cost: the cut table, the profile by device
+       class, the half-ceiling checks at four corners and the runs started
+       together before and after.
+     - yes
+   * - 41
+     - On two cores the transients of 0ea949c (14 640 CPU seconds) take about
+       122 minutes, over CI's 120, so no landing passes on such a machine.
+     - blocking
+     - Budget: ``.ci/run`` within 90 minutes on two cores
+       (``taskset -c 0,1``), with the same rows, corners, seeds, tones and
+       windows.
+     - The two-core ``.ci/run`` of this landing, its wall time and CPU sum in
+       the design notes (CI run time) and under ci_cost in signoff/pending.
+     - yes
+   * - 42
+     - The core's LO and baseband buses are 0.4 um of Metal2 fed from one
+       end, so each section sees a different resistance to its LO driver and
+       to the TIA. A ladder of those resistances in the schematic core took
+       hr3 at tt from 55.37 to 43.87 dB, which no CI run sees, since extraction
+       is capacitance only.
+     - blocking
+     - Buses redrawn for equal resistance, and a ladder check generated from
+       the layout script standing in for resistance extraction.
+     - not yet: core_bus_resistance in signoff/pending.
+     - no
+   * - 43
+     - A drawn balun judged on the 0.5 dB and 5 degree balance target would
+       fail from the start, since the schematic balun already misses it.
+     - major
+     - The drawn balun is judged against its own schematic (0.1 dB, 0.1 dB
+       and 1 degree); the target stays in balun_balance.
+     - not yet: drawn_balun_row in signoff/pending.
+     - no
+   * - 44
+     - Unmerged fingers of a drawn block cost a device evaluation each per
+       step and shrink its mismatch by the square root of its fingers, so HR
+       over the seeds would read better than it is.
+     - major
+     - Every drawn block's extraction goes through layout/merge_fingers.py,
+       and lo_drive joins the model bench's cells.
+     - not yet: drawn_fingers_merged in signoff/pending. The core's own
+       merge is tested in tests/test_merge.py.
+     - no
+   * - 45
+     - On a fresh machine pytest stopped while collecting tests/test_plots.py,
+       because .ci/run installed no matplotlib.
+     - major
+     - .ci/run installs every package that the project imports, and the
+       last CI run of a change starts from a new virtual environment.
+     - The two-core ``.ci/run`` of this landing, on a clean clone with an
+       empty HOME and a new virtual environment first on PATH.
+     - yes

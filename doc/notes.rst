@@ -1395,6 +1395,142 @@ nf with the extracted core
   ``.options rshunt=1e12`` in the nf deck brings it under a minute, and NF at
   tt reads 6.02 dB against 5.99 dB on the schematic core.
 
+Sign-off cost
+-------------
+
+A machine of this kind may have two cores, and on two cores the sign-off of
+40b756f did not finish inside CI's 120 minutes (hr3's tenth seed at tt was
+still running at 119 minutes). The levers below were measured on 30 ns cuts of
+hr3's harmonic run and of conv's 1 GHz run, plain decks in sweeps/levers/
+run through ``signoff sim sweeps/levers.toml``. They were first run with
+40b756f's pulse LO, ceilings (3.5 and 20 ps) and trtol, and each lever was
+applied to a copy of that run's deck and cell netlist; the decks now carry
+the kept settings. The 22 cuts in the table ran eight at once on this machine, so
+the times carry the load of eight runs and compare within the table only.
+Steps and Newton iterations come from ngspice's ``rusage all``.
+
+Where a step goes
+  A profile of the hr3 cut at tt (``perf record`` with call graphs, each sample
+  given to the device model on its stack) splits the deck of 40b756f into PSP
+  MOS 49.5 %, r3_cmc resistor units 13.5 %, ngspice itself 33.4 % and other
+  libraries 3.6 %. ngspice's share is mostly the matrix: of 54.2 s, load
+  (device evaluation and capacitors) took 39.3 s, LU factor 8.2 s, solve 2.0 s
+  and truncation 2.1 s, over 2 973 equations and 25 116 non-zeros. The kept
+  deck (below) reads PSP 53.0 %, r3_cmc 10.3 %, ngspice 32.5 % and other
+  4.2 %, with 2 503 equations. Every run took 3.3 to 3.5 Newton iterations a
+  step, and the harmonic cut took 3.29 at reltol 1e-3 against 3.49 at 1e-4, so
+  the tolerance is no lever on the iterations. At larger ceilings the
+  iterations a step grow (4.2 in hr3's 804 MHz run at 19.5 ps, 4.6 in conv at
+  17.9 ps), so the step count falls faster than the CPU.
+
+  =========================================  ========  ======  =====  ======  ======
+  Cut, 30 ns (tt / ff_cold)                  Steps     It/st   Eqns   CPU tt  CPU ff
+  =========================================  ========  ======  =====  ======  ======
+  hr3 harmonic, deck of 40b756f              9 796     3.41    2 973  48.0 s  51.1 s
+  bench LO without breakpoints, 3.5 ps       8 579     3.50    2 973  46.3 s  48.1 s
+  pulse LO, ceiling T/8 over 45 (3.472 ps)   10 180    3.37    2 973  54.4 s  50.0 s
+  LO without breakpoints, T/8 over 45        8 648     3.49    2 973  47.2 s  47.2 s
+  rsil end dummies dropped                   9 796     3.41    2 503  46.0 s  44.3 s
+  the three together (kept)                  8 648     3.49    2 503  40.2 s  40.7 s
+  and core couplings under 0.01 fF grounded  8 648     3.49    2 503  40.3 s  39.8 s
+  conv 1 GHz, deck of 40b756f                4 198     3.66    2 971  24.6 s  28.3 s
+  LO without breakpoints, 20 ps              2 885     3.96    2 971  16.5 s  23.3 s
+  and T/8 over 7 (17.9 ps), trtol 28         1 685     4.54    2 971  11.3 s  12.5 s
+  and rsil end dummies dropped (kept)        1 685     4.54    2 501  10.9 s  11.2 s
+  =========================================  ========  ======  =====  ======  ======
+
+  Steps and iterations are at tt; ff_cold took the same steps on every
+  breakpoint-free deck and 9 796 and 4 679 on the decks of 40b756f.
+
+The levers
+  The bench LO (benches/include/lo_running.spice) is now eight behavioural
+  sources with raised-cosine edges of 40.66 ps, which keep the 30 ps ramp's
+  50 % points and its 24 ps from 10 to 90 % (checked against the pulse source
+  to 0.01 ps in a small deck), through the same 100 ohm. It sets no breakpoints,
+  so the harmonic run's step sits at its ceiling (8 648 steps in the cut against
+  the 8 640 that the ceiling allows) and conv's steps fall by 2.5. Each ceiling
+  now divides its LO's T/8 by a whole number: T/8 over 45 (3.472 ps) and over 8
+  (19.53 ps) in hr3, over 7 and over 4 in conv's 1 and 1.7 GHz runs, over 7 in
+  the model bench's chain run, each held there by trtol 28. A pulse LO at the
+  new ceiling alone took more steps, since its breakpoints still cut them.
+  T/8 over 36 (4.34 ps) was tried for the harmonic run and dropped: at ff_cold
+  it took 82 608 steps, not far under the 89 576 of T/8 over 45, and halving it
+  moved HR3 by 0.76 dB, over the 0.3 dB that the half-ceiling check allows.
+
+  The rsil array's 94 end dummies, tied to vss at both ends and body, came
+  through extraction as kit resistors, each with five internal nodes, into every
+  chain step. layout/merge_fingers.py drops a resistor whose three terminals
+  sit on one net, as LVS does, which leaves 2 503 equations. The centre
+  strings' dummies hang on string nodes and stay.
+
+  Not kept: grounding the extracted core's couplings under 0.01 fF (500 of
+  its 2 124 capacitors) cut the factor time by a third but the whole by 2 % or
+  less, and the grounding at 0.05 fF had moved the core weight error from
+  0.1717 to 0.1856 % (Cost of the power-down mode). Merging the strings' units
+  into fewer kit units was not tried: r3_cmc is 10 % of a step, and each
+  string's distributed R.C is what the centre strings' dummies are sized to
+  match, so a merged string would need its own skew check. A looser reltol
+  gave few iterations back (above). The power-down benches keep the pulse LO
+  (benches/include/lo_pulse.spice): pd_lo's step is set by the clock and the
+  sequencer's cells (12 660 steps in 60 ns), and with the new LO and trtol 28 at
+  T/8 over 4 it read 0.987 uA against 0.943 uA at half that ceiling, and
+  0.948 uA at its own settings, against 0.871 uA on the pulse LO, whose
+  half-ceiling run agrees within 1 nA.
+
+  The faults can't be aimed lower. lna_feedback_rhigh must move a model
+  figure, and iip3 and model_gain are figures of the one model bench, whose
+  run holds the block decks, the chain transient and the Icarus runs, so the
+  fault reruns all of it at four corners. The model bench itself got cheaper
+  with the chain run on the new LO and ceiling.
+
+Half-ceiling checks on the kept decks
+  ``signoff sim build/half/half.toml BENCH --corner C --samples 0 -j 1``, with
+  BENCH a scratch copy of the deck in build/half/ whose every ceiling is
+  halved, twelve runs at once. HR figures are I / Q in dB and the move is the
+  largest of the four against the kept deck.
+
+  =======  ===========  =============  =============  ========
+  Corner   Ceiling      HR3            HR5            Move, dB
+  =======  ===========  =============  =============  ========
+  tt       T/8 over 45  57.18 / 58.02  62.44 / 63.24
+  tt       T/8 over 90  57.16 / 58.00  62.38 / 63.19  0.052
+  ss_cold  T/8 over 45  52.10 / 53.17  59.49 / 61.87
+  ss_cold  T/8 over 90  52.07 / 53.13  59.44 / 61.81  0.062
+  ss_hot   T/8 over 45  56.50 / 58.17  62.40 / 64.63
+  ss_hot   T/8 over 90  56.48 / 58.14  62.36 / 64.61  0.034
+  ff_cold  T/8 over 45  56.19 / 56.50  62.24 / 62.63
+  ff_cold  T/8 over 90  56.20 / 56.51  62.13 / 62.52  0.107
+  =======  ===========  =============  =============  ========
+
+  conv at halved ceilings moved the 1 GHz gain by 0.005 dB or less and the
+  1.7 GHz gain by 0.032, 0.053, 0.050 and 0.037 dB at tt, ss_cold, ss_hot and
+  ff_cold, and the power at tt by 0.05 mW, within the 0.1 dB that the hr3 and
+  conv levers have been held to before. Against the CI run at 0ea949c the kept
+  decks read HR3 and HR5 within 0.02 dB at every corner (worst HR3 52.10 dB
+  against 52.09 at ss_cold), conv's 1.7 GHz gain 0.05 dB lower at ss_cold
+  (20.77 against 20.82 dB), the 1 GHz gain within 0.02 dB, and the power at tt
+  30.15 against 30.03 mW, which the raised-cosine edges move in the LO buffers'
+  first stage and the ceiling by 0.05 mW.
+
+Before and after, in runs started together
+  ``signoff sim signoff/felhr.toml BENCH --corner tt --samples 0 -j 1`` on a
+  worktree of 40b756f and on the kept decks, the six runs started together
+  with a pd and a pd_lo run and one half-ceiling run beside them, CPU from
+  /usr/bin/time (user):
+
+  ======  ==========  ==========  =====  ==========================================
+  Bench   40b756f     Kept        Ratio  Figures of the kept decks against 40b756f
+  ======  ==========  ==========  =====  ==========================================
+  hr3     724.8 s     529.3 s     0.73   HR3 57.18 / 58.02 against 57.16 / 58.01 dB
+  conv    607.7 s     268.5 s     0.44   gain 25.57 dB both, power 30.15 / 30.00 mW
+  model   293.1 s     158.2 s     0.54   iip3 -9.94 both, gain error 0.185 / 0.191
+  ======  ==========  ==========  =====  ==========================================
+
+  hr3's 804 MHz run went from 40 813 steps and 214.0 s to 15 933 and 94.5 s,
+  and its harmonic run from 101 518 steps and 509.1 s to 89 576 and 431.6 s,
+  4.82 ms a step at tt against 5.02 before. pd at tt read 0.857 uA and pd_lo
+  0.871 uA, as before.
+
 CI run time
 -----------
 

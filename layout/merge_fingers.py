@@ -3,8 +3,11 @@
 Magic writes every finger of a switch as its own device. Fingers on the same gate,
 bulk and pair of diffusion nets are one transistor, so we write them back as one
 device with the summed width, ng fingers and the summed diffusion areas and
-perimeters, which the kit's model takes as totals when they are given. Capacitors,
-resistors and net names pass through unchanged.
+perimeters, which the kit's model takes as totals when they are given. A resistor whose
+three terminals all sit on one net (the rsil array's end dummies, tied to vss) carries no
+current and would only add the kit model's five internal nodes to every step of a chain
+transient, so it is dropped, as LVS drops it. Capacitors, other resistors and net names
+pass through unchanged.
 
 python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
 """
@@ -15,6 +18,7 @@ from pathlib import Path
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SUMMED = ("w", "as", "ad", "ps", "pd")
+RESISTORS = ("rsil", "rppd", "rhigh")
 
 
 def number(text):
@@ -24,11 +28,20 @@ def number(text):
     return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
 
 
+def shorted_resistor(fields):
+    """True for a kit resistor call whose two ends and body all sit on one net."""
+    if len(fields) < 5 or fields[0][0] not in "Xx" or fields[4] not in RESISTORS:
+        return False
+    return fields[1] == fields[2] == fields[3]
+
+
 def merge(lines):
     """Lines of a netlist with its MOS fingers merged; raises ValueError on a device it cannot read."""
     out, groups, order = [], {}, []
     for line in lines:
         fields = line.split()
+        if shorted_resistor(fields):
+            continue
         if not fields or not fields[0][0] in "Xx" or not any(f.startswith("sg13_") and f.endswith("mos") for f in fields):
             out.append(line)
             continue

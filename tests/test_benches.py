@@ -115,3 +115,31 @@ def test_wakeup_top_clock_outlasts_the_sequence():
     loop = re.search(r"^foreach clock ([\d ]+)$", (BENCHES / "wakeup_top.sp").read_text(), re.M)
     assert loop, "wakeup_top.sp has no foreach over its clocks"
     assert sorted(float(word) * 1e6 for word in loop.group(1).split()) == sorted(post.WAKEUP["clocks"])
+
+
+def ceilings(text):
+    """(f_lo, step ceiling) of each tran of a deck's text."""
+    found, f_lo = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] in ([".param"], ["alterparam"]):
+            f_lo = dict(re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line)).get("f_lo", f_lo)
+        elif words[:1] == ["tran"]:
+            found.append((number(f_lo), number(words[4])))
+    return found
+
+
+@pytest.mark.parametrize("name, runs", [("hr3.sp", 2), ("conv.sp", 2), ("model/chain.sp", 1)])
+def test_step_ceiling_divides_the_phase_spacing(name, runs):
+    found = ceilings((BENCHES / name).read_text())
+    assert len(found) == runs
+    for f_lo, ceiling in found:
+        count = 1 / (8 * f_lo) / ceiling
+        assert count == pytest.approx(round(count), abs=2e-4), (name, f_lo, ceiling)
+
+
+def test_a_ceiling_off_the_phase_spacing_is_caught():
+    deck = (BENCHES / "hr3.sp").read_text().replace("3.47222p", "3.5p")
+    f_lo, ceiling = ceilings(deck)[1]
+    count = 1 / (8 * f_lo) / ceiling
+    assert count != pytest.approx(round(count), abs=2e-4)

@@ -32,3 +32,13 @@ def test_multi_finger_devices_pass_through():
 def test_garbled_size_fails():
     with pytest.raises(ValueError):
         merge(["X1 a g b vss sg13_lv_nmos w=3q l=0.13u"])
+
+
+def test_resistor_shorted_on_one_net_is_dropped():
+    lines = [
+        "X17 vss vss vss rsil l=7.3u w=1u",
+        "X6 n5 n5 vss rsil l=7.3u w=1u",
+        "X0 n4 n5 vss rsil l=7.3u w=1u",
+    ]
+    # the centre string's dummies hang on a string node and stay
+    assert merge(lines) == lines[1:]

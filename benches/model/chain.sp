@@ -11,7 +11,8 @@
 
 .param a_rf=6.325m ac_rf=0 f_rf=1.0e9 f_lo=0.99e9
 .param f_if=10e6 t_settle=60n
-.options reltol=1e-3 klu
+* ceiling T/8 over 7, held there by trtol 28
+.options reltol=1e-3 trtol=28 klu
 
 xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 + i_p i_n q_p q_n vdd vddlo 0 vdd vdd vdd felhr
@@ -20,7 +21,7 @@ xdut rf_in lo_000 lo_045 lo_090 lo_135 lo_180 lo_225 lo_270 lo_315
 set wr_singlescale
 set wr_vecnames
 save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
-tran 5p 160n 0 20p
+tran 5p 160n 0 18.0375p
 wrdata chain.dat v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
 rusage trantime tranpoints
 .endc

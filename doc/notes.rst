@@ -1170,6 +1170,34 @@ Wake-up of the whole top
   jobs on the machine, about 29 minutes of wall time for both clocks.
 
 Mismatch at three corners
+  ``make mismatch JOBS=8`` ran on commit a4efc7d (the kept decks of Sign-off
+  cost, with the power-down devices and the shared LO enable) at ss_cold,
+  ss_hot and ff_cold, 43.5 minutes of wall time and 278 CPU minutes on eight
+  cores, its last fifteen minutes on six of them beside the start of a
+  two-core CI run. Every sample gave its figures. Each is the worse of I and
+  Q, in dB:
+
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  Corner     Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  HR3
+  ss_cold    52.10    50.68    47.89    52.82    48.43    50.48    49.30    51.74    52.86    51.55    52.63
+  ss_hot     56.50    52.06    48.85    55.41    50.73    53.80    51.13    54.54    55.50    54.71    57.11
+  ff_cold    56.19    51.13    49.26    57.04    50.71    54.43    52.65    54.04    53.58    53.55    55.95
+  HR5
+  ss_cold    59.49    57.47    56.03    56.39    57.68    57.06    55.97    58.51    55.49    59.36    58.77
+  ss_hot     62.40    57.14    58.29    55.45    61.87    59.12    55.68    60.01    54.32    55.97    56.46
+  ff_cold    62.24    56.93    56.36    54.43    61.66    58.42    56.22    58.58    53.83    54.95    55.21
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+  The worst HR3 is 47.89 dB at ss_cold, 48.85 dB at ss_hot and 49.26 dB at
+  ff_cold, all on seed 2 and all on I, and the worst HR5 is 55.49, 54.32 and
+  53.83 dB, all on seed 8, so both rows' 34 dB and both stretch rows' 45 dB
+  hold at every corner. The ten seeds at tt run in CI.
+
+  The run before, on the two-stage buffers without the power-down devices,
+  follows.
+
   ``make mismatch`` ran on the two-stage LO buffers with the harmonic run at
   trtol 28 (a clone of commit 9d989a3, whose circuits and decks equal those of
   508118b): ``MISMATCH_CORNERS=ss_cold JOBS=3`` and ``MISMATCH_CORNERS=ss_hot
@@ -1533,6 +1561,24 @@ Before and after, in runs started together
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit a4efc7d, with an empty HOME, a new
+virtual environment (``python3 -m venv``) first on PATH and ``env -i``, pinned
+to two cores of this eight-core machine (``taskset -c 0,1 bash .ci/run``,
+timed by /usr/bin/time), exited 0 with SIGNOFF PASS for felhr.toml and for
+mixer_core.toml. It installed matplotlib with the other packages, and pytest
+ran 125 tests in 169 s. The whole took 6 032 s of wall time (``make test``
+6 018 s: felhr.toml's rows 5 217 s, its faults 608 s, mixer_core.toml about
+35 s) and 11 108 CPU seconds (11 014 user, 94 system), 184 % of the two
+cores. That is over the 90 minutes budgeted and under CI's 120. For its first
+fifteen minutes the last samples of ``make mismatch`` ran on the other six
+cores. The benches' transients took 8 776 CPU seconds (hr3 7 263 in fourteen
+runs of 497 to 540 s, conv 919, pd_lo 478, pd 77, wakeup 39), against 14 640
+in the eight-core run at 0ea949c below. At tt hr3's harmonic transient took
+444.1 s for 89 576 steps, 4.96 ms a step, and its 804 MHz one 91.9 s for
+15 933. The rows ran two at a time in the order of the limits file, and
+pd_lo (480 s), one of the last, ran alone for the final 5 minutes. The
+faults' 608 s are mostly lna_feedback_rhigh's four model bench runs.
 
 The ``.ci/run`` on a clean clone of commit 0ea949c (one LO enable, lo_enable a
 cell of its own, startup on KLU) with an empty HOME exited 0 with SIGNOFF PASS

@@ -380,7 +380,8 @@ POWER_DOWN_ROWS = ("pd", "pd_lo", "pd_corners", "wakeup", "wakeup_order", "logic
 def power_down_table(run, label, out):
     """The power-down mode's own rows at each corner: every value the run printed for them."""
     values = read_values(run / "spec/values.csv")
-    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/felhr.toml").read_text())["spec"]}
+    rows = {row["name"]: row for config in ("signoff/felhr.limits.toml", "signoff/felhr.toml")
+            for row in tomllib.loads((ROOT / config).read_text())["spec"]}
     records = []
     for name in POWER_DOWN_ROWS:
         row = rows[name]

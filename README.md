@@ -18,17 +18,17 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 0ea949c with an empty HOME, which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. The commit after it changes only this README, doc/ and their records. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit a4efc7d with an empty HOME and a new virtual environment first on PATH, on two cores of this machine (`taskset -c 0,1`), which exited 0 with SIGNOFF PASS for felhr.toml and SIGNOFF PASS for mixer_core.toml. The commit after it changes only records (this README, doc/, signoff/pending) and doc/plots.py, which regenerates them; CI was not run again on it. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source |
 |---|---|---|---|---|
-| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.51 dB | 20.82 dB, ss_cold | conv, extracted core |
-| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.57 dB | 22.61 dB, ss_cold | conv, extracted core |
-| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.03 mW | (tt only) | conv, extracted core |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 57.16 dB | 52.09 dB, ss_cold | hr3, extracted core |
-| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 48.71 dB, seed 2 | hr3, extracted core |
-| HR5, untrimmed (hr5_db) | at least 34 dB | 62.42 dB | 59.48 dB, ss_cold | hr3, extracted core |
-| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 54.07 dB, seed 8 | hr3, extracted core |
+| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.50 dB | 20.77 dB, ss_cold | conv, extracted core |
+| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.57 dB | 22.59 dB, ss_cold | conv, extracted core |
+| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 30.15 mW | (tt only) | conv, extracted core |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 57.18 dB | 52.10 dB, ss_cold | hr3, extracted core |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 49.14 dB, seed 2 | hr3, extracted core |
+| HR5, untrimmed (hr5_db) | at least 34 dB | 62.43 dB | 59.49 dB, ss_cold | hr3, extracted core |
+| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 53.70 dB, seed 8 | hr3, extracted core |
 | S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -15.36 dB | -10.77 dB, ss_cold | s11, extracted core |
 | Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.31 MHz | 16.08 MHz, ss_hot | bw, extracted core |
 | Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.21 dB | 7.79 dB, ss_cold | nf, extracted core |
@@ -37,29 +37,29 @@ The figures below come from one `.ci/run` on a clean clone of commit 0ea949c wit
 | TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.2 deg | 60.1 deg, ff_cold | loops, extracted core |
 | Start-up time (ready_us) | at most 10 us | 2.87 us | 4.93 us, ss_cold | startup, extracted core |
 | IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -9.94 dBm | -12.51 dBm, ss_cold | model, fitted on the extracted core |
-| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.19 dB | 0.32 dB, ss_hot | model and conv deck, extracted core |
+| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.19 dB | 0.33 dB, ss_hot | model and conv deck, extracted core |
 | Core weight error against sqrt 2 | at most 0.2 % | | 0.173 %, ss_cold | core, extracted core alone |
 | Core side against centre skew at 2.404 GHz | at most 2 ps | | 0.66 ps, ss_hot | core, extracted core alone |
-| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 52.09 dB, met | hr3, extracted core |
-| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 48.71 dB, seed 2, met | hr3, extracted core |
-| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 59.48 dB, met | hr3, extracted core |
-| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 54.07 dB, seed 8, met | hr3, extracted core |
+| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 52.10 dB, met | hr3, extracted core |
+| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 49.14 dB, seed 2, met | hr3, extracted core |
+| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 59.49 dB, met | hr3, extracted core |
+| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 53.70 dB, seed 8, met | hr3, extracted core |
 | IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.51 dBm, ss_cold, missed at three of the eight values | model, fitted on the extracted core |
 | Power-down current, LO held, clk stopped, 16 and 40 MHz (pd_ua) | at most 1 uA, tt (own row) | 0.857 uA | 1.93 uA, ss_hot, recorded by a stretch row | pd, whole top with felhr_ctrl at transistor level |
 | Power-down current, LO at 1.7 GHz and clk at 40 MHz (pd_lo.pd_ua) | at most 1 uA, tt (own row) | 0.871 uA | (tt only) | pd_lo, whole top with felhr_ctrl at transistor level |
 | Wake-up from en to ready, 40 and 16 MHz (wake_us) | at most 10 us (own row) | 6.69 us | 6.69 us at every corner, at 16 MHz | wakeup, chain with the enables on the sequencer's counts |
 | Ready after the last node within 2 % (ready_margin_us) | at least 0 us (own row) | 0.177 us | 0.165 us, ss_hot | wakeup, as above |
-| Logic bench failures (failures) | 0 (own row) | 0 | | logic, RTL and model in Icarus |
-| felhr_ctrl slack at 40 MHz, 5 % derate (setup and hold, slow and fast) | at least 0 ns (own rows) | | hold 0.120 ns fast, setup 18.18 ns slow | flow, stock OpenROAD flow, routed |
-| felhr_ctrl DRC violations and unrouted nets | 0 (own rows) | 0 and 0 | | flow |
+| Logic bench failures (failures) | 0 | 0 | | logic, RTL and model in Icarus |
+| felhr_ctrl slack at 40 MHz, 5 % derate (setup and hold, slow and fast) | at least 0 ns | | hold 0.120 ns fast, setup 18.18 ns slow | flow, stock OpenROAD flow, routed |
+| felhr_ctrl DRC violations and unrouted nets | 0 | 0 and 0 | | flow |
 
-HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in the run at 8fff7f4); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). In that run the harmonic run had a 5 ps ceiling (trtol 28), and halving it moved HR3 and HR5 by 0.05 dB or less at tt but by up to 1.41 dB at ff_cold, against the 0.3 dB the bench allows. The deck now has a 3.5 ps ceiling, from which halving moves them by 0.048 dB or less at all four corners; at ff_cold it reads HR3 about 1 dB lower and HR5 about 0.8 dB higher than the 5 ps deck (design notes, Step ceiling of hr3's transients). The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
+HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in the run at 8fff7f4); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The chain benches' LO has raised-cosine edges with the 50 % points and the 24 ps from 10 to 90 % of a 30 ps ramp, from behavioural sources that set no breakpoints, and every chain transient's step ceiling divides the LO's phase spacing T/8 by a whole number, held there by trtol 28: T/8 over 45 (3.472 ps) in hr3's harmonic run, from which halving moves HR3 and HR5 by 0.107 dB or less at all four corners against the 0.3 dB the bench allows. These decks read HR3 and HR5 within 0.02 dB of the pulse LO's at every corner, and cost hr3 0.73 and conv 0.44 of the CPU before (design notes, Sign-off cost). The power-down benches keep the pulse LO. The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 
-The three planted faults of felhr.toml are caught in the run at 0ea949c: the open start-up branch leaves the startup row without a figure at two of the four corners (ff_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 724 failures; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 35.84 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), and the sign-off's CPU, which grew by more than the 15 % allowed (design notes, Cost of the power-down mode).
+The three planted faults of felhr.toml are caught in the run at a4efc7d: the open start-up branch leaves the startup row without a figure at two of the four corners (ff_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 724 failures; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 36.23 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), and three faults of the plan for the drawn blocks that are not built yet (the core's bus resistance, the drawn balun's row and the merged fingers of every drawn block).
 
-Outside CI, on the two-stage LO buffers and before the bench LO's start changed (which moved the nominal figures at tt and ss_cold by 0.01 dB or less), `make mismatch` gave a worst HR3 of 49.01 dB over the ten seeds at ss_cold, 48.29 dB at ss_hot and 50.09 dB at ff_cold, and a worst HR5 of 52.36, 49.33 and 48.57 dB, so the 45 dB stretch rows hold over the seeds at every corner; `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending). Two runs outside CI date from earlier circuits, before the LO buffers changed: the two-tone runs of sweeps/twotone.toml, which `make twotone` runs, put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+Outside CI, `make mismatch` on commit a4efc7d gave a worst HR3 of 47.89 dB over the ten seeds at ss_cold, 48.85 dB at ss_hot and 49.26 dB at ff_cold (all seed 2), and a worst HR5 of 55.49, 54.32 and 53.83 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make crossings`, `make twotone` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks: `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), the two-tone runs of sweeps/twotone.toml put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
-In the CI run at 0ea949c `make test` took 3 122 s of wall time on 8 cores with nothing else running: 2 380 s in felhr.toml's rows and 568 s in its faults, against 1 903 and 298 s in the run at 8fff7f4 (2 344 s). The faults' 1 803 s in the run at 625dd07 were startup_open's operating point at ss_cold running into the time-out, which KLU in the startup deck ended. At tt hr3's 2.404 GHz transient, at a 3.5 ps ceiling, took 561.2 CPU seconds for 101 518 steps, 5.53 ms a step. The benches' transients took 14 640 CPU seconds (hr3 11 283, conv 2 690, pd 85, pd_lo 540, wakeup 42) and the flow bench 79 CPU seconds of OpenROAD. Unshared runs on one machine differ by up to 29 % in step time, so the growth is measured in runs started together: the power-down mode and the 3.5 ps ceiling take about 1.28 times the CPU of the design before it, over the 15 % allowed, and ci_cost stands in signoff/pending. CI was not run on the slower machine; scaled by hr3's step time there (14.6 ms against 5.53 ms) the whole would take about 137 minutes, over CI's 120, if every run slowed alike, which is an open risk (design notes, CI run time; Cost of the power-down mode).
+The CI run above took 6 018 s of `make test` (6 032 s for the whole of `.ci/run`) on two cores of this machine, against the 90 minutes budgeted and CI's 120, with 11 108 CPU seconds in all (user and system of every process), 184 % of the two cores: pytest 169 s, felhr.toml's rows 5 217 s, its faults 608 s and mixer_core.toml about 35 s. hr3's harmonic transient at tt took 444.1 CPU seconds for 89 576 steps, 4.96 ms a step. The benches' transients took 8 776 CPU seconds (hr3 7 263 in fourteen runs, conv 919, pd_lo 478, pd 77, wakeup 39). The last 5 minutes of the rows ran pd_lo alone on one core. The sign-off therefore misses its budget by about 10 minutes, and ci_cost stands in signoff/pending with this figure. A machine whose steps are 3.5 times slower would take about 3.5 times as long, about 5.9 hours on two cores, which stays out of reach (design notes, Sign-off cost; CI run time).
 
 ## Ports
 
@@ -171,7 +171,7 @@ make
 
 | Target | What it runs |
 |---|---|
-| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each; ff_cold alone took 25 minutes on 8 cores of the faster machine |
+| `make mismatch` | the ten hr3 mismatch seeds at ss_cold, ss_hot and ff_cold, printing HR3 and HR5 of I and Q for each; 44 minutes on 8 cores of this machine at a4efc7d |
 | `make crossings` | the shortest benches at the four crossing corners, then sweeps/split.toml: power-down current with vdd and vddlo apart at tt and at ff 1.32 V 105 C, the whole top from a supply ramp with vddlo together and 2 us ahead, and hr3 and conv at ss_cold with vdd 1.32 V and vddlo 1.08 V |
 | `make pd_corners` | pd_lo at ss_cold, ss_hot and ff_cold |
 | `make wakeup_top` | wakeup on the whole top, felhr_ctrl at transistor level, from power-down at tt, ss_cold, ss_hot and ff_cold and at 40 and 16 MHz, about 28 CPU minutes a corner |

@@ -1505,6 +1505,10 @@ The levers
   0.948 uA at its own settings, against 0.871 uA on the pulse LO, whose
   half-ceiling run agrees within 1 nA.
 
+  bw_tran and the two-tone decks of ``make bwcheck`` and ``make twotone``
+  include the same LO file, so they now run on the raised-cosine LO with their
+  own ceilings; they were not run again.
+
   The faults can't be aimed lower. lna_feedback_rhigh must move a model
   figure, and iip3 and model_gain are figures of the one model bench, whose
   run holds the block decks, the chain transient and the Icarus runs, so the
@@ -1579,6 +1583,10 @@ in the eight-core run at 0ea949c below. At tt hr3's harmonic transient took
 15 933. The rows ran two at a time in the order of the limits file, and
 pd_lo (480 s), one of the last, ran alone for the final 5 minutes. The
 faults' 608 s are mostly lna_feedback_rhigh's four model bench runs.
+Redrawing the datasheet from this run first failed: doc/plots.py read the
+power-down table's rows from signoff/felhr.toml alone, and the logic and flow
+rows had moved to the limits copy, so it stopped on a missing row. It now
+reads both files; CI was not run again on that change.
 
 The ``.ci/run`` on a clean clone of commit 0ea949c (one LO enable, lo_enable a
 cell of its own, startup on KLU) with an empty HOME exited 0 with SIGNOFF PASS

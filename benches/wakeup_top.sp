@@ -3,13 +3,13 @@
 * than from PWL sources on its counts. The run starts in power-down at its operating point,
 * en low, rst_n high and clk stopped low (the port table lets clk stop while en is low). en
 * rises at t_en and clk starts with it, its first rising edge a quarter cycle later, and runs
-* for run_cycles cycles, five more than the 107 (3 of the synchroniser at most, then 64, 32
-* and 8) that felhr_ctrl needs to raise ready; then it stops low, as the port table lets it
-* once ready is high. A ready later than the clock's last edge never rises, and felhr.post
-* reports it. Each run ends 2 us after the sequence's ready, and its last values are the live
-* ones. The node list and the figures are wakeup's, and felhr.post wakeup_top reads them,
-* with the vdd current, which here also feeds the sequencer's clock edges, averaged over one
-* clock cycle.
+* for run_cycles cycles, five more than the ready_cycles that felhr_ctrl takes to raise ready
+* (3 of the synchroniser at most, then its three counts); then it stops low, as the port table
+* lets it once ready is high. A ready later than the clock's last edge never rises, and
+* felhr.post reports it. Each run ends 2 us after the sequence's ready, and its last values
+* are the live ones. The node list and the figures are wakeup's, and felhr.post wakeup_top
+* reads them, with the vdd current, which here also feeds the sequencer's clock edges,
+* averaged over one clock cycle.
 * Integration: trapezoidal, a 2 ns ceiling, and breakpoints from step markers that hold the
 * step under 0.1 ns across each clock edge and the cells' switching after it. Without them
 * the step grows along the edge's linear ramp, meets the cells' switching at several hundred
@@ -22,8 +22,15 @@
 
 .param vdd=1.2 vddlo=1.2
 .param a_rf=0 ac_rf=0 f_rf=1e9
-.param f_clk=40e6 run_cycles=112 t_edge_clk=1n
+.param f_clk=40e6 t_edge_clk=1n
+.param sync_cycles=3 bias_cycles=64 path_cycles=32 lo_cycles=8
+.param ready_cycles={sync_cycles + bias_cycles + path_cycles + lo_cycles}
+.param run_cycles={ready_cycles + 5}
 .param t_en=0.5u t_edge=1n
+
+* stop time, t_en, the sequence to ready and 2 us: a vector for the .control block, which
+* each reset evaluates again with the clock that alterparam set
+.csparam t_stop={t_en + ready_cycles / f_clk + 2u}
 
 * LO state 0: 000, 225, 270, 315 high
 vlohigh lohigh 0 {vddlo}
@@ -88,9 +95,7 @@ foreach clock 40 16
   alterparam f_clk = {$clock}e6
   reset
   option method=trap
-  * t_en, 107 clock cycles to ready and 2 us
-  let stop = 0.5e-6 + 107 / {$clock}e6 + 2e-6
-  tran $&t_max $&stop 0 $&t_max
+  tran $&t_max $&t_stop 0 $&t_max
   rusage trantime tranpoints
   let ivdd = -i(vsup)
   let iref = v(xdut.xrx.xcore.xbias.ns)

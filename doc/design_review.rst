@@ -609,11 +609,15 @@ ss_cold and the sequencer in Icarus.
        step READY, enables and ready flop high, count 0) with en and rst_n
        high give ready at 3 ns and keep it, with nothing settled.
      - minor
-     - None in the logic. rst_n low while vdd ramps is a port rule, stated in
-       the README, which excludes the case; a power-on reset would remove it.
-     - Not in the logic bench; the random starts of ``logic`` do not reach
-       it.
-     - no
+     - None in the logic. A forced READY can't be told from a counted one by
+       any flops, added ones included, and the kit's standard cells hold no
+       power-on reset. rst_n low while vdd ramps is a port rule, stated in
+       the README, which excludes the case.
+     - ``logic``: the case "forced READY with no count" sets those flops
+       with en and rst_n high, and prints ready and its hold for 20 cycles
+       as a listed miss (``misses = 1``) that counts no failure. If ready no
+       longer follows, the case fails.
+     - yes, as a listed miss
 
 Found sound by the same review: pd with the LO held (0.249, 0.471 and
 0.816 uA at tt with clk stopped, at 16 and at 40 MHz under gear), the supplies

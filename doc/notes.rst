@@ -1030,6 +1030,37 @@ Power-down current with the LO running
   0.249, 0.471 and 0.816 uA under gear. Nearly all of the clock's share is the
   clock gate's own clock inverters, which toggle with en low.
 
+The routed netlist against the RTL
+  The logic bench also runs felhr_ctrl's testbench on the routed netlist of the
+  stock flow, with the kit's cell models and no delays. It routes the sequencer
+  itself, as the flow bench does but in a folder of its own (about a minute on
+  one core), because signoff runs the two benches side by side and benches share
+  no results. The stimulus is the RTL's, less the cases that set flops from the
+  testbench (unknown flops, the random power-up seeds and the forced READY of
+  the design review's finding 38). The netlist's flops start unknown in the
+  first reset case instead.
+
+  On the RTL and flow of 5d3caf1 both took 107 rising clk edges from en to ready
+  at 40 MHz and at 16 MHz: two of the synchroniser, one to leave OFF, then 64,
+  32 and 8. ready rose 2.6595 and 6.6532 us after en in both, and the netlist
+  failed no check. The RTL of a0d14c8 (counts 64, 64 and 16) through the same
+  flow and testbench took 147 edges in both. So we found no difference in cycles
+  at either commit. The time from en to ready is not a whole number of cycles,
+  since en rises 3 ns after a falling edge: 2.6595 us is 106.4 periods at 40
+  MHz, so whole periods of that time read one less than the edges that the
+  sequencer counts. The bench now compares edges, prints them, and fails if the
+  netlist and the RTL differ.
+
+  A run with the slow corner's delays (OpenSTA's SDF of the routed design at
+  1.08 V and 125 C) also took 107 edges at both clocks, about 1.6 ns later. It
+  is not part of the bench, because it fails the testbench's checks within 0.1
+  ns of en or rst_n falling, which assume zero delay. The zero-delay run is
+  sound because every flop sits two buffers down the clock tree, so none takes
+  its clock a delta cycle after its neighbour's data has moved. Synthesis
+  recodes step into five one-hot flops, OFF among them, so the RTL's checks on
+  unused step codes don't map one for one onto the netlist, and the random
+  starts are judged on the RTL alone.
+
 Runs outside CI
 ---------------
 

@@ -1,7 +1,8 @@
-"""The logic bench: felhr_ctrl's testbench and the model's behind it, in Icarus.
+"""The logic bench: felhr_ctrl's testbench on its RTL and its routed netlist, and the model's, in Icarus.
 
-python3 -m felhr.logic compiles both into $SIGNOFF_DIR (build/logic without it), runs them and
-prints 'name = number' lines for signoff, failures being the sum of both testbenches' own.
+python3 -m felhr.logic routes felhr_ctrl with the stock flow and runs the testbenches in
+$SIGNOFF_DIR (build/logic without it), printing 'name = number' lines for signoff, failures
+being the sum of the testbenches' own and of any difference in cycles from en to ready.
 """
 
 import os
@@ -10,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from felhr import flow
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 TIMEOUT_S = 600
@@ -17,6 +20,10 @@ TIMEOUT_S = 600
 # Icarus reads the cells' timing blocks in part, and says so for every cell with an ifnone path
 _CELL_NOTE = re.compile(r"^(?P<file>\S+):\d+: sorry: ifnone with an edge-sensitive path is not supported\.$")
 _FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>-?\d+(\.\d+)?)$")
+_COUNT = re.compile(r"\b(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)")
+RTL = ROOT / "rtl" / "felhr_ctrl.sv"
+TESTBENCH = ROOT / "rtl" / "felhr_ctrl_tb.sv"
+CLOCKS = ("40mhz", "16mhz")
 
 BENCHES = {
     "ctrl": ["rtl/felhr_ctrl.sv", "rtl/felhr_ctrl_tb.sv"],
@@ -71,10 +78,10 @@ def check_compiler_output(text, cells):
             raise BenchError(f"iverilog: {line.strip()[:300]}")
 
 
-def compile_bench(folder, name, sources, cells):
+def compile_bench(folder, name, sources, cells, options=()):
     target = folder / f"{name}.vvp"
     target.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(target)]
+    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(target), *options]
     command += [str(ROOT / source) for source in sources]
     for path in cells:
         command += ["-l", str(path)]
@@ -86,12 +93,15 @@ def compile_bench(folder, name, sources, cells):
 
 
 def parse_log(text, name):
-    """Figures and failure lines of one testbench's log; exactly one 'failures' line closes it."""
-    figures, failures, lines = [], None, []
+    """Figures, failure lines and listed misses of one testbench's log; exactly one 'failures' line closes it."""
+    figures, failures, lines, misses = [], None, [], []
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("FAIL "):
             lines.append(line)
+            continue
+        if line.startswith("MISS "):
+            misses.append(line)
             continue
         if " = " not in line:
             continue
@@ -108,7 +118,10 @@ def parse_log(text, name):
         raise BenchError(f"{name}: no failures line, so the testbench did not finish")
     if failures < len(lines):
         raise BenchError(f"{name}: {len(lines)} FAIL lines but failures = {failures}")
-    return failures, figures, lines
+    counted = dict(figures).get("misses", 0)
+    if counted != len(misses):
+        raise BenchError(f"{name}: {len(misses)} MISS lines but misses = {counted:g}")
+    return failures, figures, lines, misses
 
 
 def run_bench(folder, name, program):
@@ -124,27 +137,85 @@ def run_bench(folder, name, program):
     return parse_log(log.read_text(errors="replace"), name)
 
 
+def rtl_counts(text):
+    """BIAS_CYCLES, PATH_CYCLES and LO_CYCLES as the RTL declares them."""
+    counts = {}
+    for step, value in _COUNT.findall(text):
+        if step in counts:
+            raise BenchError(f"{RTL.name} declares {step}_CYCLES twice")
+        counts[step] = int(value)
+    if set(counts) != {"BIAS", "PATH", "LO"}:
+        raise BenchError(f"{RTL.name} lacks a count: found {sorted(counts)}")
+    return counts
+
+
+def routed_netlist(folder):
+    """felhr_ctrl through the stock flow, as the flow bench runs it, in a folder of this bench's own."""
+    work = folder / "flow"
+    try:
+        flow.run_flow(work, RTL, cores=1)
+    except flow.ReportError as error:
+        raise BenchError(f"flow: {error}") from None
+    netlist = flow.folders(work)["results"] / "6_final.v"
+    if not netlist.is_file():
+        raise BenchError(f"the flow left no routed netlist {netlist}")
+    return netlist
+
+
+def compare_cycles(rtl, routed):
+    """FAIL lines for each clock at which the routed netlist and the RTL differ from en to ready."""
+    lines = []
+    for clock in CLOCKS:
+        name = f"ready_cycles_{clock}"
+        # a testbench whose sequence never reached ready prints no count, and has failed already
+        if name not in rtl or name not in routed:
+            lines.append(f"FAIL en to ready at {clock[:2]} MHz: no count from the RTL or the routed netlist to compare")
+        elif rtl[name] != routed[name]:
+            lines.append(f"FAIL en to ready at {clock[:2]} MHz: {routed[name]:g} rising clk edges in the routed "
+                         f"netlist, {rtl[name]:g} in the RTL")
+    return lines
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
     folder.mkdir(parents=True, exist_ok=True)
-    total, figures, lines = 0, [], []
+    total, figures, lines, misses, own = 0, [], [], [], {}
     try:
         cells = cell_files()
+        counts = rtl_counts(RTL.read_text())
         (folder / "felhr_rx_params.svh").write_text(MODEL_PARAMETERS)
         programs = {name: compile_bench(folder, name, sources, cells) for name, sources in BENCHES.items()}
+        netlist = routed_netlist(folder)
+        options = ["-DROUTED"] + [f"-Pfelhr_ctrl_tb.{step}_CYCLES={value}" for step, value in counts.items()]
+        programs["routed"] = compile_bench(folder, "routed", [netlist, TESTBENCH], cells, options)
         for name, program in programs.items():
-            failures, own, failed = run_bench(folder, name, program)
+            failures, found, failed, missed = run_bench(folder, name, program)
+            own[name] = dict(found)
             total += failures
-            figures += own
+            prefix = "routed_" if name == "routed" else ""
+            figures += [(prefix + figure, value) for figure, value in found]
             lines += [f"{name}: {line}" for line in failed]
+            misses += [f"{name}: {line}" for line in missed]
+        differences = compare_cycles(own["ctrl"], own["routed"])
     except (BenchError, OSError) as error:
         print(f"Error: felhr.logic: {error}")
         return 1
 
+    total += len(differences)
+    lines = differences + lines
     for line in lines[:50]:
         print(line)
     if len(lines) > 50:
         print(f"... {len(lines) - 50} more FAIL lines in the logs")
+    if not differences:
+        edges = [own["ctrl"][f"ready_cycles_{clock}"] for clock in CLOCKS]
+        summary = (f"en to ready: {edges[0]:g} and {edges[1]:g} rising clk edges at 40 and 16 MHz, "
+                   "the RTL and the routed netlist alike")
+        if edges == [3 + sum(counts.values())] * 2:
+            summary += f", two of the synchroniser, one to leave OFF and {sum(counts.values())} of the counts"
+        print(summary)
+    for line in misses:
+        print(f"{line} (listed, not counted as a failure)")
     print(f"failures = {total}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")

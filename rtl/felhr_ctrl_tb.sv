@@ -5,6 +5,11 @@ module felhr_ctrl_tb;
 
   localparam int SEEDS = 16;
 
+`ifdef ROUTED
+  // The routed netlist keeps no parameters, so felhr.logic passes the RTL's counts.
+  parameter int BIAS_CYCLES = 0, PATH_CYCLES = 0, LO_CYCLES = 0;
+`endif
+
   logic clk = 1'b0, en, rst_n;
   logic bias_en, path_en, lo_en, ready;
 
@@ -13,8 +18,11 @@ module felhr_ctrl_tb;
   int bias_cycles, path_cycles, lo_cycles, sequence_cycles;
   int failures = 0;
   int cases = 0;
+  int seeds_run = 0;
+  int misses = 0;
   int mid_sequence_starts = 0;
   real released_at, ready_at, wake_fast_us = 0.0, wake_slow_us = 0.0;
+  int ready_cycles_fast = 0, ready_cycles_slow = 0;
   string case_name = "reset";
   logic checking = 1'b0;
   logic waking = 1'b0;
@@ -55,10 +63,13 @@ module felhr_ctrl_tb;
 
   task automatic report();
     $display("cases = %0d", cases);
-    $display("power_up_seeds = %0d", SEEDS);
+    $display("power_up_seeds = %0d", seeds_run);
     $display("power_up_mid_sequence = %0d", mid_sequence_starts);
     if (wake_fast_us > 0.0) $display("wake_us_40mhz = %.4f", wake_fast_us);
     if (wake_slow_us > 0.0) $display("wake_us_16mhz = %.4f", wake_slow_us);
+    if (ready_cycles_fast > 0) $display("ready_cycles_40mhz = %0d", ready_cycles_fast);
+    if (ready_cycles_slow > 0) $display("ready_cycles_16mhz = %0d", ready_cycles_slow);
+    $display("misses = %0d", misses);
     $display("failures = %0d", failures);
     $finish;
   endtask
@@ -114,7 +125,12 @@ module felhr_ctrl_tb;
   int falling = 0;
   int bias_rise = -1, path_rise = -1, lo_rise = -1;
 
+  // rising edges of clk, by which the time from en to ready is counted
+  int rising = 0, released_rising, ready_rising;
+
   always @(negedge clk) falling++;
+
+  always @(posedge clk) rising++;
 
   task automatic forget_rises();
     bias_rise = -1;
@@ -136,7 +152,10 @@ module felhr_ctrl_tb;
     else if (path_rise < 0 || falling - path_rise != path_cycles) fail("lo_en without a whole PATH step");
     else lo_rise = falling;
 
-  always @(posedge ready) ready_at = $realtime;
+  always @(posedge ready) begin
+    ready_at = $realtime;
+    ready_rising = rising;
+  end
 
   always @(posedge ready)
     if (!checking) ;
@@ -189,6 +208,7 @@ module felhr_ctrl_tb;
     #7;
   endtask
 
+`ifndef ROUTED
   // flops started at random with en and rst_n high
   // The synchroniser is drawn last and set high first, so that a draw that leaves it low clears
   // the rest at once, as its level does in silicon. Until the first edge of the gated clock
@@ -230,11 +250,52 @@ module felhr_ctrl_tb;
     expect_ready();
   endtask
 
+  // forced READY, a listed miss
+  // Flops forced into the consistent READY state with en and rst_n high report ready with no
+  // count behind it, and no synchronous logic can tell that state from a counted READY. So the
+  // case prints a MISS line and counts no failure; the port rule that rst_n is low while vdd
+  // ramps excludes it. If ready no longer follows, the case fails, so that the list is kept true.
+  task automatic forced_ready();
+    real forced_at;
+    string reason = "the port rule that rst_n is low while vdd ramps excludes it (design review, finding 38)";
+    en = 1'b0;
+    cycles(2);
+    stop_clock(1'b0);
+    en = 1'b1;
+    #5 checking = 1'b0;
+    forced_at = $realtime;
+    dut.release_sync = 2'b11;
+    dut.step = 4'b1000;
+    {dut.ready_q, dut.lo_en, dut.path_en, dut.bias_en} = 4'b1111;
+    dut.count = '0;
+    #5 clk_run = 1'b1;
+    cycles(20);
+    if (ready && ready_at >= forced_at) begin
+      misses++;
+      $display("MISS %s: ready %0.3f ns after the flops were forced and still high 20 cycles later; %s", case_name,
+               ready_at - forced_at, reason);
+    end else fail("no ready from flops forced into READY, so the case is no longer a miss");
+    en = 1'b0;
+    #0.01 checking = 1'b1;
+    expect_off();
+    cycles(2);
+    en = 1'b1;
+    expect_ready();
+  endtask
+`endif
+
   // cases
   initial begin
+`ifdef ROUTED
+    bias_cycles = BIAS_CYCLES;
+    path_cycles = PATH_CYCLES;
+    lo_cycles = LO_CYCLES;
+    if (bias_cycles < 1 || path_cycles < 1 || lo_cycles < 1) fail("no counts given for the routed netlist");
+`else
     bias_cycles = dut.BIAS_CYCLES;
     path_cycles = dut.PATH_CYCLES;
     lo_cycles = dut.LO_CYCLES;
+`endif
     sequence_cycles = 3 + bias_cycles + path_cycles + lo_cycles;
 
     // reset from unknown inputs and flops, then by each input alone with no clock
@@ -246,6 +307,9 @@ module felhr_ctrl_tb;
     expect_off();
     cycles(4);
     expect_off();
+
+    // The routed netlist's flops can't be set from here, and they start unknown in the case above.
+`ifndef ROUTED
     for (int input_index = 0; input_index < 2; input_index++) begin
       start(input_index == 0 ? "reset by rst_n from unknown flops" : "reset by en from unknown flops");
       stop_clock(1'b0);
@@ -271,6 +335,7 @@ module felhr_ctrl_tb;
       cycles(4);
       expect_off();
     end
+`endif
 
     for (int speed = 0; speed < 2; speed++) begin
       period = (speed == 0) ? 25.0 : 62.5;
@@ -282,10 +347,16 @@ module felhr_ctrl_tb;
       cycles(3);
       #3 en = 1'b1;
       released_at = $realtime;
+      released_rising = rising;
       expect_ready();
       if (ready && ready_at > released_at) begin
-        if (speed == 0) wake_fast_us = (ready_at - released_at) / 1e3;
-        else wake_slow_us = (ready_at - released_at) / 1e3;
+        if (speed == 0) begin
+          wake_fast_us = (ready_at - released_at) / 1e3;
+          ready_cycles_fast = ready_rising - released_rising;
+        end else begin
+          wake_slow_us = (ready_at - released_at) / 1e3;
+          ready_cycles_slow = ready_rising - released_rising;
+        end
       end
       cycles(20);
       if (!ready) fail("ready lost with clk running");
@@ -356,12 +427,18 @@ module felhr_ctrl_tb;
       end
     end
 
+`ifndef ROUTED
     // power-up at random, alternating 40 and 16 MHz
     for (int seed = 1; seed <= SEEDS; seed++) begin
       period = (seed % 2) ? 25.0 : 62.5;
       start($sformatf("power-up seed %0d", seed));
       power_up(seed);
+      seeds_run++;
     end
+
+    start("forced READY with no count");
+    forced_ready();
+`endif
 
     report();
   end

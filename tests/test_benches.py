@@ -92,27 +92,45 @@ def test_number_reads_spice_suffixes():
         number("abc")
 
 
-def test_wakeup_deck_follows_the_sequencer():
-    """wakeup raises the enables on felhr_ctrl's own counts."""
+def rtl_counts():
     rtl = (BENCHES.parent / "rtl" / "felhr_ctrl.sv").read_text()
-    counts = dict(re.findall(r"(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)", rtl))
+    counts = {step: int(value) for step, value in re.findall(r"(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)", rtl)}
     assert set(counts) == {"BIAS", "PATH", "LO"}
+    return counts
+
+
+def test_wakeup_deck_follows_the_sequencer():
+    """wakeup raises the enables on felhr_ctrl's own counts and stops 2 us after the last."""
+    counts = rtl_counts()
     params = deck_params("wakeup.sp")[0]
     for step in ("bias", "path", "lo"):
-        assert int(params[f"{step}_cycles"]) == int(counts[step.upper()])
-    loop = re.search(r"^foreach clock ([\d ]+)$", (BENCHES / "wakeup.sp").read_text(), re.M)
+        assert int(params[f"{step}_cycles"]) == counts[step.upper()]
+    text = (BENCHES / "wakeup.sp").read_text()
+    loop = re.search(r"^foreach clock ([\d ]+)$", text, re.M)
     assert loop, "wakeup.sp has no foreach over its clocks"
     assert sorted(float(word) * 1e6 for word in loop.group(1).split()) == sorted(post.WAKEUP["clocks"])
+    # the stop time is written out in the control block, so its cycles are held to the counts here
+    stop = re.search(r"^\s*let stop = (\S+) \+ (\d+) / \{\$clock\}e6 \+ 2e-6$", text, re.M)
+    assert stop, "wakeup.sp has no stop time of t_en, the sequence and 2 us"
+    assert number(stop.group(1)) == pytest.approx(number(params["t_en"]))
+    assert int(stop.group(2)) == int(params["sync_cycles"]) + sum(counts.values())
 
 
-def test_wakeup_top_clock_outlasts_the_sequence():
-    """wakeup_top stops clk only after felhr_ctrl's whole count, and runs wakeup's two clocks."""
-    rtl = (BENCHES.parent / "rtl" / "felhr_ctrl.sv").read_text()
-    counts = dict(re.findall(r"(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)", rtl))
+def test_wakeup_top_follows_the_sequencer():
+    """wakeup_top runs clk past felhr_ctrl's whole count and stops 2 us after it, at wakeup's two clocks."""
+    counts = rtl_counts()
     params = deck_params("wakeup_top.sp")[0]
+    for step in ("bias", "path", "lo"):
+        assert int(params[f"{step}_cycles"]) == counts[step.upper()]
     # three synchroniser cycles at most, then the three counts
-    assert int(params["run_cycles"]) > 3 + sum(int(value) for value in counts.values())
-    loop = re.search(r"^foreach clock ([\d ]+)$", (BENCHES / "wakeup_top.sp").read_text(), re.M)
+    assert int(params["sync_cycles"]) == 3
+    text = (BENCHES / "wakeup_top.sp").read_text()
+    assert ".param ready_cycles={sync_cycles + bias_cycles + path_cycles + lo_cycles}" in text
+    assert ".param run_cycles={ready_cycles + 5}" in text
+    assert ".csparam t_stop={t_en + ready_cycles / f_clk + 2u}" in text
+    assert re.search(r"^\s*tran \S+ \$&t_stop ", text, re.M)
+    assert not re.search(rf"\b{3 + sum(counts.values())}\b", text), "a sequence length written out"
+    loop = re.search(r"^foreach clock ([\d ]+)$", text, re.M)
     assert loop, "wakeup_top.sp has no foreach over its clocks"
     assert sorted(float(word) * 1e6 for word in loop.group(1).split()) == sorted(post.WAKEUP["clocks"])
 

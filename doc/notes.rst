@@ -1056,10 +1056,48 @@ The routed netlist against the RTL
   is not part of the bench, because it fails the testbench's checks within 0.1
   ns of en or rst_n falling, which assume zero delay. The zero-delay run is
   sound because every flop sits two buffers down the clock tree, so none takes
-  its clock a delta cycle after its neighbour's data has moved. Synthesis
-  recodes step into five one-hot flops, OFF among them, so the RTL's checks on
-  unused step codes don't map one for one onto the netlist, and the random
-  starts are judged on the RTL alone.
+  its clock a delta cycle after its neighbour's data has moved. The random
+  starts set flops, so they are judged on the RTL alone.
+
+The step encoding of the routed netlist
+  Yosys in the stock flow took step for a state machine and recoded it one-hot
+  into five flops, OFF among them as a flop that resets high, beside ready_q and
+  the enables: 17 flops in the routed netlist of 6990343. Those codes are not
+  the RTL's, and the recoded logic tests each step on its own hot bit alone, so
+  the 27 unused codes of five flops did whatever that logic made of them. That
+  an unused code goes to OFF on the next edge was therefore shown for the RTL
+  only. ``(* fsm_encoding = "none" *)`` on step now keeps Yosys' FSM passes off
+  it, in the flow and in ``make ctrl`` alike.
+
+  The routed netlist now holds step in the RTL's four-bit code, OFF all zero,
+  in four flops: step[0] to step[2] of their own, and step[3] in ready_q's flop.
+  Yosys merges those two because they take the same next value and reset
+  together. In the RTL they are equal from the first edge or reset on, so every
+  state of the netlist is a state of the RTL. The netlist has 15 flops, and
+  synthesis gives 110 cells in 1 656 um2 against 101 in 1 707 um2. ``make
+  ctrl`` gives 78 cells, 15 of them flops, against 85 and 17.
+
+  The testbench now forces each of the eleven unused codes for one rising edge
+  at 40 MHz, in BIAS, PATH, LO or READY, on the RTL and on the routed netlist.
+  On the RTL it sets step. On the netlist it forces the four flops' outputs, bit
+  3 on ready_q, and releases them after the edge, when they show what the flops
+  took. Each case needs OFF in the flops and every output off after that edge,
+  then a whole sequence. A copy of the RTL whose unused codes keep their step
+  failed the cases with 10 failures. Since the netlist's cases name those
+  flops, the bench fails before it simulates a netlist whose step flops are
+  any others, such as the five of the recoded machine.
+
+  We ran the logic and flow benches with ``signoff sim --samples 0 -j 1``, the
+  three pytest files of the logic, the flow and the benches (53 passed) and
+  ``make ctrl``, but not CI. The logic bench gave failures = 0, with 73 cases on
+  the RTL and 54 on the routed netlist, 107 rising clk edges from en to ready at
+  40 and 16 MHz in both (2.6595 and 6.6532 us) and the forced READY as its one
+  listed miss. The flow gave setup slack of 17.75 ns slow and 19.03 ns fast, hold
+  slack of 0.380 and 0.097 ns, no DRC violations, no unrouted nets and 126 cells,
+  against 18.18, 19.20, 0.446 and 0.120 ns and 117 cells at 6990343. Hold at the
+  fast corner is positive but now sits under the 0.1 ns margin that the repair
+  aims for. pd and pd_lo, which simulate the netlist of ``make ctrl``, and
+  ``make wakeup_top`` were not run again on its 78 cells.
 
 Runs outside CI
 ---------------

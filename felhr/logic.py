@@ -22,6 +22,10 @@ _CELL_NOTE = re.compile(r"^(?P<file>\S+):\d+: sorry: ifnone with an edge-sensiti
 _FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>-?\d+(\.\d+)?)$")
 _COUNT = re.compile(r"\b(BIAS|PATH|LO)_CYCLES\s*=\s*(\d+)")
 RTL = ROOT / "rtl" / "felhr_ctrl.sv"
+# The testbench forces the routed netlist's step flops by name, bit 3 on ready_q, which Yosys
+# merges with it.
+STEP_FLOPS = {"step[0]", "step[1]", "step[2]", "ready_q"}
+_FLOP = re.compile(r"^\s*sg13g2_df\w*\s+\\?(\S+?)\$_DFF_\w*\s*\(", re.M)
 TESTBENCH = ROOT / "rtl" / "felhr_ctrl_tb.sv"
 CLOCKS = ("40mhz", "16mhz")
 
@@ -159,7 +163,17 @@ def routed_netlist(folder):
     netlist = flow.folders(work)["results"] / "6_final.v"
     if not netlist.is_file():
         raise BenchError(f"the flow left no routed netlist {netlist}")
+    check_step_flops(netlist.read_text())
     return netlist
+
+
+def check_step_flops(text):
+    """The routed netlist must hold step in the flops that the testbench forces."""
+    names = set(_FLOP.findall(text))
+    found = {name for name in names if name.startswith("step")} | (names & {"ready_q"})
+    if found != STEP_FLOPS:
+        raise BenchError(f"the routed netlist holds step in the flops {sorted(found)}, "
+                         f"not in {sorted(STEP_FLOPS)}, which the testbench forces")
 
 
 def compare_cycles(rtl, routed):

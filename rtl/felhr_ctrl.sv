@@ -20,7 +20,11 @@ module felhr_ctrl #(parameter int BIAS_CYCLES = 64, PATH_CYCLES = 32, LO_CYCLES 
   logic             enabled, gate_open, gated_clk;
   logic [1:0]       release_sync;
   logic             released;
-  logic [3:0]       step, step_next;
+  // The attribute keeps Yosys from recoding step as a one-hot FSM of five flops, whose unused
+  // codes the consistency check below does not cover.
+  (* fsm_encoding = "none" *)
+  logic [3:0]       step;
+  logic [3:0]       step_next;
   logic [WIDTH-1:0] count, count_next;
   logic             ready_q;
   logic [3:0]       levels, levels_next;

@@ -208,6 +208,54 @@ module felhr_ctrl_tb;
     #7;
   endtask
 
+  // unused step codes
+  // The RTL's step takes the code at once. The routed netlist's flops can't be set from here, so
+  // their outputs are forced across one edge of the gated clock and released after it, when the
+  // nets show what the flops took on that edge. Yosys merges step[3] with ready_q, whose next
+  // values are always equal, so bit 3 of the routed netlist is forced on ready_q.
+  function automatic logic [3:0] step_flops();
+`ifdef ROUTED
+    return {dut.ready_q, dut.\step[2] , dut.\step[1] , dut.\step[0] };
+`else
+    return dut.step;
+`endif
+  endfunction
+
+  task automatic unused_step_from(int step, logic [3:0] code);
+    if (!ready) expect_ready();
+    if (step < 4) begin
+      en = 1'b0;
+      cycles(2);
+      en = 1'b1;
+    end
+    into_step(step);
+`ifdef ROUTED
+    // Icarus evaluates a forced expression only once and warns of it, so constants are forced
+    if (code[0]) force dut.\step[0] = 1'b1;
+    else force dut.\step[0] = 1'b0;
+    if (code[1]) force dut.\step[1] = 1'b1;
+    else force dut.\step[1] = 1'b0;
+    if (code[2]) force dut.\step[2] = 1'b1;
+    else force dut.\step[2] = 1'b0;
+    if (code[3]) force dut.ready_q = 1'b1;
+    else force dut.ready_q = 1'b0;
+`else
+    dut.step = code;
+`endif
+    #0.01 if (ready) fail("ready with an unused step code");
+    @(posedge clk);
+    #1;
+`ifdef ROUTED
+    release dut.\step[0] ;
+    release dut.\step[1] ;
+    release dut.\step[2] ;
+    release dut.ready_q;
+`endif
+    #0.01 if (step_flops() !== 4'b0000) fail($sformatf("step %b one edge after the unused code, not OFF", step_flops()));
+    expect_off();
+    expect_ready();
+  endtask
+
 `ifndef ROUTED
   // flops started at random with en and rst_n high
   // The synchroniser is drawn last and set high first, so that a draw that leaves it low clears
@@ -426,6 +474,14 @@ module felhr_ctrl_tb;
         expect_ready();
       end
     end
+
+    // each unused step code, forced for one edge at 40 MHz in one of the four steps
+    period = 25.0;
+    for (int code = 0; code < 16; code++)
+      if (!$onehot0(code[3:0])) begin
+        start($sformatf("unused step code %b in %s", code[3:0], step_name(1 + code % 4)));
+        unused_step_from(1 + code % 4, code[3:0]);
+      end
 
 `ifndef ROUTED
     // power-up at random, alternating 40 and 16 MHz

@@ -100,3 +100,17 @@ def test_flow_without_a_routed_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic.flow, "run_flow", lambda work, rtl, cores: (0.0, 0.0))
     with pytest.raises(logic.BenchError, match="no routed netlist"):
         logic.routed_netlist(tmp_path)
+
+
+def flops(*names):
+    return "".join(f" sg13g2_dfrbpq_1 \\{name}$_DFF_PN0_  (.RESET_B(net21),\n    .D(d),\n    .Q(q));\n" for name in names)
+
+
+def test_step_flops_of_the_routed_netlist():
+    logic.check_step_flops(flops("step[0]", "step[1]", "step[2]", "ready_q", "count[0]", "bias_en"))
+    # recoded one-hot by Yosys' FSM passes, or with step[3] of its own
+    for text in (flops("step[0]", "step[1]", "step[2]", "step[3]", "step[4]", "ready_q"),
+                 flops("step[0]", "step[1]", "step[2]", "step[3]", "ready_q"),
+                 flops("step[0]", "step[1]", "step[2]")):
+        with pytest.raises(logic.BenchError, match="testbench forces"):
+            logic.check_step_flops(text)

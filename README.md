@@ -107,9 +107,9 @@ felhr_ctrl (rtl/felhr_ctrl.sv) turns the receiver on in steps after en rises. It
 
 The counts come from the settling after each enable, measured with ideal enables at the four corners: the reference and the LNA's gate take up to about 1 us after bias_en at ss_cold, the balun and TIAs up to about 0.5 us after path_en, and the switch gates' kick on the balun outputs about 30 ns after lo_en. At 40 MHz the sequence takes 107 cycles, 2.7 us, and at 16 MHz 6.7 us.
 
-The enables come straight from flip-flops. The step is kept one-hot beside the output flops, and a step whose code is unused, whose output flops disagree with it or whose count is out of range goes to OFF on the next edge. ready needs the READY code and all three enables, so a flop that wakes high alone never reports ready. Flops that wake at random in a step the sequence can reach would still finish that step, and one state (READY with every flop consistent) would report ready at once with nothing settled; no synchronous design can rule that out, so rst_n must be low while vdd ramps. The logic bench forces that state and prints it as a listed miss, which counts no failure (design review, finding 38).
+The enables come straight from flip-flops. The step is kept one-hot beside the output flops, in the RTL's code through synthesis too, and a step whose code is unused, whose output flops disagree with it or whose count is out of range goes to OFF on the next edge. ready needs the READY code and all three enables, so a flop that wakes high alone never reports ready. Flops that wake at random in a step the sequence can reach would still finish that step, and one state (READY with every flop consistent) would report ready at once with nothing settled; no synchronous design can rule that out, so rst_n must be low while vdd ramps. The logic bench forces that state and prints it as a listed miss, which counts no failure (design review, finding 38).
 
-The logic bench (`make logic`, or `signoff sim signoff/felhr.toml logic`) runs two self-checking testbenches in Icarus, one of them on both the RTL and the routed netlist. rtl/felhr_ctrl_tb.sv drives the RTL with the kit's Verilog model of the clock gate, read from `$PDK_ROOT`, at 40 and 16 MHz: reset from unknown flops by en and by rst_n, en and rst_n low in each step, glitches of 4 ns on both, clk stopped high and low in READY, en falling and rst_n pulsed with clk stopped and clk resumed later, 16 fixed seeds of flops started at random with en and rst_n high, and the forced READY above. It fails on any unknown output, on ready with an enable low, on an output that stays high in power-down, on a clock edge that reaches the flops in power-down or in READY, and on ready without a whole sequence. The bench also routes felhr_ctrl with the stock flow in a folder of its own (about a minute on one core) and runs the same testbench on the routed netlist with the kit's cell models and no delays, less the cases that set flops from the testbench; it fails if the netlist and the RTL take a different number of rising clk edges from en to ready (107 in both at 40 and 16 MHz, printed as ready_cycles_40mhz and ready_cycles_16mhz). model/felhr_rx_ready_tb.sv puts felhr_ctrl in front of the real-number model, whose parameters here are made up, and checks that the baseband is zero until ready and live after it. The bench prints the sum of the three runs' failures, and signoff/felhr.toml holds it at zero in a row of the project's own. The planted fault tests/faults/ctrl_sync_clear.patch clears the sequence flops on a clock edge rather than at once.
+The logic bench (`make logic`, or `signoff sim signoff/felhr.toml logic`) runs two self-checking testbenches in Icarus, one of them on both the RTL and the routed netlist. rtl/felhr_ctrl_tb.sv drives the RTL with the kit's Verilog model of the clock gate, read from `$PDK_ROOT`, at 40 and 16 MHz: reset from unknown flops by en and by rst_n, en and rst_n low in each step, glitches of 4 ns on both, clk stopped high and low in READY, en falling and rst_n pulsed with clk stopped and clk resumed later, 16 fixed seeds of flops started at random with en and rst_n high, the forced READY above, and each of the eleven unused step codes for one edge. It fails on any unknown output, on ready with an enable low, on an output that stays high in power-down, on a clock edge that reaches the flops in power-down or in READY, and on ready without a whole sequence. The bench also routes felhr_ctrl with the stock flow in a folder of its own (about a minute on one core) and runs the same testbench on the routed netlist with the kit's cell models and no delays, less the cases that set flops from the testbench, with the unused step codes forced on the step flops' outputs; it fails if the netlist and the RTL take a different number of rising clk edges from en to ready (107 in both at 40 and 16 MHz, printed as ready_cycles_40mhz and ready_cycles_16mhz). model/felhr_rx_ready_tb.sv puts felhr_ctrl in front of the real-number model, whose parameters here are made up, and checks that the baseband is zero until ready and live after it. The bench prints the sum of the three runs' failures, and signoff/felhr.toml holds it at zero in a row of the project's own. The planted fault tests/faults/ctrl_sync_clear.patch clears the sequence flops on a clock edge rather than at once.
 
 The analog benches of the mode are these. design/felhr_top.spice joins felhr and felhr_ctrl, the latter as the kit's cells at transistor level from `make ctrl`.
 

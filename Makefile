@@ -6,9 +6,9 @@ BENCHES := conv hr3 s11 bw nf loops startup
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid gds extracted ctrl chain chain-table logic test pytest signoff mismatch crossings pd_corners wakeup_top bwcheck twotone clean
+.PHONY: all gmid gds extracted ladder ctrl chain chain-table logic test pytest signoff mismatch crossings pd_corners wakeup_top bwcheck twotone ladder_chain clean
 
-all: gmid extracted ctrl chain
+all: gmid extracted ladder ctrl chain
 
 gmid: build/gmid/summary.txt
 
@@ -19,6 +19,12 @@ gds: build/gds/mixer_core.gds
 
 build/gds/mixer_core.gds: layout/mixer_core.py
 	$(PYTHON) layout/mixer_core.py --out $@
+
+# the schematic core joined by the drawn wires' resistance, for signoff/ladder.toml
+ladder: build/ladder/mixer_core.spice
+
+build/ladder/mixer_core.spice: layout/mixer_core.py layout/ladder.py
+	$(PYTHON) -m layout.ladder --out $@
 
 # felhr_ctrl on the kit's cells at transistor level, for pd and wakeup
 ctrl: build/ctrl/felhr_ctrl.spice
@@ -69,7 +75,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; its last line is the verdict
-signoff: gmid extracted ctrl
+signoff: gmid extracted ladder ctrl
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 test: pytest signoff
@@ -125,6 +131,26 @@ twotone: extracted
 	$(SIGNOFF) sim sweeps/twotone.toml twotone_low twotone_high --corner tt,ss_cold --samples 0 \
 	  -j $(JOBS) --out build/twotone || status=1; \
 	$(PYTHON) -m felhr.twotone build/twotone || status=1; \
+	exit $$status
+
+# hr3 on the schematic chain with the ladder core against the core without its wires, at tt and
+# ss_cold, about 40 CPU minutes (design notes, Wire resistance of the mixer core)
+LADDER_CORNERS := tt ss_cold
+
+ladder_chain: ladder
+	@status=0; \
+	for core in ladder schematic; do \
+	  if [ $$core = ladder ]; then netlist=build/ladder/mixer_core.spice; else netlist=design/mixer_core.spice; fi; \
+	  $(SIGNOFF) sim sweeps/ladder.toml hr3 --corner $(subst $(space),$(comma),$(LADDER_CORNERS)) --samples 0 \
+	    -j $(JOBS) -D core=$$netlist -D tag=$$core --out build/ladder_chain/$$core || status=1; \
+	done; \
+	for corner in $(LADDER_CORNERS); do \
+	  for core in ladder schematic; do \
+	    set -- $$(sed -n 's/^hr[35]_db = //p' build/ladder_chain/$$core/spec/hr3/$$corner/post.log 2>/dev/null); \
+	    if [ $$# -eq 4 ]; then echo "$$corner $$core core: hr3_db I $$1 Q $$2, hr5_db I $$3 Q $$4"; \
+	    else echo "$$corner $$core core: no value"; status=1; fi; \
+	  done; \
+	done; \
 	exit $$status
 
 clean:

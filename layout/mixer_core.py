@@ -1,6 +1,7 @@
 """gdstk layout of mixer_core, the I and Q harmonic-reject mixer switches and rsil strings."""
 
 import argparse
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
@@ -14,13 +15,28 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 PSD = (14, 0)
 RES = (24, 0)
 HEATRES = (52, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), TOPMETAL1: (126, 2), TOPMETAL2: (134, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
+
+# metals from the bottom, and the cut under each
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+CUT_BELOW = {METAL2: VIA1, METAL3: VIA2, METAL4: VIA3, METAL5: VIA4, TOPMETAL1: TOPVIA1, TOPMETAL2: TOPVIA2}
+# cut size, space in an array and metal margin round it; the 0.29 um of the large-array rule everywhere
+CUT_RULES = {VIA1: (0.19, 0.29, 0.06), VIA2: (0.19, 0.29, 0.06), VIA3: (0.19, 0.29, 0.06),
+             VIA4: (0.19, 0.29, 0.06), TOPVIA1: (0.42, 0.42, 0.42), TOPVIA2: (0.9, 1.06, 0.5)}
 
 GRID = 0.005
 
@@ -29,48 +45,178 @@ UNIT_W = 1.0
 UNIT_L = 7.3
 HEAD = 0.35
 ROW_PITCH = 1.6
-COLUMN_PITCH = 11.0
+# wide enough that each section's four switches sit under its own two columns
+COLUMN_PITCH = 21.6
 ROWS = 23
 SIDE_UNITS = 17
 CENTRE_UNITS = 12
+SIDE_FINGERS = 12
+CENTRE_FINGERS = 17
 
 # switch fingers
 FINGER_W = 3.0
 FINGER_PITCH = 0.51
 GATE_L = 0.13
-DEVICE_GAP = 1.5
+# room for the top-metal risers of neighbouring switches, 1.64 um apart
+DEVICE_GAP = 1.8
+DUMMY_GAP = 3.7
+COLUMN_METAL = 0.16
 
-# wires
-TRACK_PITCH = 0.9
-TRACK_W = 0.4
-RISER_W = 0.3
+# Every wire and cut in series with a section is drawn with the section's weight: its
+# resistance goes as 1/fingers (12 side, 17 centre), so that it scales the section's
+# branch exactly as the string and the switch do. A wire of one length in every section
+# gets a width in proportion to fingers, one whose length differs gets width in
+# proportion to length times fingers, and a cut array gets fingers cuts.
+WEIGHT_FINGERS = 12
+GATE_RISER = 1.9
+SOURCE_RISER = 2.725
+RISER_MARGIN = 0.075
+M2_FLOOR = 0.4
+
+# buses on TopMetal2 under the switches, the RF pair on TopMetal1 over the array
+LO_BUS = 3.0
+BB_BUS = 4.0
+SHIELD = 2.0
+TM2_SPACE = 2.0
+RF_BUS = 8.0
+TM1_SPACE = 2.0
+PAD_WIDTH = 4.5
 
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
+# Conductors on the signal paths, kept beside the shapes for layout/ladder.py, which
+# stands in for the resistance extraction that the sign-off does not run.
+
+@dataclass
+class Wire:
+    net: str
+    layer: tuple
+    box: tuple
+
+
+@dataclass
+class Via:
+    net: str
+    layer: tuple
+    x: float
+    y: float
+    cuts: int = 1
+
+
+@dataclass
+class Pin:
+    net: str
+    layer: tuple
+    x: float
+    y: float
+
+
+@dataclass
+class Unit:
+    """An rsil unit between two heads, each a point on Metal1 at the middle of a contact
+    that spans the given length along y."""
+    name: str
+    nets: tuple
+    heads: tuple
+    span: float = 0.0
+
+
+@dataclass
+class Strap:
+    """A device terminal collected along a strap with one way out, each column in series
+    with column_terms (squares or cuts of the layers named)."""
+    net: str
+    layer: tuple
+    box: tuple
+    columns: list
+    column_terms: dict
+
+
+@dataclass
+class Switch:
+    name: str
+    fingers: int
+    drain: object
+    gate: Strap
+    source: Strap
+
+
+@dataclass
+class Wiring:
+    wires: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+    switches: list = field(default_factory=list)
+
+
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.wiring = Wiring()
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
-    def via(self, layer, x, y):
+    def wire(self, net, layer, x0, y0, x1, y1):
+        self.rect(layer, x0, y0, x1, y1)
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.wiring.wires.append(Wire(net, layer, (x0, y0, x1, y1)))
+
+    def via(self, layer, x, y, net=None):
         self.rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if net is not None:
+            self.wiring.vias.append(Via(net, layer, snap(x), snap(y)))
 
-    def via1(self, x, y):
-        self.via(VIA1, x, y)
+    def via1(self, x, y, net=None):
+        self.via(VIA1, x, y, net)
 
-    def via2(self, x, y):
-        self.via(VIA2, x, y)
+    def via2(self, x, y, net=None):
+        self.via(VIA2, x, y, net)
+
+    def cuts(self, layer, box, count, net=None):
+        """count cuts in rows, centred in the box inside the metal margin."""
+        size, space, margin = CUT_RULES[layer]
+        x0, y0, x1, y1 = box
+        pitch = size + space
+        columns = int((x1 - x0 - 2 * margin + space) / pitch + 1e-6)
+        rows = -(-count // max(columns, 1))
+        if columns < 1 or rows * pitch - space > y1 - y0 - 2 * margin + 1e-6:
+            raise ValueError(f"{count} cuts of layer {layer} do not fit in {box}")
+        centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
+        bottom = snap(centre_y - (rows * pitch - space) / 2)
+        for row in range(rows):
+            in_row = min(columns, count - row * columns)
+            left = snap(centre_x - (in_row * pitch - space) / 2)
+            for column in range(in_row):
+                cx, cy = left + column * pitch, bottom + row * pitch
+                self.rect(layer, cx, cy, cx + size, cy + size)
+        if net is not None:
+            self.wiring.vias.append(Via(net, layer, snap(centre_x), snap(centre_y), count))
+
+    def stack(self, net, box, bottom, top, counts):
+        """Pads on the metals between bottom and top, and counts[cut] cuts at each level; the
+        caller draws bottom and top."""
+        low, high = STACK.index(bottom), STACK.index(top)
+        for metal in STACK[low + 1:high]:
+            if net is None:
+                self.rect(metal, *box)
+            else:
+                self.wire(net, metal, *box)
+        for metal in STACK[low + 1:high + 1]:
+            cut = CUT_BELOW[metal]
+            self.cuts(cut, box, counts[cut], net)
 
     def label(self, layer, text, x, y):
         self.rect(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+        self.wiring.pins.append(Pin(text, layer, snap(x), snap(y)))
 
     def contacts(self, x0, y0, x1, y1, size=0.16, space=0.18, margin=0.12):
         """Contacts in a grid, centred in the box after the margin."""
@@ -104,26 +250,33 @@ class Drawing:
         self.contacts(x0, y0, x1, y1)
         self.rect(METAL1, x0, y0, x1, y1)
 
-    def nmos(self, x, y, fingers, shorted=False):
-        """Switch with vertical fingers. Returns the x spans of its drain strap, source strap and gate tap, and its length.
+    def nmos(self, x, y, fingers, name, gate_net, source_net, drain_net=None):
+        """Switch with vertical fingers from y to y + FINGER_W. Returns its length.
 
-        Sources are the even diffusion columns, strapped on Metal2 below the device, and
-        drains the odd ones, strapped on Metal2 above it. A shorted device takes every column
-        down to the source strap.
+        Sources are the even diffusion columns, on a Metal2 strap over the lower part of
+        the device, and drains the odd ones, on a strap above it. A shorted device takes
+        every column to the source strap. The poly strap below has a contact under every
+        finger, on a Metal1 strap that runs the device's length.
         """
+        shorted = drain_net is None
         length = fingers * FINGER_PITCH + 0.3
         self.rect(ACTIV, x, y, x + length, y + FINGER_W)
 
-        # gates and their poly strap
-        for finger in range(fingers):
-            gate = x + 0.34 + finger * FINGER_PITCH
-            self.rect(GATPOLY, gate, y - 0.18, gate + GATE_L, y + FINGER_W + 0.18)
-        last_gate = x + 0.34 + (fingers - 1) * FINGER_PITCH + GATE_L
-        self.rect(GATPOLY, x - 0.62, y - 0.53, last_gate, y - 0.18)
-        self.rect(CONT, x - 0.55, y - 0.435, x - 0.39, y - 0.275)
-        gate_tap = (x - 0.6, x - 0.34)
+        # gates, their poly strap and a contact under each
+        centres = [snap(x + 0.34 + finger * FINGER_PITCH + GATE_L / 2) for finger in range(fingers)]
+        for centre in centres:
+            self.rect(GATPOLY, centre - GATE_L / 2, y - 0.53, centre + GATE_L / 2, y + FINGER_W + 0.18)
+            self.rect(CONT, centre - 0.08, y - 0.435, centre + 0.08, y - 0.275)
+        self.rect(GATPOLY, centres[0] - 0.15, y - 0.53, centres[-1] + 0.15, y - 0.18)
+        gate_box = (snap(centres[0] - 0.13), snap(y - 1.5), snap(centres[-1] + 0.13), snap(y - 0.215))
+        self.rect(METAL1, *gate_box)
+        # a finger: its contact, then poly from the contact to the channel and a third of
+        # the channel, where the gate charge is spread
+        gate = Strap(gate_net, METAL1, gate_box, centres,
+                     {"pc": 1.0, "gatpoly": 0.355 / GATE_L + FINGER_W / GATE_L / 3})
 
-        # diffusion columns
+        # diffusion columns, two cuts a column onto their strap
+        source_columns, drain_columns = [], []
         for column in range(fingers + 1):
             left = x + 0.07 + column * FINGER_PITCH
             centre = left + 0.08
@@ -131,20 +284,30 @@ class Drawing:
                 bottom = y + 0.07 + step * 0.385
                 self.rect(CONT, left, bottom, left + 0.16, bottom + 0.16)
             if column % 2 == 0 or shorted:
-                self.rect(METAL1, left, y - 1.4, left + 0.16, y + FINGER_W)
-                self.rect(METAL1, centre - 0.145, y - 1.4, centre + 0.145, y - 1.0)
-                self.via1(centre, y - 1.2)
+                self.rect(METAL1, left, y + 0.02, left + 0.16, y + FINGER_W - 0.02)
+                levels = (y + 0.35, y + 0.85)
+                source_columns.append(snap(centre))
             else:
-                self.rect(METAL1, left, y, left + 0.16, y + FINGER_W + 0.9)
-                self.rect(METAL1, centre - 0.145, y + FINGER_W + 0.5, centre + 0.145, y + FINGER_W + 0.9)
-                self.via1(centre, y + FINGER_W + 0.7)
+                self.rect(METAL1, left, y + 0.02, left + 0.16, y + FINGER_W + 1.45)
+                levels = (y + FINGER_W + 0.75, y + FINGER_W + 1.25)
+                drain_columns.append(snap(centre))
+            for level in levels:
+                self.rect(METAL1, centre - 0.145, level - 0.145, centre + 0.145, level + 0.145)
+                self.via1(centre, level)
 
-        self.rect(METAL2, x, y - 1.4, x + length, y - 1.0)
+        # a column's Metal1 runs from the middle of its contacts to its cuts
+        source_box = (snap(x), snap(y + 0.1), snap(x + length), snap(y + 1.1))
+        self.rect(METAL2, *source_box)
+        source = Strap(source_net, METAL2, source_box, source_columns,
+                       {"metal1": (FINGER_W / 2 - 0.6) / COLUMN_METAL, "via1": 0.5, "alldiffcont": 1 / 8})
         drain = None
         if not shorted:
-            self.rect(METAL2, x, y + FINGER_W + 0.5, x + length, y + FINGER_W + 0.9)
-            drain = (x, x + length)
-        return drain, (x, x + length), gate_tap, length
+            drain_box = (snap(x), snap(y + FINGER_W + 0.5), snap(x + length), snap(y + FINGER_W + 1.5))
+            self.rect(METAL2, *drain_box)
+            drain = Strap(drain_net, METAL2, drain_box, drain_columns,
+                          {"metal1": (FINGER_W / 2 + 1.0) / COLUMN_METAL, "via1": 0.5, "alldiffcont": 1 / 8})
+        self.wiring.switches.append(Switch(name, fingers, drain, gate, source))
+        return length
 
 
 # resistor array
@@ -169,23 +332,53 @@ def unit_y(row):
     return -row * ROW_PITCH
 
 
-def draw_column(drawing, x, kind):
-    """One string column. Returns the (x, y) of its top and end heads, in Metal1."""
+# The Metal1 links between the heads of a string add to its resistance. A side link joins
+# neighbouring rows and a centre link spans the dummy between its units, so the centre's
+# links are widened until both strings carry the same share of link resistance. A link
+# takes its current over the 0.86 um contacts of its heads, which makes it a third of a
+# contact shorter than its head-to-head length.
+HEAD_CONTACT = UNIT_W - 0.14
+SIDE_LINK = 0.6
+CENTRE_LINK = snap(SIDE_LINK * (2 * ROW_PITCH - HEAD_CONTACT / 3) / (ROW_PITCH - HEAD_CONTACT / 3)
+                   * (CENTRE_UNITS - 1) * SIDE_UNITS / ((SIDE_UNITS - 1) * CENTRE_UNITS))
+
+
+def draw_column(drawing, x, kind, prefix=None, top_net=None):
+    """One string column. Returns the (x, y) and side of its top and end heads, in Metal1."""
     left = x - 0.2
     right = x + UNIT_L + 0.2
     head_x = {"left": left, "right": right}
+    other = {"left": "right", "right": "left"}
 
     def head(row, side):
         return head_x[side], unit_y(row) + UNIT_W / 2
 
-    def strip(side, first, last):
-        """Metal1 down the heads of rows first to last on one side."""
+    def strip(side, first, last, net=None, width=0.26):
+        """Metal1 down the heads of rows first to last on one side, widened outwards."""
         xc = head_x[side]
-        drawing.rect(METAL1, xc - 0.13, unit_y(last) + 0.02, xc + 0.13, unit_y(first) + UNIT_W - 0.02)
+        inner, outer = (xc + 0.13, xc + 0.13 - width) if side == "left" else (xc - 0.13, xc - 0.13 + width)
+        box = (inner, unit_y(last) + 0.02, outer, unit_y(first) + UNIT_W - 0.02)
+        if net is None:
+            drawing.rect(METAL1, *box)
+        else:
+            drawing.wire(net, METAL1, *box)
 
-    def bridge(row):
+    def bridge(row, net=None):
         """Metal1 over the body, so that both heads of a dummy are one net."""
-        drawing.rect(METAL1, left - 0.13, unit_y(row) + 0.35, right + 0.13, unit_y(row) + 0.65)
+        box = (left - 0.13, unit_y(row) + 0.35, right + 0.13, unit_y(row) + 0.65)
+        if net is None:
+            drawing.rect(METAL1, *box)
+        else:
+            drawing.wire(net, METAL1, *box)
+
+    def node(k, count):
+        if k == 0:
+            return top_net
+        return f"{prefix}_end" if k == count else f"{prefix}_n{k}"
+
+    def unit(name, row, nets, sides):
+        drawing.wiring.units.append(Unit(name, nets, tuple(
+            (snap(head(row, side)[0]), snap(head(row, side)[1])) for side in sides), HEAD_CONTACT))
 
     for row in range(ROWS):
         drawing.rsil_unit(x, unit_y(row))
@@ -199,22 +392,53 @@ def draw_column(drawing, x, kind):
         first = 3
         for k in range(1, SIDE_UNITS):
             row = first + k - 1
-            strip("right" if k % 2 else "left", row, row + 1)
+            strip("right" if k % 2 else "left", row, row + 1, node(k, SIDE_UNITS), SIDE_LINK)
+        for k in range(1, SIDE_UNITS + 1):
+            near = "right" if k % 2 else "left"
+            unit(f"{prefix}_r{k}", first + k - 1, (node(k - 1, SIDE_UNITS), node(k, SIDE_UNITS)),
+                 (other[near], near))
         # end dummies on vss, tied to the ring through their left strips
         for rows in ((0, 2), (20, 22)):
             strip("left", *rows)
             strip("right", *rows)
             for row in range(rows[0], rows[1] + 1):
                 bridge(row)
-        return head(first, "left"), head(first + SIDE_UNITS - 1, "right"), ((0, 2), (20, 22))
+        return (head(first, "left"), "left"), (head(first + SIDE_UNITS - 1, "right"), "right"), ((0, 2), (20, 22))
 
-    # mirrored, so that it ends on its right head as a side string does and no two
-    # string ends run down the same gap
+    # mirrored, so that it ends on its right head as a side string does
     for k in range(1, CENTRE_UNITS):
         side = "left" if k % 2 else "right"
-        strip(side, 2 * (k - 1), 2 * k)
-        bridge(2 * k - 1)
-    return head(0, "right"), head(ROWS - 1, "right"), ()
+        strip(side, 2 * (k - 1), 2 * k, node(k, CENTRE_UNITS), CENTRE_LINK)
+        bridge(2 * k - 1, node(k, CENTRE_UNITS))
+        unit(f"{prefix}_d{k}", 2 * k - 1, (node(k, CENTRE_UNITS), node(k, CENTRE_UNITS)), (side, other[side]))
+    for k in range(1, CENTRE_UNITS + 1):
+        near = "left" if k % 2 else "right"
+        unit(f"{prefix}_r{k}", 2 * (k - 1), (node(k - 1, CENTRE_UNITS), node(k, CENTRE_UNITS)),
+             (other[near], near))
+    return (head(0, "right"), "right"), (head(ROWS - 1, "right"), "right"), ()
+
+
+def head_pad(drawing, net, head, side, fingers):
+    """Metal1 out from a string's top or end head with fingers Via1 cuts onto Metal2.
+    Returns the box of the cuts, which the Metal2 pad covers."""
+    hx, hy = head
+    if side == "left":
+        pad = (hx + 0.13 - PAD_WIDTH, hy - 0.48, hx + 0.13, hy + 0.48)
+        array = (pad[0], pad[1], hx - 0.13, pad[3])
+    else:
+        pad = (hx - 0.13, hy - 0.48, hx - 0.13 + PAD_WIDTH, hy + 0.48)
+        array = (hx + 0.13, pad[1], pad[2], pad[3])
+    drawing.wire(net, METAL1, *pad)
+    drawing.wire(net, METAL2, *array)
+    drawing.cuts(VIA1, array, fingers, net)
+    return array
+
+
+def weighted(lengths, floor):
+    """Widths in proportion to length times fingers, the least at floor, so that every
+    wire of the set has the resistance of its section's weight."""
+    scale = floor / min(length * fingers for length, fingers in lengths.values())
+    return {key: snap(scale * length * fingers) for key, (length, fingers) in lengths.items()}
 
 
 def build():
@@ -229,9 +453,13 @@ def build():
     array_left = -array_width / 2
 
     string_heads = {}
+    column_x = {}
     for index, (kind, name, half) in enumerate(columns):
         x = array_left + index * COLUMN_PITCH
-        string_heads[(name, half, index)] = (x, draw_column(drawing, x, kind))
+        prefix = None if name is None else f"{name}_{half}"
+        string_heads[(name, half, index)] = (x, draw_column(drawing, x, kind, prefix, f"rf_{half}"))
+        if name is not None:
+            column_x[(name, half)] = x
 
     # substrate ring round the array
     ring_top = unit_y(0) + UNIT_W + 0.8
@@ -261,178 +489,211 @@ def build():
         xc = array_left + index * COLUMN_PITCH + (UNIT_L + COLUMN_PITCH) / 2
         drawing.rect(METAL1, xc - 0.15, ring_bottom, xc + 0.15, ring_top)
 
-    # RF buses above the ring
-    rf_y = {"p": ring_top + 1.6, "n": ring_top + 1.6 + TRACK_PITCH}
-    for half, y in rf_y.items():
-        drawing.rect(METAL3, ring_left, y - TRACK_W / 2, ring_right, y + TRACK_W / 2)
-        drawing.label(METAL3, f"rf_{half}", ring_left + 0.5, y)
-
-    ends = {}
-    for (name, half, index), (x, heads) in string_heads.items():
-        if name is None:
-            continue
-        (top_x, top_y), (end_x, end_y), _ = heads
-        drawing.via1(top_x, top_y)
-        drawing.rect(METAL2, top_x - RISER_W / 2, top_y - 0.3, top_x + RISER_W / 2, rf_y[half] + 0.2)
-        drawing.via2(top_x, rf_y[half])
-        drawing.via1(end_x, end_y)
-        ends[(name, half)] = (end_x, end_y)
+    kinds = {name: kind for name, kind, _ in SECTIONS}
+    weight = {name: SIDE_FINGERS if kind == "side" else CENTRE_FINGERS for name, kind, _ in SECTIONS}
 
     # switch row
-    # Each section's four switches sit in a row under the array in column order, with the
-    # dummy gates of I at the left end and of Q at the right, so no switch is at the end
-    # of the row. Quads are ordered m1 m3 m4 m2: both switches of a string end are together.
+    # Each section's four switches sit under its two columns, m1 and m3 under the p string
+    # and m4 and m2 under the n string, with the dummy gates of I at the left end and of Q at
+    # the right.
     lo = {
         "xi315": ("g315", "g135"), "xi000": ("g000", "g180"), "xi045": ("g045", "g225"),
         "xq045": ("g045", "g225"), "xq090": ("g090", "g270"), "xq135": ("g135", "g315"),
     }
+    y_run = ring_bottom - 0.6 - 2.4
+    y_fork = y_run - 4.0
+    row_y = y_fork - 8.0
     devices = []
-    for gate, out in (("g000", "ii_p"), ("g000", "ii_n"), ("g180", "ii_p"), ("g180", "ii_n")):
-        devices.append(dict(fingers=7, gate=gate, source=out, drain=None))
     for name, kind, path in SECTIONS:
-        fingers = 12 if kind == "side" else 17
+        fingers = weight[name]
         on, off = lo[name]
         positive, negative = f"i{path}_p", f"i{path}_n"
-        devices += [
-            dict(fingers=fingers, gate=on, source=positive, drain=(name, "p")),
-            dict(fingers=fingers, gate=off, source=negative, drain=(name, "p")),
-            dict(fingers=fingers, gate=off, source=positive, drain=(name, "n")),
-            dict(fingers=fingers, gate=on, source=negative, drain=(name, "n")),
-        ]
-    for gate, out in (("g090", "iq_p"), ("g090", "iq_n"), ("g270", "iq_p"), ("g270", "iq_n")):
-        devices.append(dict(fingers=7, gate=gate, source=out, drain=None))
+        length = fingers * FINGER_PITCH + 0.3
+        quad = 4 * length + 3 * DEVICE_GAP
+        centre = column_x[(name, "p")] + (COLUMN_PITCH + UNIT_L) / 2
+        x = centre - quad / 2
+        for switch, gate, source, half in (("xm1", on, positive, "p"), ("xm3", off, negative, "p"),
+                                           ("xm4", off, positive, "n"), ("xm2", on, negative, "n")):
+            devices.append(dict(name=f"{name}.{switch}", section=name, fingers=fingers, gate=gate,
+                                source=source, drain=(name, half), x=x, length=length))
+            x += length + DEVICE_GAP
+    dummy_length = 7 * FINGER_PITCH + 0.3
+    first, last = devices[0]["x"], devices[-1]["x"] + devices[-1]["length"]
+    for number, (gate, out) in enumerate((("g180", "ii_n"), ("g180", "ii_p"), ("g000", "ii_n"), ("g000", "ii_p"))):
+        x = first - (number + 1) * (dummy_length + DUMMY_GAP)
+        devices.insert(0, dict(name=f"xdi{gate[1:]}{out[-1]}", section=None, fingers=7, gate=gate, source=out,
+                               drain=None, x=x, length=dummy_length))
+    for number, (gate, out) in enumerate((("g090", "iq_p"), ("g090", "iq_n"), ("g270", "iq_p"), ("g270", "iq_n"))):
+        x = last + DUMMY_GAP + number * (dummy_length + DUMMY_GAP)
+        devices.append(dict(name=f"xdq{gate[1:]}{out[-1]}", section=None, fingers=7, gate=gate, source=out,
+                            drain=None, x=x, length=dummy_length))
 
-    row_width = sum(d["fingers"] * FINGER_PITCH + 0.3 + DEVICE_GAP for d in devices) - DEVICE_GAP
-    row_y = ring_bottom - 0.6 - 4.0 - 2 * len(ends) * TRACK_PITCH - 2.0 - 1.5 - FINGER_W - 0.9
-    x = -row_width / 2
     for device in devices:
-        device["drain_span"], device["source_span"], device["gate_span"], length = drawing.nmos(
-            x, row_y, device["fingers"], shorted=device["drain"] is None)
-        x += length + DEVICE_GAP
+        x, length = device["x"], device["length"]
+        drain_net = None if device["drain"] is None else "{}_{}_end".format(*device["drain"])
+        drawing.nmos(x, row_y, device["fingers"], device["name"], device["gate"], device["source"], drain_net)
+        if device["section"] is None:
+            # dummies overhang their short diffusion with both risers
+            device["gate_span"] = (x - 1.0, x + 0.9)
+            device["source_span"] = (x + length - 0.9, x + length + 1.0)
+        else:
+            source_width = SOURCE_RISER * device["fingers"] / WEIGHT_FINGERS
+            device["gate_span"] = (x + RISER_MARGIN, x + RISER_MARGIN + GATE_RISER)
+            device["source_span"] = (x + length - RISER_MARGIN - source_width, x + length - RISER_MARGIN)
 
     # substrate strip above the switches, tied to the ring at both ends
-    strip_bottom = row_y + FINGER_W + 1.5
-    strip_left = min(-row_width / 2, ring_left) - 1.5
-    strip_right = max(row_width / 2, ring_right) + 1.5
+    row_left = devices[0]["gate_span"][0]
+    row_right = devices[-1]["source_span"][1]
+    strip_bottom = row_y + FINGER_W + 2.0
+    strip_left = min(row_left, ring_left) - 6.0
+    strip_right = max(row_right, ring_right) + 6.0
     drawing.ptap(strip_left, strip_bottom, strip_right, strip_bottom + 0.6)
     for xc in (ring_left - 0.3, ring_right + 0.3):
         drawing.rect(METAL1, xc - 0.3, strip_bottom, xc + 0.3, ring_bottom)
+    drawing.label(METAL1, "vss", strip_left + 0.5, strip_bottom + 0.3)
 
-    vss_x, vss_y = strip_left + 0.5, strip_bottom + 0.3
-    drawing.label(METAL1, "vss", vss_x, vss_y)
-
-    # string-end tracks between array and switches, one per string end
-    # Sections take their tracks from the outside of the row inwards, and a section
-    # right of centre puts its n track above its p track. Then the taps of a section
-    # fall outside the span of every track that they pass, so no track is crossed by
-    # another net, and the left and right halves never overlap.
-    left, right = SECTIONS[:3], SECTIONS[:2:-1]
-    order = []
-    for (left_name, _, _), (right_name, _, _) in zip(left, right):
-        order += [(left_name, "p"), (left_name, "n"), (right_name, "n"), (right_name, "p")]
-    track_y = {}
-    for number, key in enumerate(order):
-        track_y[key] = ring_bottom - 0.6 - 2.0 - 2 * number * TRACK_PITCH
-    # Grounded Metal3 between the tracks. Two neighbouring tracks couple by up to 3.4 fF
-    # over their length, and an idle section's end follows the RF voltage, so that
-    # coupling feeds RF straight into the conducting switch next to it.
-    shield_y = [track_y[order[0]] + TRACK_PITCH - 2 * number * TRACK_PITCH for number in range(len(order) + 1)]
-    shield_x = (strip_left + 0.3, strip_right - 0.3)
-    for y in shield_y:
-        drawing.rect(METAL3, shield_x[0] - 0.2, y - TRACK_W / 2, shield_x[1] + 0.2, y + TRACK_W / 2)
-        for xc in shield_x:
-            drawing.via2(xc, y)
-            drawing.rect(METAL2, xc - 0.2, y - 0.2, xc + 0.2, y + 0.2)
-            drawing.via1(xc, y)
-    for xc in shield_x:
-        drawing.rect(METAL1, xc - 0.3, strip_bottom, xc + 0.3, shield_y[0] + 0.2)
-
-    string_lines = []
-    for key in order:
-        end_x, end_y = ends[key]
-        y = track_y[key]
-        drawing.rect(METAL2, end_x - RISER_W / 2, y - 0.2, end_x + RISER_W / 2, end_y + 0.3)
-        drawing.via2(end_x, y)
-        string_lines.append((end_x, y))
-
-    taps = {key: [end_x] for key, (end_x, _) in ends.items()}
-    drain_top = row_y + FINGER_W + 0.9
-    for device in devices:
-        if device["drain"] is None:
-            continue
-        key = device["drain"]
-        y = track_y[key]
-        low, high = device["drain_span"]
-
-        # riser near the middle of its switch and 2 um clear of the string lines that
-        # come down past its track, since a parallel run of another end couples RF in
-        blocked = [sx for sx, sy in string_lines if sy < y + 0.5]
-        candidates = [low + 0.3 + step * 0.1 for step in range(int((high - low - 0.6) / 0.1) + 1)]
-
-        def clearance(c):
-            return min([abs(c - sx) for sx in blocked] + [50.0])
-
-        clear = [c for c in candidates if clearance(c) >= 2.0]
-        if clear:
-            riser = min(clear, key=lambda c: abs(c - (low + high) / 2))
-        else:
-            riser = max(candidates, key=clearance)
-        drawing.rect(METAL2, riser - RISER_W / 2, drain_top - 0.2, riser + RISER_W / 2, y + 0.2)
-        drawing.via2(riser, y)
-        taps[key].append(riser)
-    for key, xs in taps.items():
-        y = track_y[key]
-        drawing.rect(METAL3, min(xs) - 0.2, y - TRACK_W / 2, max(xs) + 0.2, y + TRACK_W / 2)
-
-    # grounded Metal2 fins between neighbouring switches, from the row up through the
-    # channel, so that no drain strap or riser faces another string end's
+    # grounded Metal2 fins between neighbouring switches, from the row up towards the fork
+    # bars, so that no drain strap or drop faces another string end's
     for left, right in zip(devices, devices[1:]):
-        xc = (left["source_span"][1] + right["source_span"][0]) / 2
-        top = shield_y[0] + 0.2
-        for sx, sy in string_lines:
-            if abs(sx - xc) < 0.8:
-                top = min(top, sy - 0.6)
-        drawing.rect(METAL2, xc - 0.15, row_y + 0.3, xc + 0.15, top)
+        xc = (left["x"] + left["length"] + right["x"]) / 2
+        drawing.rect(METAL2, xc - 0.15, row_y + 0.3, xc + 0.15, y_fork - 1.2)
         drawing.via1(xc, strip_bottom + 0.3)
 
-    # LO and baseband buses under the switches
-    # Every gate net has four taps of the same length, each taken to the bottom of the
-    # bus stack whatever its own bus, and a grounded bus on either side of every LO bus,
-    # so that the eight LO nets carry equal wire load and none couples to another phase.
-    gates = ["g000", "g045", "g090", "g135", "g180", "g225", "g270", "g315"]
-    outputs = ["ii_p", "ii_n", "iq_p", "iq_n"]
-    bus_top = row_y - 1.4 - 1.0
-    bus_y = {}
-    for number, net in enumerate(outputs):
-        bus_y[net] = bus_top - number * TRACK_PITCH
-    gate_top = bus_top - len(outputs) * TRACK_PITCH
-    for number, net in enumerate(gates):
-        bus_y[net] = gate_top - (2 * number + 1) * TRACK_PITCH
-    ground_y = [gate_top - 2 * number * TRACK_PITCH for number in range(len(gates) + 1)]
-    bus_left = -row_width / 2 - 1.0
-    bus_right = row_width / 2 + 1.0
-    for net, y in bus_y.items():
-        drawing.rect(METAL2, bus_left, y - TRACK_W / 2, bus_right, y + TRACK_W / 2)
-        drawing.label(METAL2, net, bus_left + 0.5, y)
-    for y in ground_y:
-        drawing.rect(METAL2, shield_x[0] - 0.2, y - TRACK_W / 2, shield_x[1] + 0.2, y + TRACK_W / 2)
-        for xc in shield_x:
-            drawing.via1(xc, y)
-    for xc in shield_x:
-        drawing.rect(METAL1, xc - 0.3, ground_y[-1] - 0.2, xc + 0.3, strip_bottom + 0.6)
-    gate_bottom = bus_y[gates[-1]] - 0.4
-    for device in devices:
-        low, high = device["gate_span"]
-        drawing.rect(METAL1, low, gate_bottom, high, row_y - 0.225)
-        drawing.via1((low + high) / 2, bus_y[device["gate"]])
-        source_low, source_high = device["source_span"]
-        xc = (source_low + source_high) / 2
-        y = bus_y[device["source"]]
-        drawing.via2(xc, row_y - 1.2)
-        drawing.rect(METAL3, xc - 0.2, y - 0.2, xc + 0.2, row_y - 1.0)
-        drawing.via2(xc, y)
+    # string ends to the switch drains: a riser from the end head down to y_run, a run to
+    # the middle of the two switches below, a stub down to y_fork and a fork bar over the two
+    # switches, then a drop to each drain strap
+    ends, tops = {}, {}
+    for (name, half, index), (x, heads) in string_heads.items():
+        if name is None:
+            continue
+        (top, top_side), (end, end_side), _ = heads
+        tops[(name, half)] = head_pad(drawing, f"rf_{half}", top, top_side, weight[name])
+        ends[(name, half)] = head_pad(drawing, f"{name}_{half}_end", end, end_side, weight[name])
 
-    return drawing.cell
+    def centre_x(box):
+        return (box[0] + box[2]) / 2
+
+    def centre_y(box):
+        return (box[1] + box[3]) / 2
+
+    pairs = {}
+    for device in devices:
+        if device["drain"] is not None:
+            pairs.setdefault(device["drain"], []).append(device)
+    riser, run, fork = {}, {}, {}
+    for key, (a, b) in pairs.items():
+        middle = (a["x"] + a["length"] + b["x"]) / 2
+        riser[key] = (centre_y(ends[key]) - y_run, weight[key[0]])
+        run[key] = (abs(middle - centre_x(ends[key])), weight[key[0]])
+        fork[key] = ((a["length"] + DEVICE_GAP) / 2, weight[key[0]])
+    riser_width = weighted(riser, M2_FLOOR)
+    run_width = weighted(run, M2_FLOOR)
+    fork_width = weighted(fork, M2_FLOOR)
+    stub_width = weighted({key: (y_run - y_fork, weight[key[0]]) for key in pairs}, M2_FLOOR)
+    drop_width = weighted({key: (y_fork - row_y - FINGER_W - 1.0, weight[key[0]]) for key in pairs}, M2_FLOOR)
+    for key, (a, b) in pairs.items():
+        net = "{}_{}_end".format(*key)
+        xe = centre_x(ends[key])
+        middle = (a["x"] + a["length"] + b["x"]) / 2
+        width = riser_width[key]
+        drawing.wire(net, METAL2, xe - width / 2, y_run, xe + width / 2, centre_y(ends[key]))
+        width = run_width[key]
+        drawing.wire(net, METAL2, min(xe, middle), y_run - width / 2, max(xe, middle), y_run + width / 2)
+        width = stub_width[key]
+        drawing.wire(net, METAL2, middle - width / 2, y_fork, middle + width / 2, y_run)
+        width = fork_width[key]
+        left_centre = a["x"] + a["length"] / 2
+        right_centre = b["x"] + b["length"] / 2
+        drawing.wire(net, METAL2, left_centre, y_fork - width / 2, right_centre, y_fork + width / 2)
+        width = drop_width[key]
+        for device_centre in (left_centre, right_centre):
+            drawing.wire(net, METAL2, device_centre - width / 2, row_y + FINGER_W + 1.0,
+                         device_centre + width / 2, y_fork)
+
+    # RF buses on TopMetal1 over the array, fed at the middle
+    rf_bottom = ring_top + 0.6 + 3.0
+    rf_y = {"p": rf_bottom + RF_BUS / 2, "n": rf_bottom + RF_BUS + TM1_SPACE + RF_BUS / 2}
+    for half, y in rf_y.items():
+        drawing.wire(f"rf_{half}", TOPMETAL1, ring_left, y - RF_BUS / 2, ring_right, y + RF_BUS / 2)
+        drawing.label(TOPMETAL1, f"rf_{half}", 0.0, y)
+    top_width = weighted({key: (rf_y[key[1]] - centre_y(box), weight[key[0]]) for key, box in tops.items()}, M2_FLOOR)
+    for key, box in tops.items():
+        net = f"rf_{key[1]}"
+        xc, y = centre_x(box), rf_y[key[1]]
+        width = top_width[key]
+        drawing.wire(net, METAL2, xc - width / 2, centre_y(box), xc + width / 2, y)
+        tap = (xc - 1.93, y - 1.2, xc + 1.93, y + 1.2)
+        drawing.wire(net, METAL2, *tap)
+        fingers = weight[key[0]]
+        drawing.stack(net, tap, METAL2, TOPMETAL1, {VIA2: fingers, VIA3: fingers, VIA4: fingers,
+                                                   TOPVIA1: 4 if fingers == SIDE_FINGERS else 6})
+
+    # LO and baseband buses on TopMetal2 under the switches
+    # The centre phases take the buses nearest the row, since the centre switches' larger
+    # gates would turn the same riser length into more delay. Every gate riser runs to the
+    # bottom of the LO buses and a grounded bus lies on either side of every LO bus, so the
+    # eight LO nets carry equal wire load and none couples to another phase.
+    gates = ["g000", "g090", "g180", "g270", "g045", "g135", "g225", "g315"]
+    outputs = ["ii_p", "ii_n", "iq_p", "iq_n"]
+    bus_left = row_left - 2.0
+    bus_right = row_right + 2.0
+    top = row_y - 6.0
+    bus_y, shields = {}, []
+    for net in gates:
+        shields.append(top - SHIELD / 2)
+        top -= SHIELD + TM2_SPACE
+        bus_y[net] = top - LO_BUS / 2
+        top -= LO_BUS + TM2_SPACE
+    shields.append(top - SHIELD / 2)
+    gate_bottom = bus_y[gates[-1]] - LO_BUS / 2
+    top -= SHIELD + TM2_SPACE + 1.0
+    for net in outputs:
+        bus_y[net] = top - BB_BUS / 2
+        top -= BB_BUS + TM2_SPACE
+    for net in gates:
+        y = bus_y[net]
+        drawing.wire(net, TOPMETAL2, bus_left, y - LO_BUS / 2, bus_right, y + LO_BUS / 2)
+        drawing.label(TOPMETAL2, net, 0.0, y)
+    for net in outputs:
+        y = bus_y[net]
+        drawing.wire(net, TOPMETAL2, bus_left, y - BB_BUS / 2, bus_right, y + BB_BUS / 2)
+        drawing.label(TOPMETAL2, net, 0.0, y)
+
+    # shields to vss through a stack at each end, on a Metal1 bar up to the substrate strip
+    for x0 in (bus_left - 3.0, bus_right + 1.0):
+        drawing.rect(METAL1, x0, shields[-1] - SHIELD / 2, x0 + 2.0, strip_bottom + 0.6)
+        for y in shields:
+            box = (x0, y - SHIELD / 2, x0 + 2.0, y + SHIELD / 2)
+            drawing.stack(None, box, METAL1, TOPMETAL2, {cut: 1 for cut in CUT_RULES})
+    for y in shields:
+        drawing.rect(TOPMETAL2, bus_left - 3.0, y - SHIELD / 2, bus_right + 3.0, y + SHIELD / 2)
+
+    # each switch's gate and source down to its buses
+    for device in devices:
+        fingers = device["fingers"]
+        gate, source = device["gate"], device["source"]
+        gx0, gx1 = device["gate_span"]
+        footprint = (gx0, row_y - 4.8, gx1, row_y - 1.8)
+        drawing.wire(gate, METAL1, gx0, row_y - 4.8, gx1, row_y - 1.4)
+        gate_cuts = {cut: fingers for cut in (VIA1, VIA2, VIA3, VIA4)}
+        gate_cuts[TOPVIA1] = {SIDE_FINGERS: 2, CENTRE_FINGERS: 3}.get(fingers, 1)
+        drawing.stack(gate, footprint, METAL1, TOPMETAL1, gate_cuts)
+        drawing.wire(gate, TOPMETAL1, gx0, gate_bottom, gx1, row_y - 1.8)
+        y = bus_y[gate]
+        drawing.cuts(TOPVIA2, (gx0, y - 0.95, gx1, y + 0.95), 1, gate)
+
+        sx0, sx1 = device["source_span"]
+        footprint = (sx0, row_y - 2.35, sx1, row_y - 0.1)
+        drawing.wire(source, METAL2, sx0, row_y - 2.35, sx1, row_y + 0.5)
+        source_cuts = {cut: fingers for cut in (VIA2, VIA3, VIA4)}
+        source_cuts[TOPVIA1] = {SIDE_FINGERS: 4, CENTRE_FINGERS: 6}.get(fingers, 2)
+        drawing.stack(source, footprint, METAL2, TOPMETAL1, source_cuts)
+        y = bus_y[source]
+        drawing.wire(source, TOPMETAL1, sx0, y - BB_BUS / 2, sx1, row_y - 0.1)
+        drawing.cuts(TOPVIA2, (sx0, y - BB_BUS / 2, sx1, y + BB_BUS / 2),
+                     {SIDE_FINGERS: 2, CENTRE_FINGERS: 3}.get(fingers, 1), source)
+
+    return drawing
 
 
 def main():
@@ -440,7 +701,7 @@ def main():
     parser.add_argument("--out", default="build/gds/mixer_core.gds")
     args = parser.parse_args()
     library = gdstk.Library("felhr", unit=1e-6, precision=1e-9)
-    library.add(build())
+    library.add(build().cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
 

@@ -733,8 +733,14 @@ checked by simulation. The numbers follow the project's own table.
      - blocking
      - Buses redrawn for equal resistance, and a ladder check generated from
        the layout script standing in for resistance extraction.
-     - not yet: core_bus_resistance in signoff/pending.
-     - no
+     - signoff/ladder.toml's four rows at every corner (LO spread 0.018 to
+       0.031 ps, weight error 0.042 to 0.075 %) with its planted fault, the
+       generator's tests in tests/test_ladder.py, and ``make ladder_chain``
+       at tt and ss_cold on the drawings before and after the redraw (design
+       notes, Wire resistance of the mixer core). The ladder's figures went
+       beyond the buses: the string-end tracks, single cuts, single poly
+       contacts and centre links cost as much again.
+     - yes
    * - 43
      - A drawn balun judged on the 0.5 dB and 5 degree balance target would
        fail from the start, since the schematic balun already misses it.

@@ -790,7 +790,9 @@ Coupling between sections
   order in which no riser crosses another net's track, all strings ending on
   one side, grounded Metal2 fins between switches and Metal1 shields between
   columns brought it to 0.165 to 0.175 %, of which 0.174 % is the 12:17 unit
-  count itself.
+  count itself. The redraw of e9a5222 (below) took the
+  string ends straight down to their own switches, so the tracks and their
+  Metal3 shields are gone, while the fins and the column shields stay.
 
 Cost of the extracted core in the chain
   Magic writes each of the core's 384 switch fingers as its own device. With
@@ -801,6 +803,113 @@ Cost of the extracted core in the chain
   which keeps every capacitor and sums widths, areas and perimeters), which
   mixer_core.toml checks by LVS against the schematic. The same 10 ns run then
   takes 24.7 s, against 21.8 s for the schematic chain. conv runs on KLU too.
+
+Wire resistance of the mixer core
+  The core's extraction is capacitance only, so no chain run saw the
+  resistance of its wires. layout/ladder.py now stands in for a resistance
+  extraction. layout/mixer_core.py records every conductor that it draws on a
+  signal path (wires, cut arrays with their counts, pins, the rsil heads and
+  each switch's gate, source and drain straps), and the ladder script puts a
+  node at every cut, pin, junction and device terminal along each wire and
+  writes the resistance between neighbours from the sheet and cut resistance
+  of Magic's extraction tech file for the kit. The parameter wire picks the
+  file's typical, high or low values with the kit's resistor corner. A
+  switch's straps are lumped into the series resistance that gives the mean
+  drop over its fingers, and the poly takes rsil's 7 ohm per square, since the
+  tech file gives poly none. The result, build/ladder/mixer_core.spice, is the
+  schematic's devices joined by those resistors. signoff/ladder.toml judges it
+  alone at every corner (benches/ladder.sp): the spread over a path's twelve
+  switch gates of the delay that the wires add at 800 MHz, and the change that
+  the wires make to the centre against side weight, for every phase pair at
+  0.804 and 2.404 GHz. Both are taken against the same netlist with the wires
+  scaled to a thousandth, since the gates' own load differs between switches
+  and dummies.
+
+  Magic's own resistance extraction does run on this core (parasitics "rc"
+  in a scratch copy of mixer_core.toml), and it served as a check of the
+  ladder. The mean drop from a baseband port to a switch's source fingers
+  agreed within 0.05 ohm on the drawing of 5d3caf1 (25.83 against 25.79 ohm
+  for xi315's m1, 58.20 against 58.16 for xi045's and 39.62 against 39.64 for
+  xi000's), and within 2.5 % on the redrawn core (5.33 against 5.39 and 3.66
+  against 3.75 ohm). The gate paths agree once the ladder's poly is taken
+  out, since Magic gives poly no resistance. That extraction marks every rsil
+  unit postsim=1, which makes the kit's model leave its head contacts (4.5 ohm
+  a head) and head capacitance to the extraction. The capacitance-only
+  extraction that the chain uses leaves the units unmarked, so their contacts
+  stay in the model, as they do in the ladder.
+
+The drawn core of 5d3caf1 lost HR3 to its wires
+  With the ladder of the drawing as it stood (the shapes unchanged, compared
+  polygon for polygon), the ladder rows read an LO spread of 3.10 to 4.93 ps
+  and a weight error of 8.1 to 13.0 % over the four corners, against 0.1 ps
+  and 0.2 %. From RF pin to baseband pin a section's path held 98 to 143 ohm
+  of wire beside R1 of about 1 kohm, and a gate path 94 to 138 ohm, of which
+  74 ohm (side) and 89 ohm (centre) were the poly strap, contacted once at its
+  end. In the schematic chain (``make ladder_chain``) hr3 with that ladder core
+  read HR3 40.40 / 38.10 dB (I / Q) at tt and 40.66 / 38.70 dB at ss_cold,
+  against 55.39 / 55.39 and 52.33 / 52.33 dB with the schematic core, and HR5
+  50.25 / 50.32 and 46.86 / 45.82 dB against 68.49 / 68.48 and 59.52 / 59.52
+  dB. The causes were the LO and baseband buses on 0.4 um of Metal2 fed from
+  one end, the string-end tracks on 0.4 um of Metal3 up to 100 um long (38 to
+  50 ohm), one cut of the same size in series with every switch whatever its
+  weight, one poly contact a switch, and centre-string links twice the length
+  of side-string links at the same width.
+
+  The fix is a redraw in which every wire and cut in series with a section has
+  the section's weight, its resistance going as 1/fingers. Each section's
+  switches sit under its own columns, so that a string end reaches its two
+  drains by a short Metal2 path (riser, run, stub, fork bar and drops) whose
+  pieces are as wide as their length times the section's fingers. The LO and
+  baseband buses are TopMetal2 fed at the middle, reached by TopMetal1 risers
+  and cut stacks of fingers cuts, and the RF pair is TopMetal1 over the array,
+  also fed at the middle. Each finger has its own poly contact on a Metal1
+  strap, and the centre strings' links are 2.16 times as wide as the side
+  strings', which gives both strings the same share of link resistance once a
+  link is taken a third of a head contact short of its head-to-head length.
+  The ladder rows then read 0.018 to 0.031 ps and 0.042 to 0.075 % over the
+  four corners (``signoff run signoff/ladder.toml`` at e9a5222), and in the
+  schematic chain hr3 with the new ladder core reads HR3 55.14 / 55.48 dB at
+  tt and 52.20 / 52.45 dB at ss_cold, within 0.26 dB of the core without its
+  wires. HR5 reads 68.63 / 68.70 dB at tt, within 0.22 dB, and 59.92 / 59.85
+  dB at ss_cold, 0.33 and 0.41 dB above the core without its wires. DRC and
+  LVS are clean and the core's own rows read a weight error of 0.155 to 0.169
+  % and a skew of 0.64 to 1.27 ps.
+
+  The planted fault tests/faults/centre_link_narrow.patch draws the centre
+  links as narrow as the side ones, and the ladder's weight row then reads
+  0.32 to 0.48 %.
+
+The redrawn core's capacitance costs HR5
+  In the chain with the extracted core (C only), hr3 at tt read HR3 59.82 /
+  60.72 dB and HR5 56.19 / 56.69 dB on the redrawn core, against 57.18 /
+  58.02 and 62.43 / 63.24 dB on the core of 5d3caf1 in runs started together,
+  and at ss_cold HR3 52.16 / 52.25 and HR5 56.22 / 56.32 dB against CI's
+  52.10 and 59.49 dB. Every HR row is still met, the stretch rows too, but HR5
+  lost about 6 dB at tt. The ladder runs above rule out the wires'
+  resistance, so the cause lies in the extracted capacitance. Two changes
+  were found and not yet traced to HR5. The core bench's side against centre
+  skew rose from 0.49 to 0.91 ps at tt, with the centre branch later: the
+  centre strings' inner nodes carry 2.4 fF more extracted capacitance and
+  the side strings' 1.0 fF more. The eight LO nets are no longer equally
+  loaded, 125.0 to 134.8 fF in all against 68.5 to 70.0 fF, and they couple
+  to the baseband nets by 424 fF in all, against 28 fF, where the baseband
+  risers cross the LO buses. Two variants were run beside it, each through
+  DRC, LVS and hr3 at tt and ss_cold. Baseband buses nearest the row with
+  grounded TopMetal1 strips between the gate risers cut the LO to baseband
+  coupling to 156 fF but spread the LO loads over 138.5 to 151.4 fF and read
+  HR3 58.37 / 59.91 and HR5 55.31 / 56.40 dB at tt, 51.48 / 51.56 and 55.65 /
+  55.74 dB at ss_cold. The same with the side links at the heads' 0.26 um
+  (centre 0.56 um) took the skew to 0.81 ps and read 59.14 / 60.28 and 55.92
+  / 57.08 dB at tt, 51.36 / 51.53 and 55.93 / 55.97 dB at ss_cold. Neither
+  beat the committed drawing, which stays.
+
+Cost of the redrawn core
+  In hr3 runs at tt started together on this machine, the redrawn core's
+  extraction (1 887 capacitors against 2 124) took 54.9 and 302.7 CPU seconds
+  for the fundamental and harmonic transients, against 58.3 and 329.1 s for
+  the core of 5d3caf1, 0.92 of it, with the same 89 576 harmonic steps.
+  signoff/ladder.toml adds about 25 CPU seconds a corner and as much again
+  for its planted fault.
 
 Mismatch
 --------

@@ -6,11 +6,8 @@ device with the summed width, ng fingers and the summed diffusion areas and
 perimeters, which the kit's model takes as totals when they are given. A resistor whose
 three terminals all sit on one net (the rsil array's end dummies, tied to vss) carries no
 current and would only add the kit model's five internal nodes to every step of a chain
-transient, so it is dropped, as LVS drops it. Magic marks every kit resistor postsim=1,
-which makes the kit's model leave out the resistance at its heads (4.5 ohm at each end of
-an rsil unit 1 um wide) for a resistance extraction to supply. Ours is capacitance only,
-so the mark is removed and the model keeps its heads. Capacitors, other resistors and net
-names pass through unchanged.
+transient, so it is dropped, as LVS drops it. Capacitors, other resistors and net names
+pass through unchanged.
 
 python3 layout/merge_fingers.py EXTRACTED.spice OUT.spice
 """
@@ -31,13 +28,11 @@ def number(text):
     return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
 
 
-def kit_resistor(fields):
-    return len(fields) >= 5 and fields[0][0] in "Xx" and fields[4] in RESISTORS
-
-
 def shorted_resistor(fields):
     """True for a kit resistor call whose two ends and body all sit on one net."""
-    return kit_resistor(fields) and fields[1] == fields[2] == fields[3]
+    if len(fields) < 5 or fields[0][0] not in "Xx" or fields[4] not in RESISTORS:
+        return False
+    return fields[1] == fields[2] == fields[3]
 
 
 def merge(lines):
@@ -46,9 +41,6 @@ def merge(lines):
     for line in lines:
         fields = line.split()
         if shorted_resistor(fields):
-            continue
-        if kit_resistor(fields):
-            out.append(" ".join(field for field in fields if field.lower() != "postsim=1"))
             continue
         if not fields or not fields[0][0] in "Xx" or not any(f.startswith("sg13_") and f.endswith("mos") for f in fields):
             out.append(line)

@@ -12,7 +12,7 @@ import zlib
 import klayout.lay as lay
 
 # drawn layers worth seeing at full-block scale
-SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "14/0", "24/0"}
+SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "14/0", "24/0", "126/0", "134/0"}
 
 
 def tag(png, text):

@@ -42,9 +42,3 @@ def test_resistor_shorted_on_one_net_is_dropped():
     ]
     # the centre string's dummies hang on a string node and stay
     assert merge(lines) == lines[1:]
-
-
-def test_resistor_keeps_the_resistance_of_its_heads():
-    # a capacitance-only extraction supplies no head resistance, so the model must keep its own
-    lines = ["X0 n4 n5 vss rsil l=7.3u w=1u postsim=1", "X1 a b vss rppd l=2u w=1u postsim=1 m=1"]
-    assert merge(lines) == ["X0 n4 n5 vss rsil l=7.3u w=1u", "X1 a b vss rppd l=2u w=1u m=1"]

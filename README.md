@@ -55,7 +55,7 @@ The figures below come from one `.ci/run` on a clean clone of commit a4efc7d wit
 
 HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in the run at 8fff7f4); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The chain benches' LO has raised-cosine edges with the 50 % points and the 24 ps from 10 to 90 % of a 30 ps ramp, from behavioural sources that set no breakpoints, and every chain transient's step ceiling divides the LO's phase spacing T/8 by a whole number, held there by trtol 28: T/8 over 45 (3.472 ps) in hr3's harmonic run, from which halving moves HR3 and HR5 by 0.107 dB or less at all four corners against the 0.3 dB the bench allows. These decks read HR3 and HR5 within 0.02 dB of the pulse LO's at every corner, and cost hr3 0.73 and conv 0.44 of the CPU before (design notes, Sign-off cost). The power-down benches keep the pulse LO. The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 
-The three planted faults of felhr.toml are caught in the run at a4efc7d: the open start-up branch leaves the startup row without a figure at two of the four corners (ff_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 724 failures; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 36.23 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), and three faults of the plan for the drawn blocks that are not built yet (the core's bus resistance, the drawn balun's row and the merged fingers of every drawn block).
+The three planted faults of felhr.toml are caught in the run at a4efc7d: the open start-up branch leaves the startup row without a figure at two of the four corners (ff_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.92 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 724 failures; the shorted string unit of the layout fails mixer_core.toml's LVS. Power at ff_cold, with both supplies at 1.32 V, is 36.23 mW; the power row is judged at tt alone. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), and two faults of the plan for the drawn blocks that are not built yet (the drawn balun's row and the merged fingers of every drawn block).
 
 Outside CI, `make mismatch` on commit a4efc7d gave a worst HR3 of 47.89 dB over the ten seeds at ss_cold, 48.85 dB at ss_hot and 49.26 dB at ff_cold (all seed 2), and a worst HR5 of 55.49, 54.32 and 53.83 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make crossings`, `make twotone` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks: `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), the two-tone runs of sweeps/twotone.toml put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
@@ -80,7 +80,9 @@ Each baseband output may be loaded with at most 5 pF to vss, and each pair with 
 
 ## Mixer core layout
 
-The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, I and Q columns alternate so that each path's side and centre strings share a centroid, the switches sit in one row under their sections, and the eight LO phases run on equal-length buses with a grounded bus on each side. signoff/mixer_core.toml checks it with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device, so layout/merge_fingers.py merges the fingers of each switch back into one device, which LVS checks against the schematic, and every chain bench in signoff/felhr.toml simulates that extracted core. The rest of the chain is schematic with estimated wire loads.
+The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, and I and Q columns alternate so that each path's side and centre strings share a centroid. Each section's four switches sit under its own two columns. The eight LO phases and the four baseband outputs run on TopMetal2 buses under the switches, fed at the middle, with a grounded bus on each side of every LO bus, and the RF pair runs on TopMetal1 over the array, also fed at the middle. Every wire and cut in series with a section is drawn with the section's weight, so that its resistance goes as 1/fingers (12 side, 17 centre) and scales the branch exactly as the string and the switch do: a wire of one length in every section gets a width in proportion to its fingers, one whose length differs gets width in proportion to length times fingers, and each cut array has fingers cuts. signoff/mixer_core.toml checks the core with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device, so layout/merge_fingers.py merges the fingers of each switch back into one device, which LVS checks against the schematic, and every chain bench in signoff/felhr.toml simulates that extracted core. The rest of the chain is schematic with estimated wire loads.
+
+The extraction is capacitance only, so layout/ladder.py stands in for a resistance extraction of the core. It reads the wires, cuts, pins and device terminals that the drawing script records as it draws them, and the sheet and cut resistance of Magic's extraction tech file for the kit, and writes build/ladder/mixer_core.spice, the schematic's devices joined by the wires' resistance (`make ladder`). signoff/ladder.toml judges it alone at every corner: the spread of the LO delay that the wires add to a path's twelve switch gates at 800 MHz (at most 0.1 ps) and the change that they make to the side-to-centre weight (at most 0.2 %), for I and Q. Its planted fault draws the centre strings' Metal1 links as narrow as the side strings'. `make ladder_chain` runs hr3 on the schematic chain with the ladder core and with the schematic core at tt and ss_cold, outside CI.
 
 ![Mixer core layout](doc/mixer_core_layout.png)
 
@@ -147,12 +149,12 @@ Stock settings that had to change on this kit:
 | Folder | Contents |
 |---|---|
 | design/ | One hand-written SPICE subcircuit a block, felhr.spice, the receiver with its estimated wire loads, and felhr_top.spice, the receiver with its sequencer |
-| layout/ | The mixer core's gdstk script, the finger merge of its extraction, and the script of its PNG |
+| layout/ | The mixer core's gdstk script, the finger merge of its extraction, the ladder of its wires' resistance, and the script of its PNG |
 | benches/ | Plain ngspice decks, one a measurement |
 | rtl/ | felhr_ctrl.sv, the power-up sequencer, and its testbench |
 | model/ | felhr_rx.sv, the real-number SystemVerilog model, its testbench, and the testbench behind felhr_ctrl |
 | felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench, the model bench, the logic bench and the flow script |
-| signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), the copied limits and the pending list |
+| signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), ladder.toml (the core's wire resistance), the copied limits and the pending list |
 | sweeps/ | Configurations that CI never runs: the crossing corners, the two-tone runs and the bandwidth cross-check |
 | flow/ | The sequencer's OpenROAD settings, SDC and hooks, and the Yosys script of its transistor netlist |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -867,7 +867,8 @@ The drawn core of 5d3caf1 lost HR3 to its wires
   strings', which gives both strings the same share of link resistance once a
   link is taken a third of a head contact short of its head-to-head length.
   The ladder rows then read 0.018 to 0.031 ps and 0.042 to 0.075 % over the
-  four corners (``signoff run signoff/ladder.toml`` at e9a5222), and in the
+  four corners (``signoff run signoff/ladder.toml`` at e9a5222, whose wires
+  the later LO trim leaves unchanged), and in the
   schematic chain hr3 with the new ladder core reads HR3 55.14 / 55.48 dB at
   tt and 52.20 / 52.45 dB at ss_cold, within 0.26 dB of the core without its
   wires. HR5 reads 68.63 / 68.70 dB at tt, within 0.22 dB, and 59.92 / 59.85
@@ -879,29 +880,46 @@ The drawn core of 5d3caf1 lost HR3 to its wires
   links as narrow as the side ones, and the ladder's weight row then reads
   0.32 to 0.48 %.
 
-The redrawn core's capacitance costs HR5
-  In the chain with the extracted core (C only), hr3 at tt read HR3 59.82 /
-  60.72 dB and HR5 56.19 / 56.69 dB on the redrawn core, against 57.18 /
-  58.02 and 62.43 / 63.24 dB on the core of 5d3caf1 in runs started together,
-  and at ss_cold HR3 52.16 / 52.25 and HR5 56.22 / 56.32 dB against CI's
-  52.10 and 59.49 dB. Every HR row is still met, the stretch rows too, but HR5
-  lost about 6 dB at tt. The ladder runs above rule out the wires'
-  resistance, so the cause lies in the extracted capacitance. Two changes
-  were found and not yet traced to HR5. The core bench's side against centre
-  skew rose from 0.49 to 0.91 ps at tt, with the centre branch later: the
-  centre strings' inner nodes carry 2.4 fF more extracted capacitance and
-  the side strings' 1.0 fF more. The eight LO nets are no longer equally
-  loaded, 125.0 to 134.8 fF in all against 68.5 to 70.0 fF, and they couple
-  to the baseband nets by 424 fF in all, against 28 fF, where the baseband
-  risers cross the LO buses. Two variants were run beside it, each through
-  DRC, LVS and hr3 at tt and ss_cold. Baseband buses nearest the row with
-  grounded TopMetal1 strips between the gate risers cut the LO to baseband
-  coupling to 156 fF but spread the LO loads over 138.5 to 151.4 fF and read
-  HR3 58.37 / 59.91 and HR5 55.31 / 56.40 dB at tt, 51.48 / 51.56 and 55.65 /
-  55.74 dB at ss_cold. The same with the side links at the heads' 0.26 um
-  (centre 0.56 um) took the skew to 0.81 ps and read 59.14 / 60.28 and 55.92
-  / 57.08 dB at tt, 51.36 / 51.53 and 55.93 / 55.97 dB at ss_cold. Neither
-  beat the committed drawing, which stays.
+The redrawn core's capacitance, LO loads and skew
+  In the chain with the extracted core (C only), hr3 on the first redraw
+  (e9a5222) read HR3 59.82 / 60.72 dB and HR5 56.19 / 56.69 dB at tt, against
+  57.18 / 58.02 and 62.43 / 63.24 dB on the core of 5d3caf1 in runs started
+  together, and HR3 52.16 / 52.25 and HR5 56.22 / 56.32 dB at ss_cold against
+  CI's 52.10 and 59.49 dB. The ladder runs above rule out the wires'
+  resistance, so the change lies in the extracted capacitance. Two things
+  moved. The eight LO nets were no longer equally loaded, 125.0 to 134.8 fF
+  in all against 68.5 to 70.0 fF, growing with the depth of their bus, and the
+  core bench's side against centre skew rose from 0.49 to 0.91 ps at tt, the
+  centre branch later, since the centre strings' wider links put 0.21 fF more
+  on each inner node and the side strings' end nodes lost the long tracks'
+  capacitance that had delayed the side branch.
+
+  Each was tried on its own in hr3 at tt and ss_cold, every drawn variant
+  with DRC and LVS clean:
+
+  ==================================================  =============  =============  =============  =============
+  Core (extracted, C only)                            HR3 tt         HR5 tt         HR3 ss_cold    HR5 ss_cold
+  ==================================================  =============  =============  =============  =============
+  e9a5222                                             59.82 / 60.72  56.19 / 56.69  52.16 / 52.25  56.22 / 56.32
+  the same, LO to baseband capacitors put to ground   59.88 / 60.71  56.20 / 56.70  not run        not run
+  the same, LO loads made equal by capacitors to vss  61.44 / 61.44  57.76 / 57.79  not run        not run
+  baseband buses nearest the row, grounded strips     58.37 / 59.91  55.31 / 56.40  51.48 / 51.56  55.65 / 55.74
+  the same with 0.26 um side links                    59.14 / 60.28  55.92 / 57.08  51.36 / 51.53  55.93 / 55.97
+  Metal1 flags on the side links (skew 0.01 ps)       55.73 / 56.33  64.38 / 65.33  50.78 / 50.98  58.10 / 58.28
+  Metal1 trim under the gate risers (LO_TRIM)         61.38 / 61.51  57.73 / 57.82  52.37 / 52.42  56.64 / 56.71
+  ==================================================  =============  =============  =============  =============
+
+  The LO loads cost HR3 and HR5 about 1.5 dB, while 424 fF of LO to baseband
+  coupling where the baseband risers cross the LO buses cost nothing. A Metal1
+  trim of 0 to 19.3 um under each net's four gate risers, set from the
+  extraction, now brings the eight nets to 134.44 to 134.83 fF, and it is
+  kept. The skew trades HR3 against HR5: flags of 4.2 um on the side links
+  took it to 0.01 to 0.03 ps at every corner and HR5 up by 8 dB, but HR3 fell
+  to 55.73 dB, close to the schematic chain's 55.39 dB. So the extracted
+  skew offsets the error that the schematic itself carries at the third
+  harmonic (the 12:17 count is 0.174 % off sqrt 2), and with HR3 the
+  headline, the flags are not kept. HR5 stays 2.9 dB (ss_cold) to 5.4 dB (tt)
+  below the core of 5d3caf1, every HR row met, the stretch rows too.
 
 Cost of the redrawn core
   In hr3 runs at tt started together on this machine, the redrawn core's

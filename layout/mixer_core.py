@@ -434,6 +434,13 @@ def head_pad(drawing, net, head, side, fingers):
     return array
 
 
+# Metal1 under each gate riser, down from its cut stack, that brings every LO net to the
+# same extracted capacitance; the lengths (um) were set from the extraction, since the
+# buses' depth and the dummies' places load the nets unequally by up to 10 fF
+LO_TRIM = {"g000": 19.3, "g045": 8.7, "g090": 12.6, "g135": 4.5,
+           "g180": 8.9, "g225": 0.0, "g270": 8.6, "g315": 2.7}
+
+
 def weighted(lengths, floor):
     """Widths in proportion to length times fingers, the least at floor, so that every
     wire of the set has the resistance of its section's weight."""
@@ -675,6 +682,8 @@ def build():
         gx0, gx1 = device["gate_span"]
         footprint = (gx0, row_y - 4.8, gx1, row_y - 1.8)
         drawing.wire(gate, METAL1, gx0, row_y - 4.8, gx1, row_y - 1.4)
+        if LO_TRIM.get(gate, 0.0) > 0:
+            drawing.rect(METAL1, gx0, row_y - 4.8 - LO_TRIM[gate], gx1, row_y - 4.8)
         gate_cuts = {cut: fingers for cut in (VIA1, VIA2, VIA3, VIA4)}
         gate_cuts[TOPVIA1] = {SIDE_FINGERS: 2, CENTRE_FINGERS: 3}.get(fingers, 1)
         drawing.stack(gate, footprint, METAL1, TOPMETAL1, gate_cuts)

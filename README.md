@@ -80,7 +80,7 @@ Each baseband output may be loaded with at most 5 pF to vss, and each pair with 
 
 ## Mixer core layout
 
-The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, and I and Q columns alternate so that each path's side and centre strings share a centroid. Each section's four switches sit under its own two columns. The eight LO phases and the four baseband outputs run on TopMetal2 buses under the switches, fed at the middle, with a grounded bus on each side of every LO bus, and the RF pair runs on TopMetal1 over the array, also fed at the middle. Every wire and cut in series with a section is drawn with the section's weight, so that its resistance goes as 1/fingers (12 side, 17 centre) and scales the branch exactly as the string and the switch do: a wire of one length in every section gets a width in proportion to its fingers, one whose length differs gets width in proportion to length times fingers, and each cut array has fingers cuts. signoff/mixer_core.toml checks the core with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device, so layout/merge_fingers.py merges the fingers of each switch back into one device, which LVS checks against the schematic, and every chain bench in signoff/felhr.toml simulates that extracted core. The rest of the chain is schematic with estimated wire loads.
+The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, and I and Q columns alternate so that each path's side and centre strings share a centroid. Each section's four switches sit under its own two columns. The eight LO phases and the four baseband outputs run on TopMetal2 buses under the switches, fed at the middle, with a grounded bus on each side of every LO bus and a Metal1 trim under each net's gate risers that gives the eight LO nets the same extracted load within 0.4 fF. The RF pair runs on TopMetal1 over the array, also fed at the middle. Every wire and cut in series with a section is drawn with the section's weight, so that its resistance goes as 1/fingers (12 side, 17 centre) and scales the branch exactly as the string and the switch do: a wire of one length in every section gets a width in proportion to its fingers, one whose length differs gets width in proportion to length times fingers, and each cut array has fingers cuts. signoff/mixer_core.toml checks the core with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device, so layout/merge_fingers.py merges the fingers of each switch back into one device, which LVS checks against the schematic, and every chain bench in signoff/felhr.toml simulates that extracted core. The rest of the chain is schematic with estimated wire loads.
 
 The extraction is capacitance only, so layout/ladder.py stands in for a resistance extraction of the core. It reads the wires, cuts, pins and device terminals that the drawing script records as it draws them, and the sheet and cut resistance of Magic's extraction tech file for the kit, and writes build/ladder/mixer_core.spice, the schematic's devices joined by the wires' resistance (`make ladder`). signoff/ladder.toml judges it alone at every corner: the spread of the LO delay that the wires add to a path's twelve switch gates at 800 MHz (at most 0.1 ps) and the change that they make to the side-to-centre weight (at most 0.2 %), for I and Q. Its planted fault draws the centre strings' Metal1 links as narrow as the side strings'. `make ladder_chain` runs hr3 on the schematic chain with the ladder core and with the schematic core at tt and ss_cold, outside CI.
 

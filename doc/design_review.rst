@@ -768,3 +768,73 @@ checked by simulation. The numbers follow the project's own table.
      - The two-core ``.ci/run`` at a4efc7d, on a clean clone with an empty
        HOME and a new virtual environment first on PATH, which passed.
      - yes
+
+Review of the redrawn mixer core
+--------------------------------
+
+The redraw at e9a5222 (every series wire and cut with its section's weight,
+top-metal buses fed at the middle, the ladder check) was read against the
+specification, the plan and the new scripts by a reviewer who had no part in
+it, in a clone of that commit. It ran DRC, LVS, the core's and the ladder's
+rows, Magic's resistance extraction, hr3 on the chain with each core, decks of
+its own for the LO crossing times into eight schematic lo_buffers, and scripts
+that matched the wire records against the drawn shapes. The numbers follow the
+project's own table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 46
+     - With its wires, the core's side against centre weight error is over
+       the HR3 budget's 0.2 %: benches/core.sp on the ladder core reads
+       0.226 / 0.196 % (I / Q) at tt and 0.247 / 0.205 % at ss_cold, and on
+       Magic's resistance extraction 0.313 / 0.285 % at tt, since the wires'
+       share adds to the 12:17 count's 0.174 %. The ladder rows judge the
+       wires' share alone, and the core rows see no wire resistance.
+     - minor
+     - Judge the total, or trim the wiring to oppose the count's error (about
+       1.3 ohm more in each centre branch).
+     - not yet: core_weight_with_wires in signoff/pending.
+     - no
+   * - 47
+     - The eight LO nets no longer carried equal wire load: 124.9 to
+       134.8 fF in the extraction of e9a5222 against 68.5 to 70.0 fF before.
+       Eight schematic lo_buffers driving the extracted core from the bench
+       LO at 800 MHz put the gate crossings up to 0.665 / 0.684 ps (rising /
+       falling) off k T/8 at tt and 0.937 / 1.016 ps at ss_cold, against 0.10
+       / 0.12 and 0.145 / 0.175 ps on the core before, and 0.035 / 0.013 ps
+       with the loads made equal by capacitors to vss.
+     - major
+     - Equal neighbours or equal extracted load for every LO net.
+     - A Metal1 trim under each net's gate risers (e109937) brings the nets to
+       134.44 to 134.83 fF; hr3 then reads HR3 61.38 / 61.51 dB at tt and
+       52.37 / 52.42 dB at ss_cold (design notes, The redrawn core's
+       capacitance, LO loads and skew). No row judges the crossings yet; the
+       lo_drive row of the drawn blocks will.
+     - yes
+   * - 48
+     - Magic's resistance extraction reads 2.4 to 2.8 times the ladder's
+       wire-added weight error (0.148 / 0.139 % against 0.055 / 0.045 % at
+       tt), the difference lying in the string-end paths and the links, while
+       the RF and baseband paths agree.
+     - minor
+     - Compare the junctions segment by segment and keep Magic's resistance
+       extraction, its head contacts taken out, as a second reference.
+     - not yet: ladder_against_magic in signoff/pending.
+     - no
+
+Found sound by the same review: DRC and LVS, the core's rows (0.155 to
+0.169 % and 0.64 to 1.27 ps) and its planted fault, the ladder rows at four
+corners, tests/test_ladder.py, every wire record drawn and every drawn signal
+shape from Metal2 up recorded, one net to each metal component, the gate
+paths' resistance times fingers within 160 to 167 for the sections, the
+TopVia counts' 1.5 ratio (under 0.02 %), and no coupling from LO or baseband
+to RF. Not run by it: hr3 at ss_hot and ff_cold, the seeds, conv, bw, nf, the
+model and the whole sign-off.

@@ -1211,8 +1211,15 @@ The step encoding of the routed netlist
   took. Each case needs OFF in the flops and every output off after that edge,
   then a whole sequence. A copy of the RTL whose unused codes keep their step
   failed the cases with 10 failures. Since the netlist's cases name those
-  flops, the bench fails before it simulates a netlist whose step flops are
-  any others, such as the five of the recoded machine.
+  flops, a netlist whose step flops are any others, such as the five of the
+  recoded machine, is not simulated and counts as a failure.
+
+  At first the bench stopped with an error there instead. CI at c1d426a then
+  failed the planted fault ctrl_sync_clear, whose clock-edge clear leaves the
+  synthesised netlist with no step flops of those names: the logic row gave no
+  value rather than a failure, and signoff counts only a row that goes from
+  pass to fail. The mismatch now prints a FAIL line and counts one failure, and
+  under the patch the bench reads 725 failures.
 
   We ran the logic and flow benches with ``signoff sim --samples 0 -j 1``, the
   three pytest files of the logic, the flow and the benches (53 passed) and

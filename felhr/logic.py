@@ -163,17 +163,21 @@ def routed_netlist(folder):
     netlist = flow.folders(work)["results"] / "6_final.v"
     if not netlist.is_file():
         raise BenchError(f"the flow left no routed netlist {netlist}")
-    check_step_flops(netlist.read_text())
     return netlist
 
 
-def check_step_flops(text):
-    """The routed netlist must hold step in the flops that the testbench forces."""
+def step_flops_differ(text):
+    """Why the routed netlist can't take the testbench's forced step codes, or None.
+
+    A netlist whose step is held in other flops is a failure of the design, which the
+    bench counts, since the forced cases would test the wrong flops.
+    """
     names = set(_FLOP.findall(text))
     found = {name for name in names if name.startswith("step")} | (names & {"ready_q"})
-    if found != STEP_FLOPS:
-        raise BenchError(f"the routed netlist holds step in the flops {sorted(found)}, "
-                         f"not in {sorted(STEP_FLOPS)}, which the testbench forces")
+    if found == STEP_FLOPS:
+        return None
+    return (f"the routed netlist holds step in the flops {sorted(found)}, "
+            f"not in {sorted(STEP_FLOPS)}, which the testbench forces")
 
 
 def compare_cycles(rtl, routed):
@@ -200,8 +204,10 @@ def main():
         (folder / "felhr_rx_params.svh").write_text(MODEL_PARAMETERS)
         programs = {name: compile_bench(folder, name, sources, cells) for name, sources in BENCHES.items()}
         netlist = routed_netlist(folder)
-        options = ["-DROUTED"] + [f"-Pfelhr_ctrl_tb.{step}_CYCLES={value}" for step, value in counts.items()]
-        programs["routed"] = compile_bench(folder, "routed", [netlist, TESTBENCH], cells, options)
+        differ = step_flops_differ(netlist.read_text())
+        if differ is None:
+            options = ["-DROUTED"] + [f"-Pfelhr_ctrl_tb.{step}_CYCLES={value}" for step, value in counts.items()]
+            programs["routed"] = compile_bench(folder, "routed", [netlist, TESTBENCH], cells, options)
         for name, program in programs.items():
             failures, found, failed, missed = run_bench(folder, name, program)
             own[name] = dict(found)
@@ -210,7 +216,10 @@ def main():
             figures += [(prefix + figure, value) for figure, value in found]
             lines += [f"{name}: {line}" for line in failed]
             misses += [f"{name}: {line}" for line in missed]
-        differences = compare_cycles(own["ctrl"], own["routed"])
+        if differ is None:
+            differences = compare_cycles(own["ctrl"], own["routed"])
+        else:
+            differences = [f"FAIL {differ}, so its testbench was not run"]
     except (BenchError, OSError) as error:
         print(f"Error: felhr.logic: {error}")
         return 1

@@ -107,10 +107,9 @@ def flops(*names):
 
 
 def test_step_flops_of_the_routed_netlist():
-    logic.check_step_flops(flops("step[0]", "step[1]", "step[2]", "ready_q", "count[0]", "bias_en"))
+    assert logic.step_flops_differ(flops("step[0]", "step[1]", "step[2]", "ready_q", "count[0]", "bias_en")) is None
     # recoded one-hot by Yosys' FSM passes, or with step[3] of its own
     for text in (flops("step[0]", "step[1]", "step[2]", "step[3]", "step[4]", "ready_q"),
                  flops("step[0]", "step[1]", "step[2]", "step[3]", "ready_q"),
                  flops("step[0]", "step[1]", "step[2]")):
-        with pytest.raises(logic.BenchError, match="testbench forces"):
-            logic.check_step_flops(text)
+        assert "testbench forces" in logic.step_flops_differ(text)

@@ -1374,10 +1374,10 @@ Wake-up of the whole top
 
 Mismatch at three corners
   ``make mismatch JOBS=8`` ran on commit a4efc7d (the kept decks of Sign-off
-  cost, with the power-down devices and the shared LO enable) at ss_cold,
-  ss_hot and ff_cold, 43.5 minutes of wall time and 278 CPU minutes on eight
-  cores, its last fifteen minutes on six of them beside the start of a
-  two-core CI run. Every sample gave its figures. Each is the worse of I and
+  cost, with the power-down devices and the shared LO enable) at the corners
+  ss_cold, ss_hot and ff_cold, 43.5 minutes of wall time and 278 CPU minutes
+  on eight cores, its last fifteen minutes on six of them beside the start of
+  a two-core CI run. Every sample gave its figures. Each is the worse of I and
   Q, in dB:
 
   =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
@@ -1768,6 +1768,22 @@ Before and after, in runs started together
 
 CI run time
 -----------
+
+The ``.ci/run`` on a clean clone of commit adf517c (the redrawn core with its
+LO trim, the ladder configuration, the logic bench on the routed netlist), with
+an empty HOME, a new virtual environment first on PATH and ``env -i``, on the
+eight cores of this machine with nothing else running (timed by
+/usr/bin/time), exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml and
+mixer_core.toml. pytest ran 141 tests in 134 s. The whole took 1 775 s of wall
+time (``make test`` 1 766 s: felhr.toml's rows 1 316 s and its faults 241 s,
+ladder.toml 29 s and its fault 30 s) and 9 868 CPU seconds (9 744 user, 124
+system). Half of that, 82 minutes, is the two-core estimate that the budget
+asks for, against 11 108 CPU seconds at a4efc7d. The benches' transients took
+7 931 CPU seconds (hr3 6 515 in fourteen runs, conv 1 022, pd_lo 300, pd 72,
+wakeup 22), and hr3's harmonic transient at tt 429.0 s for 89 576 steps, 4.79
+ms a step. The CI run before it, at c1d426a, passed all 28 rows but failed
+the planted fault ctrl_sync_clear (The step encoding of the routed netlist),
+and stopped before mixer_core.toml and ladder.toml.
 
 The ``.ci/run`` on a clean clone of commit a4efc7d, with an empty HOME, a new
 virtual environment (``python3 -m venv``) first on PATH and ``env -i``, pinned

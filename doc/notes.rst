@@ -1373,6 +1373,32 @@ Wake-up of the whole top
   jobs on the machine, about 29 minutes of wall time for both clocks.
 
 Mismatch at three corners
+  ``make mismatch JOBS=8`` ran on commit 835fab1 (the redrawn core with its LO
+  trim) at the corners ss_cold, ss_hot and ff_cold, 44 minutes of wall time on
+  eight cores with nothing else running. Every sample gave its figures. Each is
+  the worse of I and Q, in dB:
+
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  Corner     Nominal  Seed 1   Seed 2   Seed 3   Seed 4   Seed 5   Seed 6   Seed 7   Seed 8   Seed 9   Seed 10
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+  HR3
+  ss_cold    52.37    51.91    48.92    50.01    49.21    48.75    48.68    52.72    49.32    52.05    52.19
+  ss_hot     58.61    54.53    51.86    51.41    54.11    52.41    50.22    59.83    50.36    53.11    52.79
+  ff_cold    62.08    55.69    51.46    55.04    54.89    54.55    53.84    57.96    53.62    57.88    57.84
+  HR5
+  ss_cold    56.64    54.34    55.36    53.37    56.76    55.01    53.81    55.13    52.66    55.01    53.67
+  ss_hot     56.99    53.77    54.17    52.52    57.97    55.92    53.18    55.62    51.92    52.74    52.64
+  ff_cold    58.17    54.42    53.90    52.48    59.36    56.29    54.37    56.67    52.30    53.00    52.91
+  =========  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+  The worst HR3 is 48.68 dB at ss_cold (seed 6), 50.22 dB at ss_hot (seed 6)
+  and 51.46 dB at ff_cold (seed 2), 0.8 to 2.2 dB above the core of a4efc7d
+  below, and the worst HR5 is 52.66, 51.92 and 52.30 dB, all on seed 8, 2.4 to
+  2.8 dB under it. Both rows' 34 dB and both stretch rows' 45 dB hold over the
+  seeds at every corner.
+
+  Before the redraw:
+
   ``make mismatch JOBS=8`` ran on commit a4efc7d (the kept decks of Sign-off
   cost, with the power-down devices and the shared LO enable) at the corners
   ss_cold, ss_hot and ff_cold, 43.5 minutes of wall time and 278 CPU minutes

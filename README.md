@@ -59,7 +59,7 @@ HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 
 
 The three planted faults of felhr.toml are caught in the run at adf517c: the open start-up branch leaves the startup row without a figure at two of the four corners (ss_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.90 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 725 failures; the shorted string unit of the layout fails mixer_core.toml's LVS, and the centre strings' links drawn as narrow as the side strings' take the ladder's weight row to 0.32 to 0.48 %. Power at ff_cold, with both supplies at 1.32 V, is 37.82 mW; the power row is judged at tt alone. Power at tt rose by 1.3 mW with the redrawn core, leaving 0.51 mW of margin. Its LO wiring nearly doubled each LO net's extracted load (134.6 fF against 69 fF), which by hand (eight nets, 1.2 V, 1 to 1.7 GHz) accounts for 0.7 to 1.3 mW; that share was not measured apart. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), two faults of the plan for the drawn blocks that are not built yet (the drawn balun's row and the merged fingers of every drawn block), and two findings of the review of the redrawn core: its weight error with the wires included, 0.196 to 0.247 % against the HR3 budget's 0.2 %, and Magic's resistance extraction reading 2.4 to 2.8 times the ladder's wire-added weight error.
 
-Outside CI, `make mismatch` on commit a4efc7d, before the core was redrawn, gave a worst HR3 of 47.89 dB over the ten seeds at ss_cold, 48.85 dB at ss_hot and 49.26 dB at ff_cold (all seed 2), and a worst HR5 of 55.49, 54.32 and 53.83 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make crossings`, `make twotone` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks: `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), the two-tone runs of sweeps/twotone.toml put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+Outside CI, `make mismatch` on commit 835fab1 gave a worst HR3 of 48.68 dB over the ten seeds at ss_cold (seed 6), 50.22 dB at ss_hot (seed 6) and 51.46 dB at ff_cold (seed 2), and a worst HR5 of 52.66, 51.92 and 52.30 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make crossings`, `make twotone` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks: `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), the two-tone runs of sweeps/twotone.toml put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
 The CI run above took 1 766 s of `make test` (1 775 s for the whole of `.ci/run`) on the eight cores of this machine with nothing else running, and 9 868 CPU seconds in all (user and system of every process): pytest 134 s for 141 tests, felhr.toml's rows 1 316 s and its faults 241 s of wall time. Half the CPU sum, 4 934 s or 82 minutes, is the estimate for two cores against the 90-minute budget; the last run on two cores, at a4efc7d, took 6 032 s for 11 108 CPU seconds, 92 % of the two cores. hr3's harmonic transient at tt took 429.0 CPU seconds for 89 576 steps, 4.79 ms a step. The benches' transients took 7 931 CPU seconds (hr3 6 515 in fourteen runs, conv 1 022, pd_lo 300, pd 72, wakeup 22). A machine whose steps are 3.5 times slower would take about 3.5 times as long, about 4.8 hours on two cores, which stays out of reach (design notes, Sign-off cost; CI run time).
 

@@ -921,6 +921,21 @@ The redrawn core's capacitance, LO loads and skew
   headline, the flags are not kept. HR5 stays 2.9 dB (ss_cold) to 5.4 dB (tt)
   below the core of 5d3caf1, every HR row met, the stretch rows too.
 
+The first redraw's quads touched
+  With a column pitch of 20.75 um the two centre sections' quads of switches
+  (41.28 um each) stood 0.22 um apart, so DRC found TopMetal1 risers under the
+  1.64 um spacing and LVS found ii_n, iq_p and vss shorted through the grounded
+  fin between them. The pitch is now 21.6 um, a quad and one device gap to each
+  section, and both are clean.
+
+A merge change built on a misread netlist
+  The first look at Magic's resistance extraction showed every rsil unit marked
+  postsim=1, which drops the model's head contacts, and layout/merge_fingers.py
+  was changed at e9a5222 to remove the mark. The capacitance-only extraction
+  that the chain uses carries no such mark (a unit reads 59.1 ohm there, as in
+  the schematic, against 50.1 ohm marked), so the change did nothing, and it was
+  taken back at 3c4458e.
+
 Cost of the redrawn core
   In hr3 runs at tt started together on this machine, the redrawn core's
   extraction (1 887 capacitors against 2 124) took 54.9 and 302.7 CPU seconds

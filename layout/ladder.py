@@ -215,20 +215,27 @@ def build_network(wiring):
         sheet(wire.layer)
 
     # wires of one net and layer that overlap are one conductor there
+    def on_wire(index, point):
+        wire = wiring.wires[index]
+        horizontal, _ = axis(wire.box)
+        node = network.node(wire.net)
+        points[index].append((point[0] if horizontal else point[1], node, 0.0))
+        return node
+
     for i, a in enumerate(wiring.wires):
-        for b in wiring.wires[i + 1:]:
+        for j in range(i + 1, len(wiring.wires)):
+            b = wiring.wires[j]
             if a.net == b.net and a.layer == b.layer:
                 point = overlap(a.box, b.box)
                 if point is not None:
-                    network.tie(attach_on(a, point, network, points, wiring),
-                                attach_on(b, point, network, points, wiring))
+                    network.tie(on_wire(i, point), on_wire(j, point))
         for entry in straps:
             strap, node, exits = entry
             if strap.net == a.net and strap.layer == a.layer:
                 point = overlap(strap.box, a.box)
                 if point is not None:
                     exits.append(point[0])
-                    network.tie(node, attach_on(a, point, network, points, wiring))
+                    network.tie(node, on_wire(i, point))
 
     for via in wiring.vias:
         if via.layer not in CUTS:
@@ -278,14 +285,6 @@ def build_network(wiring):
             else:
                 network.add(a, b, {sheet(wire.layer): max(length, 0.0) / width})
     return network, units, devices
-
-
-def attach_on(wire, point, network, points, wiring):
-    index = wiring.wires.index(wire)
-    horizontal, _ = axis(wire.box)
-    node = network.node(wire.net)
-    points[index].append((point[0] if horizontal else point[1], node, 0.0))
-    return node
 
 
 def expression(terms):

@@ -208,6 +208,17 @@ module felhr_ctrl_tb;
     #7;
   endtask
 
+  // a fresh sequence up to step, or READY left as it is
+  task automatic from_ready_into(int step);
+    if (!ready) expect_ready();
+    if (step < 4) begin
+      en = 1'b0;
+      cycles(2);
+      en = 1'b1;
+    end
+    into_step(step);
+  endtask
+
   // unused step codes
   // The RTL's step takes the code at once. The routed netlist's flops can't be set from here, so
   // their outputs are forced across one edge of the gated clock and released after it, when the
@@ -222,13 +233,7 @@ module felhr_ctrl_tb;
   endfunction
 
   task automatic unused_step_from(int step, logic [3:0] code);
-    if (!ready) expect_ready();
-    if (step < 4) begin
-      en = 1'b0;
-      cycles(2);
-      en = 1'b1;
-    end
-    into_step(step);
+    from_ready_into(step);
 `ifdef ROUTED
     // Icarus evaluates a forced expression only once and warns of it, so constants are forced
     if (code[0]) force dut.\step[0] = 1'b1;
@@ -500,13 +505,7 @@ module felhr_ctrl_tb;
   end
 
   task automatic power_down_and_sequence_from(int step, int by_reset);
-    if (!ready) expect_ready();
-    if (step < 4) begin
-      en = 1'b0;
-      cycles(2);
-      en = 1'b1;
-    end
-    into_step(step);
+    from_ready_into(step);
     if (by_reset) rst_n = 1'b0;
     else en = 1'b0;
     #0.01 expect_off();

@@ -20,40 +20,40 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 The figures below come from one `.ci/run` on a clean clone of commit adf517c with an empty HOME and a new virtual environment first on PATH, on the eight cores of this machine, which exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml and mixer_core.toml. The commit after it changes only records (this README, doc/, signoff/pending); CI was not run again on it. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
-| Figure | Limit | tt | Worst | Bench, source |
-|---|---|---|---|---|
-| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.35 dB | 20.62 dB, ss_cold | conv, extracted core |
-| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.52 dB | 22.57 dB, ss_cold | conv, extracted core |
-| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 31.49 mW | (tt only) | conv, extracted core |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 61.38 dB | 52.37 dB, ss_cold | hr3, extracted core |
-| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 51.57 dB, seed 8 | hr3, extracted core |
-| HR5, untrimmed (hr5_db) | at least 34 dB | 57.73 dB | 56.64 dB, ss_cold | hr3, extracted core |
-| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 51.95 dB, seed 8 | hr3, extracted core |
-| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -15.36 dB | -10.76 dB, ss_cold | s11, extracted core |
-| Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.32 MHz | 16.09 MHz, ss_hot | bw, extracted core |
-| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.25 dB | 7.83 dB, ss_cold | nf, extracted core |
-| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 157.9 deg | 156.4 deg, ff_cold | loops, extracted core |
-| TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.3 deg, ff_cold | loops, extracted core |
-| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.2 deg | 60.0 deg, ff_cold | loops, extracted core |
-| Start-up time (ready_us) | at most 10 us | 2.87 us | 4.93 us, ss_cold | startup, extracted core |
-| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -9.93 dBm | -12.48 dBm, ss_cold | model, fitted on the extracted core |
-| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.17 dB | 0.31 dB, ss_hot | model and conv deck, extracted core |
-| Core weight error against sqrt 2 | at most 0.2 % | | 0.169 %, ff_cold | core, extracted core alone |
-| Core side against centre skew at 2.404 GHz | at most 2 ps | | 1.27 ps, ss_hot | core, extracted core alone |
-| LO delay spread that the core's wires add, 800 MHz (own row) | at most 0.1 ps | 0.021 ps | 0.031 ps, ss_cold | ladder, ladder core alone |
-| Weight error that the core's wires add (own row) | at most 0.2 % | 0.055 % | 0.075 %, ss_cold | ladder, ladder core alone |
-| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 52.37 dB, met | hr3, extracted core |
-| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 51.57 dB, seed 8, met | hr3, extracted core |
-| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 56.64 dB, met | hr3, extracted core |
-| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 51.95 dB, seed 8, met | hr3, extracted core |
-| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.48 dBm, ss_cold, missed at three of the eight values | model, fitted on the extracted core |
-| Power-down current, LO held, clk stopped, 16 and 40 MHz (pd_ua) | at most 1 uA, tt (own row) | 0.856 uA | 1.92 uA, ss_hot, recorded by a stretch row | pd, whole top with felhr_ctrl at transistor level |
-| Power-down current, LO at 1.7 GHz and clk at 40 MHz (pd_lo.pd_ua) | at most 1 uA, tt (own row) | 0.875 uA | (tt only) | pd_lo, whole top with felhr_ctrl at transistor level |
-| Wake-up from en to ready, 40 and 16 MHz (wake_us) | at most 10 us (own row) | 6.69 us | 6.69 us at every corner, at 16 MHz | wakeup, chain with the enables on the sequencer's counts |
-| Ready after the last node within 2 % (ready_margin_us) | at least 0 us (own row) | 0.176 us | 0.166 us, ss_hot | wakeup, as above |
-| Logic bench failures (failures) | 0 | 0 | | logic, RTL, routed netlist and model in Icarus |
-| felhr_ctrl slack at 40 MHz, 5 % derate (setup and hold, slow and fast) | at least 0 ns | | hold 0.097 ns fast, setup 17.75 ns slow | flow, stock OpenROAD flow, routed |
-| felhr_ctrl DRC violations and unrouted nets | 0 | 0 and 0 | | flow |
+| Figure | Limit | tt | Worst | Bench, source | Run |
+|---|---|---|---|---|---|
+| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.35 dB | 20.62 dB, ss_cold | conv, extracted core | CI at adf517c |
+| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.52 dB | 22.57 dB, ss_cold | conv, extracted core | CI at adf517c |
+| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 31.49 mW | (tt only) | conv, extracted core | CI at adf517c |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 61.38 dB | 52.37 dB, ss_cold | hr3, extracted core | CI at adf517c |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 51.57 dB, seed 8 | hr3, extracted core | CI at adf517c |
+| HR5, untrimmed (hr5_db) | at least 34 dB | 57.73 dB | 56.64 dB, ss_cold | hr3, extracted core | CI at adf517c |
+| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 51.95 dB, seed 8 | hr3, extracted core | CI at adf517c |
+| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -15.36 dB | -10.76 dB, ss_cold | s11, extracted core | CI at adf517c |
+| Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.32 MHz | 16.09 MHz, ss_hot | bw, extracted core | CI at adf517c |
+| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.25 dB | 7.83 dB, ss_cold | nf, extracted core | CI at adf517c |
+| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 157.9 deg | 156.4 deg, ff_cold | loops, extracted core | CI at adf517c |
+| TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.3 deg, ff_cold | loops, extracted core | CI at adf517c |
+| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.2 deg | 60.0 deg, ff_cold | loops, extracted core | CI at adf517c |
+| Start-up time (ready_us) | at most 10 us | 2.87 us | 4.93 us, ss_cold | startup, extracted core | CI at adf517c |
+| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -9.93 dBm | -12.48 dBm, ss_cold | model, fitted on the extracted core | CI at adf517c |
+| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.17 dB | 0.31 dB, ss_hot | model and conv deck, extracted core | CI at adf517c |
+| Core weight error against sqrt 2 | at most 0.2 % | | 0.169 %, ff_cold | core, extracted core alone | CI at adf517c |
+| Core side against centre skew at 2.404 GHz | at most 2 ps | | 1.27 ps, ss_hot | core, extracted core alone | CI at adf517c |
+| LO delay spread that the core's wires add, 800 MHz (own row) | at most 0.1 ps | 0.021 ps | 0.031 ps, ss_cold | ladder, ladder core alone | CI at adf517c |
+| Weight error that the core's wires add (own row) | at most 0.2 % | 0.055 % | 0.075 %, ss_cold | ladder, ladder core alone | CI at adf517c |
+| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 52.37 dB, met | hr3, extracted core | CI at adf517c |
+| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 51.57 dB, seed 8, met | hr3, extracted core | CI at adf517c |
+| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 56.64 dB, met | hr3, extracted core | CI at adf517c |
+| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 51.95 dB, seed 8, met | hr3, extracted core | CI at adf517c |
+| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.48 dBm, ss_cold, missed at three of the eight values | model, fitted on the extracted core | CI at adf517c |
+| Power-down current, LO held, clk stopped, 16 and 40 MHz (pd_ua) | at most 1 uA, tt (own row) | 0.856 uA | 1.92 uA, ss_hot, recorded by a stretch row | pd, whole top with felhr_ctrl at transistor level | CI at adf517c |
+| Power-down current, LO at 1.7 GHz and clk at 40 MHz (pd_lo.pd_ua) | at most 1 uA, tt (own row) | 0.875 uA | (tt only) | pd_lo, whole top with felhr_ctrl at transistor level | CI at adf517c |
+| Wake-up from en to ready, 40 and 16 MHz (wake_us) | at most 10 us (own row) | 6.69 us | 6.69 us at every corner, at 16 MHz | wakeup, chain with the enables on the sequencer's counts | CI at adf517c |
+| Ready after the last node within 2 % (ready_margin_us) | at least 0 us (own row) | 0.176 us | 0.166 us, ss_hot | wakeup, as above | CI at adf517c |
+| Logic bench failures (failures) | 0 | 0 | | logic, RTL, routed netlist and model in Icarus | CI at adf517c |
+| felhr_ctrl slack at 40 MHz, 5 % derate (setup and hold, slow and fast) | at least 0 ns | | hold 0.097 ns fast, setup 17.75 ns slow | flow, stock OpenROAD flow, routed | CI at adf517c |
+| felhr_ctrl DRC violations and unrouted nets | 0 | 0 and 0 | | flow | CI at adf517c |
 
 HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in the run at 8fff7f4); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The chain benches' LO has raised-cosine edges with the 50 % points and the 24 ps from 10 to 90 % of a 30 ps ramp, from behavioural sources that set no breakpoints, and every chain transient's step ceiling divides the LO's phase spacing T/8 by a whole number, held there by trtol 28: T/8 over 45 (3.472 ps) in hr3's harmonic run, from which halving moves HR3 and HR5 by 0.107 dB or less at all four corners against the 0.3 dB the bench allows. These decks read HR3 and HR5 within 0.02 dB of the pulse LO's at every corner, and cost hr3 0.73 and conv 0.44 of the CPU before (design notes, Sign-off cost). The power-down benches keep the pulse LO. The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 

@@ -1810,6 +1810,13 @@ Before and after, in runs started together
 CI run time
 -----------
 
+The ``.ci/run`` on a clean clone of commit f578928 (after the review of the
+diff: one testbench task for two copies, the ladder's junctions by index),
+the same way on the eight cores of this machine with nothing else running,
+exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml and mixer_core.toml in
+1 875 s of wall time and 9 820 CPU seconds (9 701 user, 118 system); pytest
+ran 141 tests in 109 s and felhr.toml's rows took 1 360 s.
+
 The ``.ci/run`` on a clean clone of commit adf517c (the redrawn core with its
 LO trim, the ladder configuration, the logic bench on the routed netlist), with
 an empty HOME, a new virtual environment first on PATH and ``env -i``, on the

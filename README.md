@@ -18,7 +18,7 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit adf517c with an empty HOME and a new virtual environment first on PATH, on the eight cores of this machine, which exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml and mixer_core.toml. The commit after it changes only records (this README, doc/, signoff/pending); CI was not run again on it. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit adf517c with an empty HOME and a new virtual environment first on PATH, on the eight cores of this machine, which exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml and mixer_core.toml. The commits after it change only records, apart from f578928 (one testbench task in place of two copies, and the ladder generator attaching junctions by index, its netlist unchanged). `.ci/run` on a clean clone of f578928, the same way on the eight cores, also exited 0 with SIGNOFF PASS for all three configurations, in 1 875 s of wall time and 9 820 CPU seconds; the figures below are from the run at adf517c. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source | Run |
 |---|---|---|---|---|---|

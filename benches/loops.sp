@@ -3,6 +3,7 @@
 * driving side, and run once with the voltage and once with the current injected.
 * The TIA loops break at the op-amp outputs, the external load on the driving side,
 * the feedback network and CMFB sense on the other. The LO is frozen in state 0.
+* The TIA loops run with three loads: 5 pF and 10 kohm, 10 kohm alone, and open.
 .include ../design/felhr.spice
 .include include/supplies.spice
 .include include/rf_source.spice
@@ -235,5 +236,55 @@ let va = (v(q_p) + v(q_n)) / 2
 let vb = (v(fbq_p) + v(fbq_n)) / 2
 let iz = (i(vzq_p) + i(vzq_n)) / 2
 wrdata loop_tia_q_cm_noload_i.dat va vb iz
+alter izq_p acmag = 0
+alter izq_n acmag = 0
+
+* The differential loops once more with the outputs open. The 10 kohm across each pair
+* is the least the outputs are specified for, and taking it off raises the loop gain.
+* The common-mode loops don't see it.
+alter rli = 1e12
+alter rlq = 1e12
+
+* TIA I, differential, open
+alter vzi_p acmag = 1
+alter vzi_n acmag = 1
+alter vzi_n acphase = 180
+ac dec 20 1e5 1e11
+let va = v(i_p) - v(i_n)
+let vb = v(fbi_p) - v(fbi_n)
+let iz = (i(vzi_p) - i(vzi_n)) / 2
+wrdata loop_tia_i_dm_open_v.dat va vb iz
+alter vzi_p acmag = 0
+alter vzi_n acmag = 0
+alter izi_p acmag = 1
+alter izi_n acmag = 1
+alter izi_n acphase = 180
+ac dec 20 1e5 1e11
+let va = v(i_p) - v(i_n)
+let vb = v(fbi_p) - v(fbi_n)
+let iz = (i(vzi_p) - i(vzi_n)) / 2
+wrdata loop_tia_i_dm_open_i.dat va vb iz
+alter izi_p acmag = 0
+alter izi_n acmag = 0
+
+* TIA Q, differential, open
+alter vzq_p acmag = 1
+alter vzq_n acmag = 1
+alter vzq_n acphase = 180
+ac dec 20 1e5 1e11
+let va = v(q_p) - v(q_n)
+let vb = v(fbq_p) - v(fbq_n)
+let iz = (i(vzq_p) - i(vzq_n)) / 2
+wrdata loop_tia_q_dm_open_v.dat va vb iz
+alter vzq_p acmag = 0
+alter vzq_n acmag = 0
+alter izq_p acmag = 1
+alter izq_n acmag = 1
+alter izq_n acphase = 180
+ac dec 20 1e5 1e11
+let va = v(q_p) - v(q_n)
+let vb = v(fbq_p) - v(fbq_n)
+let iz = (i(vzq_p) - i(vzq_n)) / 2
+wrdata loop_tia_q_dm_open_i.dat va vb iz
 .endc
 .end

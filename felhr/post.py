@@ -261,7 +261,7 @@ def phase_margin(frequency, gain):
 # The TIA loops run with the specified baseband load and again without its capacitance;
 # each path prints its margin for both, and the row judges the worse.
 LOOPS = {"lna": ["lna"],
-         "tia": ["tia_i_dm", "tia_q_dm", "tia_i_dm_noload", "tia_q_dm_noload"],
+         "tia": ["tia_i_dm", "tia_q_dm", "tia_i_dm_noload", "tia_q_dm_noload", "tia_i_dm_open", "tia_q_dm_open"],
          "cmfb": ["tia_i_cm", "tia_q_cm", "tia_i_cm_noload", "tia_q_cm_noload"]}
 
 

@@ -36,10 +36,13 @@ xm2p out_p d1p vss vss sg13_lv_nmos w=160u l=0.13u ng=40
 xm2n out_n d1n vss vss sg13_lv_nmos w=160u l=0.13u ng=40
 
 * Miller compensation
-* 1.18 pF and 595 ohm, loop crossover 213 MHz loaded and 329 MHz unloaded at tt
-xrzp d1p zp vss rsil w=2u l=170u
+* 1.18 pF and 591 ohm, loop crossover 211 MHz loaded and 327 MHz open at tt
+* The nulling resistor is rppd rather than rsil. rsil reached 841 ohm at 105 C with wcs
+* passives, and its pole with the first stage's capacitance fell under the open-output
+* crossover. rppd spans 533 to 653 ohm over the corners and crossings.
+xrzp d1p zp vss rppd w=2u l=4.3u
 xccp zp out_p cap_cmim w=28u l=28u
-xrzn d1n zn vss rsil w=2u l=170u
+xrzn d1n zn vss rppd w=2u l=4.3u
 xccn zn out_n cap_cmim w=28u l=28u
 
 * output common-mode sense

@@ -39,8 +39,10 @@ Port               Direction  Function
 rf_in              in         RF input, 50 ohm source, 0.8 to 1.7 GHz, 250 fF pad load
 lo_000 .. lo_315   in         eight LO phases, 0 to vddlo, 45 degrees apart, 50 % duty,
                               about 70 fF of input each
-i_p, i_n           out        I baseband, differential, loads up to 10 kohm and 5 pF
-q_p, q_n           out        Q baseband, differential, same load
+i_p, i_n           out        I baseband, differential, for a load of at most 5 pF
+                              to vss on each output and no less than 10 kohm
+                              between the two
+q_p, q_n           out        Q baseband, differential, the same load
 en                 in         receive enable, 0 to vdd, asynchronous; low turns felhr off
 clk                in         16 to 40 MHz, 0 to vdd; must run while en and rst_n are
                               high and ready is low
@@ -61,7 +63,8 @@ LO                  0.8 to 1.7 GHz, eight phases with 24 ps edges
                     from 10 to 90 % behind 100 ohm in the benches
 Corners judged      tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs
                     passives), ss_hot (1.08 V, 105 C, wcs), ff_cold
-                    (1.32 V, -40 C, bcs)
+                    (1.32 V, -40 C, bcs), and for the TIA loops also
+                    ff at 1.32 V and 105 C with wcs and with bcs
 ==================  ==============================================
 
 Performance

@@ -838,3 +838,24 @@ paths' resistance times fingers within 160 to 167 for the sections, the
 TopVia counts' 1.5 ratio (under 0.02 %), and no coupling from LO or baseband
 to RF. Not run by it: hr3 at ss_hot and ff_cold, the seeds, conv, bw, nf, the
 model and the whole sign-off.
+
+Crossings of the TIA loop
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run exists
+   * - 49
+     - At ff, 1.32 V, 105 C with wcs passives, outputs open, the TIA's
+       differential margin was 40.2 degrees.
+     - minor
+     - Miller nulling resistor in rppd, not rsil.
+     - ``tia_stability_hot`` in ``signoff/tia_crossing.toml``, wcs and bcs.
+     - yes

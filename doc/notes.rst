@@ -610,6 +610,34 @@ TIA noise
   ff_cold. Replacing R_sh with a current sink is the remaining lever and was
   not taken.
 
+TIA margin with fast transistors at 105 C
+  The four corners put fast transistors only at -40 C. ``signoff sim
+  signoff/tia_crossing.toml loops`` on commit 5a8e984 ran the loops at ff,
+  1.32 V and 105 C, and the TIA's differential margin read 52.5 degrees with
+  the full load but 41.2 with 10 kohm alone and 40.2 with the outputs open
+  (Q, 487 and 489 MHz crossover) with wcs passives, and 45.5 open with bcs.
+  Without load capacitance the loop crosses over above the pole of the Miller
+  nulling resistor and the first stage's capacitance, and that resistor was
+  rsil, whose +3100 ppm/K took it from 594 ohm at tt to 841 ohm there (406 ohm
+  at ff_cold). Each variant below puts it in rppd, whose value moves far less
+  with temperature, and ran the loops at the four corners and both crossings.
+
+  ==========  ============  ==========================================
+  rppd, um    Ohm at tt     Worst differential margin
+  ==========  ============  ==========================================
+  2 x 3.5     487           51.3 deg, ff_cold, 5 pF and 10 kohm, Q
+  2 x 3.9     539           52.4 deg, ff_cold, 5 pF and 10 kohm, Q
+  2 x 4.3     591           52.2 deg, ff, 1.32 V, 105 C, wcs, open, Q
+  ==========  ============  ==========================================
+
+  The 4.3 um resistor is kept. It has rsil's value at tt, so the figures
+  there hardly move, and it spans 533 to 653 ohm over the corners and
+  crossings. Every differential case gained margin at every corner and
+  crossing. The loaded margin at ff_cold, the worst of the four corners
+  before, went from 50.3 to 53.3 degrees. The common-mode loop gained 1.4 to
+  2.2 degrees at the cold corners and lost 2.7 at ss_hot and 1.6 and 3.1 at
+  the crossings, 66.8 degrees at the least.
+
 Model
 -----
 

@@ -78,7 +78,7 @@ The CI run above took 1 766 s of `make test` (1 775 s for the whole of `.ci/run`
 | vddlo | supply | 1.08 to 1.32 V for the LO buffers, in any order against vdd |
 | vss | ground | Ground and substrate |
 
-Each baseband output may be loaded with at most 5 pF to vss, and each pair with no less than 10 kohm between its two outputs. Every bench places this load, and the TIA's loop margins are taken with it and again without its capacitance.
+Each baseband output may be loaded with at most 5 pF to vss, and each pair with no less than 10 kohm between its two outputs. Every bench places this load, and the TIA's differential loop margins are taken with it, with the 10 kohm alone and with the outputs open. signoff/tia_crossing.toml judges the TIA loops at ff, 1.32 V and 105 C with wcs and with bcs passives as well, where fast hot transistors meet slow passives, a crossing that the four corners of the limits miss.
 
 ## Mixer core layout
 
@@ -156,7 +156,7 @@ Stock settings that had to change on this kit:
 | rtl/ | felhr_ctrl.sv, the power-up sequencer, and its testbench |
 | model/ | felhr_rx.sv, the real-number SystemVerilog model, its testbench, and the testbench behind felhr_ctrl |
 | felhr/ | Python: gm/ID tables, coherent DFT, the post-processing of every bench, the model bench, the logic bench and the flow script |
-| signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), ladder.toml (the core's wire resistance), the copied limits and the pending list |
+| signoff/ | felhr.toml (the chain), mixer_core.toml (the drawn core), ladder.toml (the core's wire resistance), tia_crossing.toml (the TIA loops at ff, 1.32 V, 105 C), the copied limits and the pending list |
 | sweeps/ | Configurations that CI never runs: the crossing corners, the two-tone runs and the bandwidth cross-check |
 | flow/ | The sequencer's OpenROAD settings, SDC and hooks, and the Yosys script of its transistor netlist |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |

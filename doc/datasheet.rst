@@ -74,18 +74,25 @@ Performance
 
 Each figure is the worst of I and Q at its corner, from the run that the table's
 first line names. Rows on ``conv``, ``hr3``, ``s11``, ``bw``, ``nf``, ``loops``
-and ``startup`` come from transistors: every chain bench simulates the
-extracted mixer core (its Magic extraction with the fingers merged) inside the
-otherwise schematic chain. The ``core_*`` rows come from the extracted core
-alone. ``iip3`` and ``model_gain`` come from the real-number model, whose
+and ``startup`` come from transistors: every chain bench simulates the extracted
+mixer core inside the otherwise schematic chain. In that netlist each switch is
+one device of ng fingers with the summed width and diffusion areas, as the
+schematic draws it, and the figures hold for this merge. The kit's model counts
+the outer gate fringe once a device, so the same fingers written as separate
+devices, as Magic's own extraction writes them, load the LO more, and the chain
+then drew 32.53 mW at tt against the 32 mW limit (``signoff sim`` of ``conv`` on
+the circuits of commit 5aa67d6). The ``core_*`` rows come from the extracted
+core alone. ``iip3`` and ``model_gain`` come from the real-number model, whose
 parameters the model bench fits on the same transistors at each corner. The
 noise figure is an estimate from .noise with the switches frozen in each of the
 eight states, which leaves out harmonic noise folding. The ``power`` and
-``function_tt`` rows are judged at tt alone. HR3 and HR5 come from the same
-two transients of ``hr3``, HR3 on a 4 MHz IF and HR5 on 8 MHz. HR3 and HR5 over
-mismatch at ss_cold, ss_hot and ff_cold come from ``make mismatch`` (design
-notes, Runs outside CI, Mismatch at three corners) and are plotted below; no
-CI row judges them.
+``function_tt`` rows are judged at tt alone. signoff/tia_crossing.toml also
+holds the TIA's loops to 45 degrees at ff, 1.32 V and 105 C with wcs and with
+bcs passives, where the differential margin is 52.2 degrees at the least, with
+the outputs open. HR3 and HR5 come from the same two transients of ``hr3``, HR3
+on a 4 MHz IF and HR5 on 8 MHz. HR3 and HR5 over mismatch at ss_cold, ss_hot and
+ff_cold come from ``make mismatch`` (design notes, Runs outside CI, Mismatch at
+three corners) and are plotted below; no CI row judges them.
 
 Power-down
 ----------
@@ -150,10 +157,12 @@ that the table names:
 
 Not in the model: noise, the TIA input's own impedance at RF, the weights'
 change with frequency beyond one delay per section, and TIA nonlinearity beyond
-the swing of its fit (0.3 V on I and 0.7 V on Q). The model's IIP3 lies within
-about 1 dB of two-tone runs on the transistors at tt and ss_cold (design notes,
-Two tones on the transistors). Its HR3 and HR5 with the LO at 800 MHz stand
-beside the transistors' below, both from the same run:
+the swing of its fit (0.3 V on I and 0.7 V on Q). Against two-tone runs on the
+transistors with tones of -32 dBm, the model reads IIP3 1.2 dB high on I and
+0.9 dB high on Q at tt, which is optimistic. At ss_cold it reads 1.4 dB high on I
+and 1.2 dB low on Q (design notes, Two tones on the transistors). Its HR3 and
+HR5 with the LO at 800 MHz stand beside the transistors' below, both from the
+same run:
 
 .. include:: datasheet_hr_model.rst
 

@@ -702,6 +702,29 @@ Model bench with the fix
   no guide to harmonic rejection.
 
 Two tones on the transistors
+  ``make twotone JOBS=4`` on the circuits of commit 5aa67d6 (extracted core,
+  bench LO with raised-cosine edges, 38 to 40 CPU minutes and 413 000 to
+  448 000 steps a run, 40.5 minutes of wall time beside a signoff run) gave,
+  for I and Q:
+
+  =======  ===========  ============  ================  =============
+  Corner   Tones, dBm   IM3, dBc      IIP3, dBm         Output tone
+  =======  ===========  ============  ================  =============
+  tt       -32          -41.8/-42.3   -11.10/-10.83     -16.3 dBV
+  tt       -22          -20.5/-20.5   -11.75/-11.77     -8.4 dBV
+  ss_cold  -32          -39.9/-41.4   -12.05/-11.28     -18.5 dBV
+  ss_cold  -22          -16.8/-16.5   -13.58/-13.74     -12.0 dBV
+  =======  ===========  ============  ================  =============
+
+  The products rise 2.92 / 2.98 dB a dB at tt and 2.96 / 3.14 at ss_cold. The
+  model bench on the same circuits (``signoff run signoff/felhr.toml``) reads
+  -9.90 / -9.93 dBm at tt, 1.20 / 0.90 dB above the transistors' -32 dBm
+  figures, and -10.64 / -12.48 dBm at ss_cold, 1.42 dB above on I and 1.20 dB
+  below on Q. At tt the model is optimistic on both paths. Every figure
+  clears the -15 dBm row.
+
+  The runs below were made on earlier circuits with the pulse LO.
+
   ``signoff sim sweeps/twotone.toml twotone_low twotone_high --corner tt
   --samples 0`` on a clone of commit 70b57c9 (extracted core, 69 CPU minutes
   and about 410 000 steps each) gave, for I and Q:
@@ -831,6 +854,14 @@ Cost of the extracted core in the chain
   which keeps every capacitor and sums widths, areas and perimeters), which
   mixer_core.toml checks by LVS against the schematic. The same 10 ns run then
   takes 24.7 s, against 21.8 s for the schematic chain. conv runs on KLU too.
+
+  The merge also sets the LO load. The kit's lv MOS model divides the outer
+  gate fringe (cfrw) by ng, so one device of ng fingers carries it once. conv
+  at tt on the circuits of commit 5aa67d6 with Magic's netlist as written
+  (``signoff sim`` with the extracted netlist pointed at
+  build/extracted/mixer_core.spice, 9.4 CPU minutes) drew 32.53 mW against
+  31.49 mW with the merged core, over the 32 mW power row, with the gain
+  within 0.02 dB. The chain's figures hold for the merged core alone.
 
 Wire resistance of the mixer core
   The core's extraction is capacitance only, so no chain run saw the
@@ -1834,6 +1865,16 @@ Before and after, in runs started together
   and its harmonic run from 101 518 steps and 509.1 s to 89 576 and 431.6 s,
   4.82 ms a step at tt against 5.02 before. pd at tt read 0.857 uA and pd_lo
   0.871 uA, as before.
+
+Cost of the TIA loop cases
+  The open-output case adds four .ac runs to the loops bench. Three pairs of
+  ``signoff sim signoff/felhr.toml loops --corner tt`` on the trees of 8f20a4e
+  and 5aa67d6, each pair started together and timed by /usr/bin/time, took
+  10.9, 9.5 and 10.4 CPU seconds before and 11.8, 14.1 and 13.0 after, 1.26
+  times as much, or about 2.7 s a corner. ``signoff run
+  signoff/tia_crossing.toml -j 2`` took 17.9 CPU seconds for its two corners.
+  Together they add about 29 CPU seconds to a CI run, 0.3 % of the 9 868 of
+  the run at adf517c.
 
 CI run time
 -----------

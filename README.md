@@ -59,7 +59,7 @@ HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 
 
 The three planted faults of felhr.toml are caught in the run at adf517c: the open start-up branch leaves the startup row without a figure at two of the four corners (ss_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.90 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 725 failures; the shorted string unit of the layout fails mixer_core.toml's LVS, and the centre strings' links drawn as narrow as the side strings' take the ladder's weight row to 0.32 to 0.48 %. Power at ff_cold, with both supplies at 1.32 V, is 37.82 mW; the power row is judged at tt alone. Power at tt rose by 1.3 mW with the redrawn core, leaving 0.51 mW of margin. Its LO wiring nearly doubled each LO net's extracted load (134.6 fF against 69 fF), which by hand (eight nets, 1.2 V, 1 to 1.7 GHz) accounts for 0.7 to 1.3 mW; that share was not measured apart. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), two faults of the plan for the drawn blocks that are not built yet (the drawn balun's row and the merged fingers of every drawn block), and two findings of the review of the redrawn core: its weight error with the wires included, 0.196 to 0.247 % against the HR3 budget's 0.2 %, and Magic's resistance extraction reading 2.4 to 2.8 times the ladder's wire-added weight error.
 
-Outside CI, `make mismatch` on commit 835fab1 gave a worst HR3 of 48.68 dB over the ten seeds at ss_cold (seed 6), 50.22 dB at ss_hot (seed 6) and 51.46 dB at ff_cold (seed 2), and a worst HR5 of 52.66, 51.92 and 52.30 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make crossings`, `make twotone` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks: `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), the two-tone runs of sweeps/twotone.toml put the transistors' IIP3 at -11.48 dBm at tt and -11.87 dBm at ss_cold at -32 dBm tones, within about 1 dB of the model, and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
+Outside CI, `make mismatch` on commit 835fab1 gave a worst HR3 of 48.68 dB over the ten seeds at ss_cold (seed 6), 50.22 dB at ss_hot (seed 6) and 51.46 dB at ff_cold (seed 2), and a worst HR5 of 52.66, 51.92 and 52.30 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make twotone` on the circuits of commit 5aa67d6 put the transistors' IIP3 at -11.10 / -10.83 dBm (I / Q) at tt and -12.05 / -11.28 dBm at ss_cold with tones of -32 dBm. The model reads 1.2 / 0.9 dB above them at tt, which is optimistic, and at ss_cold 1.4 dB above on I and 1.2 dB below on Q. `make crossings` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks. `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
 The CI run above took 1 766 s of `make test` (1 775 s for the whole of `.ci/run`) on the eight cores of this machine with nothing else running, and 9 868 CPU seconds in all (user and system of every process): pytest 134 s for 141 tests, felhr.toml's rows 1 316 s and its faults 241 s of wall time. Half the CPU sum, 4 934 s or 82 minutes, is the estimate for two cores against the 90-minute budget; the last run on two cores, at a4efc7d, took 6 032 s for 11 108 CPU seconds, 92 % of the two cores. hr3's harmonic transient at tt took 429.0 CPU seconds for 89 576 steps, 4.79 ms a step. The benches' transients took 7 931 CPU seconds (hr3 6 515 in fourteen runs, conv 1 022, pd_lo 300, pd 72, wakeup 22). A machine whose steps are 3.5 times slower would take about 3.5 times as long, about 4.8 hours on two cores, which stays out of reach (design notes, Sign-off cost; CI run time).
 
@@ -82,7 +82,7 @@ Each baseband output may be loaded with at most 5 pF to vss, and each pair with 
 
 ## Mixer core layout
 
-The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, and I and Q columns alternate so that each path's side and centre strings share a centroid. Each section's four switches sit under its own two columns. The eight LO phases and the four baseband outputs run on TopMetal2 buses under the switches, fed at the middle, with a grounded bus on each side of every LO bus and a Metal1 trim under each net's gate risers that gives the eight LO nets the same extracted load within 0.4 fF. The RF pair runs on TopMetal1 over the array, also fed at the middle. Every wire and cut in series with a section is drawn with the section's weight, so that its resistance goes as 1/fingers (12 side, 17 centre) and scales the branch exactly as the string and the switch do: a wire of one length in every section gets a width in proportion to its fingers, one whose length differs gets width in proportion to length times fingers, and each cut array has fingers cuts. signoff/mixer_core.toml checks the core with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device, so layout/merge_fingers.py merges the fingers of each switch back into one device, which LVS checks against the schematic, and every chain bench in signoff/felhr.toml simulates that extracted core. The rest of the chain is schematic with estimated wire loads.
+The I and Q mixer core is drawn by layout/mixer_core.py, a gdstk script, into build/gds/mixer_core.gds (never committed). The 14 by 23 array of rsil units holds all six sections' strings with a dummy column at each end, and I and Q columns alternate so that each path's side and centre strings share a centroid. Each section's four switches sit under its own two columns. The eight LO phases and the four baseband outputs run on TopMetal2 buses under the switches, fed at the middle, with a grounded bus on each side of every LO bus and a Metal1 trim under each net's gate risers that gives the eight LO nets the same extracted load within 0.4 fF. The RF pair runs on TopMetal1 over the array, also fed at the middle. Every wire and cut in series with a section is drawn with the section's weight, so that its resistance goes as 1/fingers (12 side, 17 centre) and scales the branch exactly as the string and the switch do: a wire of one length in every section gets a width in proportion to its fingers, one whose length differs gets width in proportion to length times fingers, and each cut array has fingers cuts. signoff/mixer_core.toml checks the core with DRC, LVS and capacitance extraction, and judges the extracted core alone on the side-to-centre weight error (at most 0.2 %, of which the 12:17 unit count takes 0.174 %) and branch skew (at most 2 ps). Magic writes each switch finger as its own device. layout/merge_fingers.py makes each switch one device of ng fingers with the summed width and the summed diffusion areas and perimeters, as the schematic draws it, and every chain bench in signoff/felhr.toml simulates that merged core, so the chain's figures hold for this merge. The kit's lv MOS model divides the outer gate fringe (cfrw) by ng, so it counts a device's fringe once for all its fingers. The same fingers written as separate devices, as Magic writes them, or merged with m, load each LO net more. With Magic's netlist as written, conv at tt drew 32.53 mW against the 32 mW limit, where the merged core draws 31.49 mW (signoff sim of conv on the circuits of commit 5aa67d6). The rest of the chain is schematic with estimated wire loads.
 
 The extraction is capacitance only, so layout/ladder.py stands in for a resistance extraction of the core. It reads the wires, cuts, pins and device terminals that the drawing script records as it draws them, and the sheet and cut resistance of Magic's extraction tech file for the kit, and writes build/ladder/mixer_core.spice, the schematic's devices joined by the wires' resistance (`make ladder`). signoff/ladder.toml judges it alone at every corner: the spread of the LO delay that the wires add to a path's twelve switch gates at 800 MHz (at most 0.1 ps) and the change that they make to the side-to-centre weight (at most 0.2 %), for I and Q. Its planted fault draws the centre strings' Metal1 links as narrow as the side strings'. `make ladder_chain` runs hr3 on the schematic chain with the ladder core and with the schematic core at tt and ss_cold, outside CI.
 

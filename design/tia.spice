@@ -37,9 +37,9 @@ xm2n out_n d1n vss vss sg13_lv_nmos w=160u l=0.13u ng=40
 
 * Miller compensation
 * 1.18 pF and 591 ohm, loop crossover 211 MHz loaded and 327 MHz open at tt
-* The nulling resistor is rppd rather than rsil. rsil reached 841 ohm at 105 C with wcs
-* passives, and its pole with the first stage's capacitance fell under the open-output
-* crossover. rppd spans 533 to 653 ohm over the corners and crossings.
+* The nulling resistor is rppd, since with the outputs open the loop crosses over above its
+* pole with the first stage's capacitance. rppd holds 533 to 653 ohm over the corners and
+* crossings, where rsil's temperature coefficient would take it from 406 to 841 ohm.
 xrzp d1p zp vss rppd w=2u l=4.3u
 xccp zp out_p cap_cmim w=28u l=28u
 xrzn d1n zn vss rppd w=2u l=4.3u

@@ -258,8 +258,9 @@ def phase_margin(frequency, gain):
     return worst
 
 
-# The TIA loops run with the specified baseband load and again without its capacitance;
-# each path prints its margin for both, and the row judges the worse.
+# The TIA's differential loops run with the specified baseband load, with its 10 kohm alone
+# and with the outputs open, the common-mode loops with the first two; each path prints its
+# margin for every load, and the row judges the worst.
 LOOPS = {"lna": ["lna"],
          "tia": ["tia_i_dm", "tia_q_dm", "tia_i_dm_noload", "tia_q_dm_noload", "tia_i_dm_open", "tia_q_dm_open"],
          "cmfb": ["tia_i_cm", "tia_q_cm", "tia_i_cm_noload", "tia_q_cm_noload"]}

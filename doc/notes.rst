@@ -1879,6 +1879,24 @@ Cost of the TIA loop cases
 CI run time
 -----------
 
+The ``.ci/run`` on a clean clone of commit 9bf66d3 (the TIA's nulling
+resistor in rppd, the loops bench's open-output case and
+signoff/tia_crossing.toml), with an empty HOME, a new virtual environment
+first on PATH and ``env -i``, on the eight cores of this machine with nothing
+else running (timed by /usr/bin/time), exited 0 with SIGNOFF PASS for
+felhr.toml, ladder.toml, mixer_core.toml and tia_crossing.toml. pytest ran 141
+tests in 127 s. The whole took 1 948 s of wall time (``make test`` 1 938 s:
+felhr.toml's rows 1 479 s and its faults 245 s, ladder.toml 33 s and its fault
+35 s, tia_crossing.toml 5 s) and 10 832 CPU seconds (10 686 user, 146
+system). Half of that, 90.3 minutes, is the two-core estimate, just over the
+budget. The benches' transients took 8 416 CPU seconds (hr3 6 978 in fourteen
+runs, conv 908, pd_lo 387, pd 94, wakeup 49), against 7 931 at adf517c with
+the same step counts in hr3 (15 933 and 89 576 a run). hr3's harmonic
+transient at tt took 405.6 s, 4.53 ms a step, while its ten seeds at tt took
+391 to 479 s for the same steps. The TIA loop cases add about 29 CPU seconds
+(Cost of the TIA loop cases), so most of the growth of 964 CPU seconds is in
+the time a step takes, which was not measured apart.
+
 The ``.ci/run`` on a clean clone of commit f578928 (after the review of the
 diff: one testbench task for two copies, the ladder's junctions by index),
 the same way on the eight cores of this machine with nothing else running,

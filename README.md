@@ -18,50 +18,51 @@ The architecture follows the broadband inductorless multi-standard receiver fron
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit adf517c with an empty HOME and a new virtual environment first on PATH, on the eight cores of this machine, which exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml and mixer_core.toml. The commits after it change only records, apart from f578928 (one testbench task in place of two copies, and the ladder generator attaching junctions by index, its netlist unchanged). `.ci/run` on a clean clone of f578928, the same way on the eight cores, also exited 0 with SIGNOFF PASS for all three configurations, in 1 875 s of wall time and 9 820 CPU seconds; the figures below are from the run at adf517c. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit 9bf66d3 with an empty HOME, a new virtual environment first on PATH and `env -i`, on the eight cores of this machine with nothing else running, which exited 0 with SIGNOFF PASS for felhr.toml, ladder.toml, mixer_core.toml and tia_crossing.toml. The commits after it change only records. Every chain bench simulates the extracted mixer core inside the otherwise schematic chain, the core's own rows come from its extraction alone, and the iip3 and model_gain rows come from the real-number model, whose parameters the model bench fits on those transistors at each corner. Where a figure is printed for I and Q, the worse of the two is given. The worst case is over tt, ss_cold, ss_hot and ff_cold, and for HR3 and HR5 over mismatch it is over the ten fixed seeds at tt.
 
 | Figure | Limit | tt | Worst | Bench, source | Run |
 |---|---|---|---|---|---|
-| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.35 dB | 20.62 dB, ss_cold | conv, extracted core | CI at adf517c |
-| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.52 dB | 22.57 dB, ss_cold | conv, extracted core | CI at adf517c |
-| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 31.49 mW | (tt only) | conv, extracted core | CI at adf517c |
-| HR3, untrimmed (hr3_db) | at least 34 dB | 61.38 dB | 52.37 dB, ss_cold | hr3, extracted core | CI at adf517c |
-| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 51.57 dB, seed 8 | hr3, extracted core | CI at adf517c |
-| HR5, untrimmed (hr5_db) | at least 34 dB | 57.73 dB | 56.64 dB, ss_cold | hr3, extracted core | CI at adf517c |
-| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 51.95 dB, seed 8 | hr3, extracted core | CI at adf517c |
-| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -15.36 dB | -10.76 dB, ss_cold | s11, extracted core | CI at adf517c |
-| Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.32 MHz | 16.09 MHz, ss_hot | bw, extracted core | CI at adf517c |
-| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.25 dB | 7.83 dB, ss_cold | nf, extracted core | CI at adf517c |
-| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 157.9 deg | 156.4 deg, ff_cold | loops, extracted core | CI at adf517c |
-| TIA differential phase margin (tia_pm_deg) | at least 45 deg | 56.7 deg | 50.3 deg, ff_cold | loops, extracted core | CI at adf517c |
-| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.2 deg | 60.0 deg, ff_cold | loops, extracted core | CI at adf517c |
-| Start-up time (ready_us) | at most 10 us | 2.87 us | 4.93 us, ss_cold | startup, extracted core | CI at adf517c |
-| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -9.93 dBm | -12.48 dBm, ss_cold | model, fitted on the extracted core | CI at adf517c |
-| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.17 dB | 0.31 dB, ss_hot | model and conv deck, extracted core | CI at adf517c |
-| Core weight error against sqrt 2 | at most 0.2 % | | 0.169 %, ff_cold | core, extracted core alone | CI at adf517c |
-| Core side against centre skew at 2.404 GHz | at most 2 ps | | 1.27 ps, ss_hot | core, extracted core alone | CI at adf517c |
-| LO delay spread that the core's wires add, 800 MHz (own row) | at most 0.1 ps | 0.021 ps | 0.031 ps, ss_cold | ladder, ladder core alone | CI at adf517c |
-| Weight error that the core's wires add (own row) | at most 0.2 % | 0.055 % | 0.075 %, ss_cold | ladder, ladder core alone | CI at adf517c |
-| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 52.37 dB, met | hr3, extracted core | CI at adf517c |
-| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 51.57 dB, seed 8, met | hr3, extracted core | CI at adf517c |
-| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 56.64 dB, met | hr3, extracted core | CI at adf517c |
-| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 51.95 dB, seed 8, met | hr3, extracted core | CI at adf517c |
-| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.48 dBm, ss_cold, missed at three of the eight values | model, fitted on the extracted core | CI at adf517c |
-| Power-down current, LO held, clk stopped, 16 and 40 MHz (pd_ua) | at most 1 uA, tt (own row) | 0.856 uA | 1.92 uA, ss_hot, recorded by a stretch row | pd, whole top with felhr_ctrl at transistor level | CI at adf517c |
-| Power-down current, LO at 1.7 GHz and clk at 40 MHz (pd_lo.pd_ua) | at most 1 uA, tt (own row) | 0.875 uA | (tt only) | pd_lo, whole top with felhr_ctrl at transistor level | CI at adf517c |
-| Wake-up from en to ready, 40 and 16 MHz (wake_us) | at most 10 us (own row) | 6.69 us | 6.69 us at every corner, at 16 MHz | wakeup, chain with the enables on the sequencer's counts | CI at adf517c |
-| Ready after the last node within 2 % (ready_margin_us) | at least 0 us (own row) | 0.176 us | 0.166 us, ss_hot | wakeup, as above | CI at adf517c |
-| Logic bench failures (failures) | 0 | 0 | | logic, RTL, routed netlist and model in Icarus | CI at adf517c |
-| felhr_ctrl slack at 40 MHz, 5 % derate (setup and hold, slow and fast) | at least 0 ns | | hold 0.097 ns fast, setup 17.75 ns slow | flow, stock OpenROAD flow, routed | CI at adf517c |
-| felhr_ctrl DRC violations and unrouted nets | 0 | 0 and 0 | | flow | CI at adf517c |
+| Conversion gain at 1.7 GHz (edge_gain_db) | at least 15 dB | 24.35 dB | 20.62 dB, ss_cold | conv, extracted core | CI at 9bf66d3 |
+| Conversion gain at 1 GHz (gain_db) | at least 18 dB | 25.52 dB | 22.57 dB, ss_cold | conv, extracted core | CI at 9bf66d3 |
+| Power, vdd and vddlo (power_mw) | at most 32 mW, tt | 31.49 mW | (tt only) | conv, extracted core | CI at 9bf66d3 |
+| HR3, untrimmed (hr3_db) | at least 34 dB | 61.39 dB | 52.37 dB, ss_cold | hr3, extracted core | CI at 9bf66d3 |
+| HR3 over mismatch at tt (hr3_db) | at least 34 dB | | 51.58 dB, seed 8 | hr3, extracted core | CI at 9bf66d3 |
+| HR5, untrimmed (hr5_db) | at least 34 dB | 57.72 dB | 56.64 dB, ss_cold | hr3, extracted core | CI at 9bf66d3 |
+| HR5 over mismatch at tt (hr5_db) | at least 34 dB | | 51.95 dB, seed 8 | hr3, extracted core | CI at 9bf66d3 |
+| S11, 0.8 to 1.7 GHz (s11_db) | at most -8 dB | -15.36 dB | -10.76 dB, ss_cold | s11, extracted core | CI at 9bf66d3 |
+| Baseband -3 dB bandwidth (bw_mhz) | at least 12 MHz | 25.32 MHz | 16.14 MHz, ss_hot | bw, extracted core | CI at 9bf66d3 |
+| Noise figure at 1 GHz, DSB, .noise estimate (nf_db) | at most 9 dB | 6.25 dB | 7.83 dB, ss_cold | nf, extracted core | CI at 9bf66d3 |
+| LNA loop phase margin (lna_pm_deg) | at least 45 deg | 157.9 deg | 156.4 deg, ff_cold | loops, extracted core | CI at 9bf66d3 |
+| TIA differential phase margin, 5 pF and 10 kohm, 10 kohm alone, open (tia_pm_deg) | at least 45 deg | 56.9 deg | 53.3 deg, ff_cold | loops, extracted core | CI at 9bf66d3 |
+| TIA common-mode phase margin (cmfb_pm_deg) | at least 45 deg | 66.2 deg | 62.2 deg, ff_cold | loops, extracted core | CI at 9bf66d3 |
+| TIA differential and common-mode margins at ff, 1.32 V, 105 C, wcs and bcs passives (own rows) | at least 45 deg | | 52.2 deg, differential, wcs, outputs open | loops, extracted core, signoff/tia_crossing.toml | CI at 9bf66d3 |
+| Start-up time (ready_us) | at most 10 us | 2.87 us | 4.93 us, ss_cold | startup, extracted core | CI at 9bf66d3 |
+| IIP3, tones at 1 and 1.001 GHz (iip3_dbm) | at least -15 dBm | -9.93 dBm | -12.48 dBm, ss_cold | model, fitted on the extracted core | CI at 9bf66d3 |
+| Model against transistors, gain at 1 GHz (gain_error_db) | at most 1 dB | 0.17 dB | 0.31 dB, ss_hot | model and conv deck, extracted core | CI at 9bf66d3 |
+| Core weight error against sqrt 2 | at most 0.2 % | | 0.169 %, ff_cold | core, extracted core alone | CI at 9bf66d3 |
+| Core side against centre skew at 2.404 GHz | at most 2 ps | | 1.27 ps, ss_hot | core, extracted core alone | CI at 9bf66d3 |
+| LO delay spread that the core's wires add, 800 MHz (own row) | at most 0.1 ps | 0.021 ps | 0.031 ps, ss_cold | ladder, ladder core alone | CI at 9bf66d3 |
+| Weight error that the core's wires add (own row) | at most 0.2 % | 0.055 % | 0.075 %, ss_cold | ladder, ladder core alone | CI at 9bf66d3 |
+| HR3 stretch row (hr3_db) | at least 45 dB, not binding | | 52.37 dB, met | hr3, extracted core | CI at 9bf66d3 |
+| HR3 over mismatch, stretch row | at least 45 dB, not binding | | 51.58 dB, seed 8, met | hr3, extracted core | CI at 9bf66d3 |
+| HR5 stretch row (hr5_db) | at least 45 dB, not binding | | 56.64 dB, met | hr3, extracted core | CI at 9bf66d3 |
+| HR5 over mismatch, stretch row | at least 45 dB, not binding | | 51.95 dB, seed 8, met | hr3, extracted core | CI at 9bf66d3 |
+| IIP3 stretch row (iip3_dbm) | at least -11 dBm, not binding | | -12.48 dBm, ss_cold, missed at three of the eight values | model, fitted on the extracted core | CI at 9bf66d3 |
+| Power-down current, LO held, clk stopped, 16 and 40 MHz (pd_ua) | at most 1 uA, tt (own row) | 0.856 uA | 1.92 uA, ss_hot, recorded by a stretch row | pd, whole top with felhr_ctrl at transistor level | CI at 9bf66d3 |
+| Power-down current, LO at 1.7 GHz and clk at 40 MHz (pd_lo.pd_ua) | at most 1 uA, tt (own row) | 0.873 uA | (tt only) | pd_lo, whole top with felhr_ctrl at transistor level | CI at 9bf66d3 |
+| Wake-up from en to ready, 40 and 16 MHz (wake_us) | at most 10 us (own row) | 6.69 us | 6.69 us at every corner, at 16 MHz | wakeup, chain with the enables on the sequencer's counts | CI at 9bf66d3 |
+| Ready after the last node within 2 % (ready_margin_us) | at least 0 us (own row) | 0.176 us | 0.162 us, ss_hot | wakeup, as above | CI at 9bf66d3 |
+| Logic bench failures (failures) | 0 | 0 | | logic, RTL, routed netlist and model in Icarus | CI at 9bf66d3 |
+| felhr_ctrl slack at 40 MHz, 5 % derate (setup and hold, slow and fast) | at least 0 ns | | hold 0.097 ns fast, setup 17.75 ns slow | flow, stock OpenROAD flow, routed | CI at 9bf66d3 |
+| felhr_ctrl DRC violations and unrouted nets | 0 | 0 and 0 | | flow | CI at 9bf66d3 |
 
 HR3 and HR5 come from the same two transients of the hr3 bench: the 804 and 792 MHz tones share one, the 2.404 and 3.992 GHz tones the other, all at -40 dBm, and HR3 is read on a 4 MHz IF and HR5 on 8 MHz. The LO buffers are two inverters, and mismatch in the three-stage buffers that they replaced set HR3 over mismatch (42.21 dB at seed 5 in the CI run at a6ac2f2, 52.83 dB in the run at 8fff7f4); the split by device class that found it is in the design notes (Mismatch, Splitting HR over mismatch by device class). The chain benches' LO has raised-cosine edges with the 50 % points and the 24 ps from 10 to 90 % of a 30 ps ramp, from behavioural sources that set no breakpoints, and every chain transient's step ceiling divides the LO's phase spacing T/8 by a whole number, held there by trtol 28: T/8 over 45 (3.472 ps) in hr3's harmonic run, from which halving moves HR3 and HR5 by 0.107 dB or less at all four corners against the 0.3 dB the bench allows. These decks read HR3 and HR5 within 0.02 dB of the pulse LO's at every corner, and cost hr3 0.73 and conv 0.44 of the CPU before (design notes, Sign-off cost). The power-down benches keep the pulse LO. The bench LO starts phases 180 to 315 high, so that every section has a DC path at the operating point; with all eight low, the CI run at be9cbb6 found hr3's operating point at ss_cold only by ngspice's transient fallback, with figures within 0.01 dB of this run's (design notes, Operating point of hr3's harmonic run).
 
-The three planted faults of felhr.toml are caught in the run at adf517c: the open start-up branch leaves the startup row without a figure at two of the four corners (ss_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.90 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 725 failures; the shorted string unit of the layout fails mixer_core.toml's LVS, and the centre strings' links drawn as narrow as the side strings' take the ladder's weight row to 0.32 to 0.48 %. Power at ff_cold, with both supplies at 1.32 V, is 37.82 mW; the power row is judged at tt alone. Power at tt rose by 1.3 mW with the redrawn core, leaving 0.51 mW of margin. Its LO wiring nearly doubled each LO net's extracted load (134.6 fF against 69 fF), which by hand (eight nets, 1.2 V, 1 to 1.7 GHz) accounts for 0.7 to 1.3 mW; that share was not measured apart. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), two faults of the plan for the drawn blocks that are not built yet (the drawn balun's row and the merged fingers of every drawn block), and two findings of the review of the redrawn core: its weight error with the wires included, 0.196 to 0.247 % against the HR3 budget's 0.2 %, and Magic's resistance extraction reading 2.4 to 2.8 times the ladder's wire-added weight error.
+The three planted faults of felhr.toml are caught in the run at 9bf66d3: the open start-up branch leaves the startup row without a figure at two of the four corners (ss_cold among them), the LNA feedback resistor drawn as rhigh pulls the model's IIP3 to -20.90 dBm at ss_cold, and the sequence flops cleared on a clock edge give the logic bench 725 failures; the shorted string unit of the layout fails mixer_core.toml's LVS, and the centre strings' links drawn as narrow as the side strings' take the ladder's weight row to 0.32 to 0.48 %. Power at ff_cold, with both supplies at 1.32 V, is 37.82 mW; the power row is judged at tt alone. Power at tt rose by 1.3 mW with the redrawn core, leaving 0.51 mW of margin. Its LO wiring nearly doubled each LO net's extracted load (134.6 fF against 69 fF), which by hand (eight nets, 1.2 V, 1 to 1.7 GHz) accounts for 0.7 to 1.3 mW; that share was not measured apart. signoff/pending holds three targets of the plan that no row of the specification judges, each missed after three recorded attempts (the balun's balance, the LNA's cascode reference and the model's harmonic rejection). It also lists the whole top's wake-up, which runs at every corner outside CI (make wakeup_top), the sign-off's time on two cores, over its 90-minute budget (below), two faults of the plan for the drawn blocks that are not built yet (the drawn balun's row and the merged fingers of every drawn block), and two findings of the review of the redrawn core: its weight error with the wires included, 0.196 to 0.247 % against the HR3 budget's 0.2 %, and Magic's resistance extraction reading 2.4 to 2.8 times the ladder's wire-added weight error.
 
 Outside CI, `make mismatch` on commit 835fab1 gave a worst HR3 of 48.68 dB over the ten seeds at ss_cold (seed 6), 50.22 dB at ss_hot (seed 6) and 51.46 dB at ff_cold (seed 2), and a worst HR5 of 52.66, 51.92 and 52.30 dB (all seed 8), so the 45 dB stretch rows hold over the seeds at every corner. `make twotone` on the circuits of commit 5aa67d6 put the transistors' IIP3 at -11.10 / -10.83 dBm (I / Q) at tt and -12.05 / -11.28 dBm at ss_cold with tones of -32 dBm. The model reads 1.2 / 0.9 dB above them at tt, which is optimistic, and at ss_cold 1.4 dB above on I and 1.2 dB below on Q. `make crossings` and `make bwcheck` date from earlier circuits and from the pulse LO, and were not run again on the present decks. `make crossings` on commit 6d1a199 met every row at the four crossing corners, with every LNA signal device in saturation (lna_margin_v at least +29.0 mV) and its cascode reference not (signoff/pending), and `make bwcheck` found the 3 to 12 MHz fall with the LO running at ss_hot within 0.1 dB of bw's .ac (design notes, Runs outside CI and Model).
 
-The CI run above took 1 766 s of `make test` (1 775 s for the whole of `.ci/run`) on the eight cores of this machine with nothing else running, and 9 868 CPU seconds in all (user and system of every process): pytest 134 s for 141 tests, felhr.toml's rows 1 316 s and its faults 241 s of wall time. Half the CPU sum, 4 934 s or 82 minutes, is the estimate for two cores against the 90-minute budget; the last run on two cores, at a4efc7d, took 6 032 s for 11 108 CPU seconds, 92 % of the two cores. hr3's harmonic transient at tt took 429.0 CPU seconds for 89 576 steps, 4.79 ms a step. The benches' transients took 7 931 CPU seconds (hr3 6 515 in fourteen runs, conv 1 022, pd_lo 300, pd 72, wakeup 22). A machine whose steps are 3.5 times slower would take about 3.5 times as long, about 4.8 hours on two cores, which stays out of reach (design notes, Sign-off cost; CI run time).
+The CI run above took 1 938 s of `make test` (1 948 s for the whole of `.ci/run`) on the eight cores of this machine with nothing else running, and 10 832 CPU seconds in all (user and system of every process): pytest 127 s for 141 tests, felhr.toml's rows 1 479 s and its faults 245 s of wall time. Half the CPU sum, 5 416 s or 90.3 minutes, is the estimate for two cores, just over the 90-minute budget; the last run on two cores, at a4efc7d, took 6 032 s for 11 108 CPU seconds, 92 % of the two cores. The TIA loop cases added at 5a8e984 cost about 29 CPU seconds, measured in runs started together, against a growth of 964 over the 9 868 CPU seconds of the run at adf517c. hr3 took the same 15 933 and 89 576 steps a run as then, in 6 978 CPU seconds against 6 515, so most of the growth is in the time a step takes, which varies between runs on this machine. hr3's harmonic transient at tt took 405.6 CPU seconds for 89 576 steps, 4.53 ms a step. The benches' transients took 8 416 CPU seconds (hr3 6 978 in fourteen runs, conv 908, pd_lo 387, pd 94, wakeup 49). A machine whose steps are 3.5 times slower would take about 3.5 times as long, about 5.3 hours on two cores, which stays out of reach (design notes, Sign-off cost; CI run time).
 
 ## Ports
 

@@ -194,12 +194,12 @@ or its table in the design notes).
 .. figure:: hr3.png
 
    HR3 (left) and HR5 (right) at the four corners, nominal and over the ten
-   fixed mismatch seeds at tt (I and Q), from the CI run at 8fff7f4. The
+   fixed mismatch seeds at tt (I and Q), from the CI run at 9bf66d3. The
    seeds at the other corners (the worse of I and Q) come from ``make
-   mismatch`` on the same circuits, before the bench LO started four phases
-   high (which moved the nominal figures at tt and ss_cold by 0.01 dB or
-   less), as its table in the design notes (Runs outside CI, Mismatch at
-   three corners) gives them.
+   mismatch`` on commit 835fab1, before the TIA's nulling resistor moved to
+   rppd (which moved the nominal figures there by 0.12 dB or less), as its
+   table in the design notes (Runs outside CI, Mismatch at three corners)
+   gives them.
 
 .. figure:: baseband.png
 
